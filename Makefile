@@ -1,0 +1,15 @@
+CONFIG := signoff/ganlux.toml
+CORNER ?= tt
+
+.PHONY: bench test measure-tests signoff
+
+bench:
+	signoff sim $(CONFIG) ac --corner $(CORNER)
+
+test: measure-tests signoff
+
+measure-tests:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)

@@ -1,0 +1,32 @@
+ganlux transimpedance, small signal
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 50u
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph} ac 1
+xdut inp outp outn iref vdd 0 ganlux
+
+.control
+op
+ac dec 50 1e6 10e9
+let tz = db(v(outp) - v(outn))
+
+meas ac tz100_dbohm find tz at=100e6
+let edge = tz100_dbohm - 3
+meas ac f3db when tz=edge fall=last
+meas ac flow when tz=edge rise=1
+meas ac band_max max tz from=30e6 to=1e9
+meas ac band_min min tz from=30e6 to=1e9
+
+let f3db_ghz = f3db / 1e9
+let flow_mhz = flow / 1e6
+let ripple_db = band_max - band_min
+print f3db_ghz flow_mhz ripple_db
+.endc
+.end

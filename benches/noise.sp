@@ -1,0 +1,24 @@
+ganlux input-referred noise
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 50u
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph} ac 1
+xdut inp outp outn iref vdd 0 ganlux
+
+* the ideal photocurrent source is noiseless, so photodiode shot noise stays out
+.control
+op
+noise v(outp,outn) iphoto lin 195 25e6 1.0125e9
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end

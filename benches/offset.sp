@@ -1,0 +1,21 @@
+ganlux differential output offset
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 50u
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph}
+xdut inp outp outn iref vdd 0 ganlux
+
+.control
+op
+let vos_mv = (v(outp) - v(outn)) * 1000
+let servo_v = v(xdut.servo)
+print vos_mv servo_v
+.endc
+.end

@@ -1,0 +1,62 @@
+ganlux RGC input stage loaded by two isolators
+.include benches/photodiode.inc
+.param iph=200u
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 50u
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph} ac 1
+iprobe 0 xp dc 0 ac 0
+xrgc inp xp xn sensep sensen servo ni pb vdd 0 rgc
+xisolatorp xp hp vbg nb vdd 0 isolator
+xisolatorn xn hn vbg nb vdd 0 isolator
+xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
+
+.control
+op
+let inp_v = v(inp)
+let xp_v = v(xp)
+let servo_v = v(servo)
+print inp_v xp_v servo_v
+
+* transimpedance, input impedance and peaking
+ac dec 50 1e6 10e9
+let tz = db(v(xp) - v(xn))
+let zin = vm(inp)
+meas ac tz_dbohm find tz at=100e6
+meas ac zin_ohm find zin at=100e6
+meas ac tz_max max tz from=100e6 to=10e9
+let edge = tz_dbohm - 3
+meas ac f3db when tz=edge fall=last
+let peak_db = tz_max - tz_dbohm
+let f3db_ghz = f3db / 1e9
+print peak_db f3db_ghz
+
+* XP node pole, driven by a current into XP
+alter @iphoto[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 50 1e7 20e9
+let zxp = db(v(xp))
+meas ac zxp100 find zxp at=100e6
+let xp_edge = zxp100 - 3
+meas ac xp_pole when zxp=xp_edge fall=1
+let xp_pole_ghz = xp_pole / 1e9
+print xp_pole_ghz
+
+* noise contributors, input-referred, rms over the band
+alter @iprobe[acmag] = 0
+alter @iphoto[acmag] = 1
+noise v(xp,xn) iphoto lin 98 30e6 1e9 1
+setplot previous
+let z = onoise_spectrum / inoise_spectrum
+let total_pa = sqrt(mean(inoise_spectrum^2)) * 1e12
+let r1_pa = sqrt(mean((onoise_n.xrgc.xr1p.nr1^2 + onoise_n.xrgc.xr1n.nr1^2) / z^2)) * 1e12
+let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xmip.nsg13_hv_nmos^2 + onoise_n.xrgc.xmin.nsg13_hv_nmos^2) / z^2)) * 1e12
+let servo_sinks_pa = sqrt(mean((onoise_n.xrgc.xmsp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmsn.nsg13_hv_nmos^2 + onoise_n.xrgc.xrsp.nr1^2 + onoise_n.xrgc.xrsn.nr1^2 + onoise_n.xrgc.xmcp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmcn.nsg13_hv_nmos^2) / z^2)) * 1e12
+let boosters_pa = sqrt(mean((onoise_n.xrgc.xm2p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm2n.nsg13_hv_nmos^2 + onoise_n.xrgc.xmbp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmbn.nsg13_hv_pmos^2 + onoise_n.xrgc.xr2p.nr1^2 + onoise_n.xrgc.xr2n.nr1^2) / z^2)) * 1e12
+let m1_pa = sqrt(mean((onoise_n.xrgc.xm1p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm1n.nsg13_hv_nmos^2) / z^2)) * 1e12
+let isolators_pa = sqrt(mean((onoise_n.xisolatorp.xmf.nsg13_hv_nmos^2 + onoise_n.xisolatorn.xmf.nsg13_hv_nmos^2) / z^2)) * 1e12
+print total_pa r1_pa inp_sinks_pa servo_sinks_pa boosters_pa m1_pa isolators_pa
+.endc
+.end

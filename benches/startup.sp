@@ -1,0 +1,43 @@
+ganlux power-up, supply, reference and photodiode bias ramping together
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u
+
+vsupply vdd 0 pwl(0 0 2u {vdd})
+ireference vdd iref pwl(0 0 2u 50u)
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph}
+xdut inp outp outn iref vdd 0 ganlux
+
+.control
+tran 10n 25u uic
+
+let m1_drain_source = v(xdut.xcore.xp) - v(inp)
+let m2_drain_source = v(xdut.xcore.xrgc.g1p)
+let m1_gate_source = v(xdut.xcore.xrgc.g1p) - v(inp)
+meas tran m1_vds_max_v max m1_drain_source
+meas tran m2_vds_max_v max m2_drain_source
+meas tran m1_vgs_max_v max m1_gate_source
+let device_vmax_v = m1_vds_max_v
+if m2_vds_max_v > device_vmax_v
+  let device_vmax_v = m2_vds_max_v
+end
+if m1_vgs_max_v > device_vmax_v
+  let device_vmax_v = m1_vgs_max_v
+end
+print device_vmax_v
+
+linearize
+let servo = v(xdut.servo)
+let sense_difference = v(xdut.sensep) - v(xdut.sensen)
+let output_difference = v(outp) - v(outn)
+let tail_bias = v(xdut.nb)
+let gate_level = v(xdut.vbg)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat servo sense_difference output_difference tail_bias gate_level
+.endc
+.end

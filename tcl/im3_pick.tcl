@@ -1,0 +1,53 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+proc im3_pick {
+    path
+    {window 100e-9}
+    {tone_low 500e6}
+    {tone_high 510e6}
+    {product_low 490e6}
+    {product_high 520e6}
+    {load 75.0}
+} {
+    set table [measure::read_table $path]
+    set time [measure::axis $table]
+    measure::uniform_step $table $time 1e-3
+    set outp [measure::column $table v(outp)]
+    set outn [measure::column $table v(outn)]
+
+    # window of whole periods
+    foreach frequency [list $tone_low $tone_high $product_low $product_high] {
+        set periods [expr {$window * $frequency}]
+        if {abs($periods - round($periods)) > 1e-6} {
+            measure::fail "window [format %.6g $window] s holds no whole number of periods at [format %.6g $frequency] Hz"
+        }
+    }
+    set stop [lindex $time end]
+    set start [measure::window_start $table $time $window]
+    measure::require_sampling $table $time $start $product_high 4
+
+    # differential tones and products
+    set difference [lmap p $outp n $outn {expr {$p - $n}}]
+    foreach frequency [list $tone_low $tone_high $product_low $product_high] {
+        set amplitude($frequency) [measure::tone $time $difference $start $stop $frequency]
+    }
+    set products [list \
+        "[format %g [expr {$product_low / 1e6}]] MHz" [measure::db20 $amplitude($product_low) $amplitude($tone_low)] \
+        "[format %g [expr {$product_high / 1e6}]] MHz" [measure::db20 $amplitude($product_high) $amplitude($tone_high)]]
+    lassign [measure::worst $products] worse_label im3
+
+    # tone power at each side
+    set figures [list im3_dbc $im3]
+    foreach side [list $outp $outn] {
+        foreach frequency [list $tone_low $tone_high] {
+            lappend figures pout_dbm [measure::dbm [measure::tone $time $side $start $stop $frequency] $load]
+        }
+    }
+
+    measure::report $table $figures
+    puts stderr "im3_pick.tcl: the worse product is at $worse_label"
+}
+
+measure::main im3_pick.tcl {
+    im3_pick [measure::data_path im3.dat $argv]
+}

@@ -1,0 +1,167 @@
+# Generator of the measurement test inputs in this folder: tclsh tests/cases/generate.tcl ?folder?
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
+file mkdir $folder
+set pi [expr {acos(-1)}]
+
+# rows as ngspice wrdata prints them with wr_singlescale and wr_vecnames
+proc write_table {name names rows} {
+    set channel [open [file join $::folder $name] w]
+    fconfigure $channel -translation lf
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format "% .9e" $value}] " "]
+    }
+    close $channel
+}
+
+proc write_text {name text} {
+    set channel [open [file join $::folder $name] w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc amplitude_for_dbm {dbm} {
+    return [expr {sqrt(2 * 75 * 1e-3 * 10 ** ($dbm / 10.0))}]
+}
+
+proc uniform_times {stop step} {
+    set count [expr {round($stop / $step)}]
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$index * $step}]
+    }
+    return $times
+}
+
+# two-tone records
+# Tones per side at -20 and -21 dBm on outp, -19.5 and -20.5 dBm on outn, so a
+# swapped tone, side or reference shows in pout_dbm or im3_dbc. A common-mode
+# 490 MHz tone and a burst before the window must both stay out of the result.
+proc im3_rows {stop step low_dbc high_dbc} {
+    set positive_low [amplitude_for_dbm -20.0]
+    set positive_high [amplitude_for_dbm -21.0]
+    set negative_low [amplitude_for_dbm -19.5]
+    set negative_high [amplitude_for_dbm -20.5]
+    set product_low [expr {($positive_low + $negative_low) * 10 ** ($low_dbc / 20.0)}]
+    set product_high [expr {($positive_high + $negative_high) * 10 ** ($high_dbc / 20.0)}]
+    set rows {}
+    foreach t [uniform_times $stop $step] {
+        set w [expr {2 * $::pi * 1e6 * $t}]
+        set common [expr {1.6 + 0.01 * cos(490 * $w + 0.7)}]
+        set burst [expr {$t < 19.5e-9 ? 0.02 * cos(490 * $w) + 0.05 : 0.0}]
+        set outp [expr {$common + $burst + $positive_low * cos(500 * $w + 0.3) + $positive_high * cos(510 * $w + 1.1)
+                        + $product_low * cos(490 * $w + 2.0) + $product_high * sin(520 * $w + 0.4)}]
+        set outn [expr {$common - $negative_low * cos(500 * $w + 0.3) - $negative_high * cos(510 * $w + 1.1)}]
+        lappend rows [list $t $outp $outn]
+    }
+    return $rows
+}
+
+write_table im3_490_worse.dat {time v(outp) v(outn)} [im3_rows 120e-9 250e-12 -54.0 -60.0]
+write_table im3_520_worse.dat {time v(outp) v(outn)} [im3_rows 120e-9 250e-12 -61.0 -53.0]
+write_table im3_short.dat {time v(outp) v(outn)} [im3_rows 60e-9 1e-9 -54.0 -60.0]
+write_table im3_coarse.dat {time v(outp) v(outn)} [im3_rows 120e-9 1e-9 -54.0 -60.0]
+write_table im3_no_outn.dat {time v(outp)} [lmap row [im3_rows 10e-9 250e-12 -54.0 -60.0] {lrange $row 0 1}]
+
+set rows [im3_rows 5e-9 250e-12 -54.0 -60.0]
+lset rows 10 0 [expr {[lindex $rows 10 0] + 5e-12}]
+write_table im3_uneven.dat {time v(outp) v(outn)} $rows
+
+set rows [im3_rows 5e-9 250e-12 -54.0 -60.0]
+set swapped [lindex $rows 7]
+lset rows 7 [lindex $rows 8]
+lset rows 8 $swapped
+write_table im3_backwards.dat {time v(outp) v(outn)} $rows
+
+# photodiode transient
+# 40 mV at 100 MHz over 20 uA gives 2000 Ohm, 66.0206 dBOhm. The second
+# harmonic, the 200 uA average and an early disturbance must not count.
+proc tran_rows {stop step} {
+    set rows {}
+    foreach t [uniform_times $stop $step] {
+        set w [expr {2 * $::pi * 100e6 * $t}]
+        set early [expr {$t < 19.5e-9 ? 0.05 * cos($w) : 0.0}]
+        set voltage [expr {0.002 + 0.04 * cos($w + 0.3) + 0.01 * cos(2 * $w) + $early}]
+        set current [expr {200e-6 + 20e-6 * sin($w)}]
+        lappend rows [list $t $voltage $current]
+    }
+    return $rows
+}
+
+write_table tran_66db.dat {time v(outp,outn) i(vphoto)} [tran_rows 80e-9 200e-12]
+write_table tran_short.dat {time v(outp,outn) i(vphoto)} [tran_rows 40e-9 1e-9]
+write_table tran_two_columns.dat {time v(outp,outn)} [lmap row [tran_rows 2e-9 200e-12] {lrange $row 0 1}]
+
+set rows [tran_rows 5e-9 200e-12]
+lset rows 12 0 [expr {[lindex $rows 12 0] + 1e-12}]
+write_table tran_uneven.dat {time v(outp,outn) i(vphoto)} $rows
+
+# noise densities on log-spaced frequencies
+proc log_frequencies {start stop per_decade} {
+    set decades [expr {log10($stop / $start)}]
+    set count [expr {round($decades * $per_decade)}]
+    set frequencies {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend frequencies [expr {$start * 10 ** (double($index) / $per_decade)}]
+    }
+    return $frequencies
+}
+
+write_table noise_flat.dat {frequency inoise_spectrum} \
+    [lmap f [log_frequencies 1e6 1e10 50] {list $f 10e-12}]
+write_table noise_linear_power.dat {frequency inoise_spectrum} \
+    [lmap f [log_frequencies 1e6 1e10 50] {list $f [expr {20e-12 * sqrt($f / 1e9)}]}]
+write_table noise_linear_density.dat {frequency inoise_spectrum} \
+    [lmap f [log_frequencies 1e6 1e10 100] {list $f [expr {20e-12 * $f / 1e9}]}]
+write_table noise_from_100meg.dat {frequency inoise_spectrum} \
+    [lmap f [log_frequencies 1e8 1e10 20] {list $f 10e-12}]
+write_table noise_to_900meg.dat {frequency inoise_spectrum} \
+    [lmap f [log_frequencies 1e6 9e8 20] {list $f 10e-12}]
+write_table noise_one_column.dat {frequency} \
+    [lmap f [log_frequencies 1e6 1e10 5] {list $f}]
+
+set rows [lmap f [log_frequencies 1e6 1e10 10] {list $f 10e-12}]
+lset rows 20 1 -10e-12
+write_table noise_negative.dat {frequency inoise_spectrum} $rows
+
+set rows [lmap f [log_frequencies 1e6 1e10 10] {list $f 10e-12}]
+lset rows 15 0 [lindex $rows 13 0]
+write_table noise_backwards.dat {frequency inoise_spectrum} $rows
+
+# start-up records
+# v(a) rises to 1.2 V with 0.5 us, v(b) falls to 0.8 V with 1 us, so at 10 mV
+# v(b) sets the figure at ln(50) us, and at 60 mV at ln(0.5/0.06) us. The
+# glitch is a 50 mV triangle from 15.0 to 15.4 us.
+proc startup_rows {columns {glitch 0} {step 100e-9}} {
+    set rows {}
+    foreach t [uniform_times 20e-6 $step] {
+        set value(a) [expr {1.2 * (1 - exp(-$t / 0.5e-6))}]
+        if {$glitch && $t > 15e-6 && $t < 15.4e-6} {
+            set value(a) [expr {$value(a) + 0.05 * (1 - abs($t - 15.2e-6) / 0.2e-6)}]
+        }
+        set value(b) [expr {0.8 + 0.5 * exp(-$t / 1e-6)}]
+        set value(flat) 1.5
+        set value(ramp) [expr {$t / 20e-6}]
+        lappend rows [list $t {*}[lmap column $columns {set value($column)}]]
+    }
+    return $rows
+}
+
+write_table settle_exponential.dat {time v(a) v(b)} [startup_rows {a b}]
+write_table settle_reversed.dat {time v(b) v(a)} [startup_rows {b a}]
+write_table settle_glitch.dat {time v(a) v(b)} [startup_rows {a b} 1]
+write_table settle_flat.dat {time v(flat)} [startup_rows flat 0 1e-6]
+write_table settle_ramp.dat {time v(b) v(ramp)} [startup_rows {b ramp} 0 0.5e-6]
+write_table settle_short.dat {time v(a) v(b)} [lrange [startup_rows {a b}] 0 9]
+write_table settle_time_only.dat {time} [lmap row [startup_rows {} 0 1e-6] {lrange $row 0 0}]
+
+# malformed files shared by every measurement
+write_text empty.dat ""
+write_text blank.dat "\n   \n\n"
+write_text header_only.dat "time v(outp) v(outn)\n"
+write_text no_header.dat " 0.000000000e+00  1.000000000e+00\n 1.000000000e-09  1.000000000e+00\n"
+write_text garbled.dat "time v(outp) v(outn)\n 0.000000000e+00  1.0e-01  1.0e-01\n 2.500000000e-10  1.0e-01  x7\n"
+write_text ragged.dat "time v(outp) v(outn)\n 0.000000000e+00  1.0e-01  1.0e-01\n 2.500000000e-10  1.0e-01\n"
+write_text not_a_number.dat "time v(outp) v(outn)\n 0.000000000e+00  1.0e-01  1.0e-01\n 2.500000000e-10  nan  1.0e-01\n"

@@ -11,9 +11,9 @@ xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 * signal half
 xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up
 xr1p VDD XP VSS rppd w=2u l=6.6u                        $ R1 0.9 kOhm sets the 59 dBOhm share
-xm2p g1p INP VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8     $ booster, Vgs near 0.85 V at 0.5 mA
-xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB units, 0.5 mA
-xr2p g1p r2p VSS rppd w=1u l=6u                         $ R2 about 1.6 kOhm, booster AC gain for 1.4 dB peaking
+xm2p g1p INP VSS VSS sg13_hv_nmos w=140u l=0.6u ng=14   $ booster, Vgs near 0.85 V at 1 mA, gm set by its noise into C_in
+xmbp g1p pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20     $ booster source, 10 PB units, 1 mA
+xr2p g1p r2p VSS rppd w=1u l=5u                         $ R2 about 1.4 kOhm, booster AC gain for 1.6 dB peaking at most
 xc2p r2p VDD cap_cmim w=36.5u l=36.5u                   $ 2 pF blocks R2 at DC so PB alone sets the booster current
 xmip INP nif VSS VSS sg13_hv_nmos w=30.4u l=2u ng=4      $ INP sink, 7.6 NI units, 380 uA at high overdrive for low noise
 
@@ -25,9 +25,9 @@ xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limit
 * dummy half
 xm1n XN g1n ind VSS sg13_hv_nmos w=30u l=0.6u ng=6
 xr1n VDD XN VSS rppd w=2u l=6.6u
-xm2n g1n ind VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
-xmbn g1n pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10
-xr2n g1n r2n VSS rppd w=1u l=6u
+xm2n g1n ind VSS VSS sg13_hv_nmos w=140u l=0.6u ng=14
+xmbn g1n pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20
+xr2n g1n r2n VSS rppd w=1u l=5u
 xc2n r2n VDD cap_cmim w=36.5u l=36.5u
 xmin ind nif VSS VSS sg13_hv_nmos w=30.4u l=2u ng=4
 

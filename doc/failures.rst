@@ -3,3 +3,52 @@ Design failures
 
 Each entry gives a failure met while the circuits were built, its cause and the fix.
 
+RGC bandwidth at 0.3 mA
+-----------------------
+
+The first RGC ran M1 at 0.3 mA with R2 of 1.9 kOhm. With two isolators as load its band edge at XP was 1.65 GHz at tt and 1.41 GHz at ss_hot, with 1.6 dB of peaking, which left the whole chain near 1.0 GHz at ss_hot. M1 now runs at 0.4 mA on wider INP sinks, which lowers the input impedance, and R2 was cut to hold the peaking.
+
+Noise above 15 pA/rtHz at the hot corners
+-----------------------------------------
+
+With 0.5 mA in each booster the whole-circuit noise was 15.4 pA/rtHz at ss_hot and 15.2 at ff_hot. The booster's gate noise reaches the input through the 0.6 pF of the photodiode and pad, so it falls as the booster transconductance rises. The boosters now run at 1 mA (10 PB units, M2 140 um wide) and R2 went down to 1.4 kOhm to keep the peaking near 1.6 dB, which brought both hot corners to 14.7 pA/rtHz.
+
+Output offset of a merged pair
+------------------------------
+
+A single 40-finger output pair gave 17 mV of 1 sigma offset, 55 mV at 3 sigma in the whole circuit. The kit draws its length mismatch once for each instance whatever its width, so one wide device carries the mismatch of one narrow one. The pair is now one instance per finger pair with the diffusion areas of the shared-drain layout given, and the back-terminations are four times larger. The whole circuit then gave 11.2 mV at 3 sigma over 50 samples.
+
+Merged and split devices
+------------------------
+
+The kit models a merged 40-finger device with about twice the drain capacitance of twenty 2-finger instances of the same geometry. Splitting raised the GP pole from 1.61 to 1.94 GHz and the output pole from 3.9 to 6.6 GHz in the stand-in runs. Both netlists describe the same layout, so the extraction of a drawn stage must decide which is right.
+
+Mirror error at the fast corner
+-------------------------------
+
+A plain 2 um reference mirror put the unit currents 3 to 5 percent high at ff, because the legs' drains sat about 1.5 V above the diode's. The reference diode and every leg are now cascoded, which holds the units within 1.5 percent.
+
+Cascode level
+-------------
+
+VCAS taken from the common PMOS master left the gain pair 0.19 V beyond saturation at ss_cold, and raising it pushed that leg into triode. VCAS now has its own weak-inversion PMOS master and a 12.5 kOhm level resistor, which gives 0.29 V at ss_cold.
+
+Servo crossover below the window
+--------------------------------
+
+The OTA was first sized for 400 kHz of unity gain from an assumed loop factor of 0.45 to 0.9. The measured factor is 0.13 to 0.21, so the loop crossed at 48 to 142 kHz, below 100 kHz in the dark. The OTA tail current was doubled and the Miller capacitor cut from 10 pF to 2.9 pF, which puts the crossover at 153 to 447 kHz.
+
+OTA tail headroom
+-----------------
+
+The OTA tail cascodes had 0.02 to 0.04 V of headroom at ss. Widening the input pair to 20 um raised it to 0.10 V.
+
+Follower sinks above their current
+----------------------------------
+
+The NB unit is matched to the tails with its drain near 0.6 V, but the follower sinks sit near 1.5 V and draw 2.2 to 2.36 mA instead of 2 mA at L of 0.5 um. This is not mended yet. A longer sink or a cascoded sink in the isolator would fix it.
+
+Bench faults
+------------
+
+The first photodiode include also carried the output loads, which left OUTP floating at DC in the RGC bench. The loads are now a separate include. In ngspice, ``ac lin 2`` between two frequencies returned one point, so the IM3 bench sweeps three points from 500 to 520 MHz. Plot numbers are shared between analyses, so ``setplot noise1`` failed after earlier analyses and the noise benches use ``setplot previous``. Tcl's ``expr`` reads a number with a leading zero as octal, so the measurement reader parses numbers with ``scan``.

@@ -1,7 +1,7 @@
 CONFIG := signoff/ganlux.toml
 CORNER ?= tt
 
-.PHONY: bench test measure-tests signoff
+.PHONY: bench test measure-tests signoff crossings
 
 bench:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -13,3 +13,6 @@ measure-tests:
 
 signoff:
 	signoff run $(CONFIG)
+
+crossings:
+	tclsh tcl/crossings.tcl

@@ -1,9 +1,9 @@
 ganlux bias block with its line loads and the servo OTA
-.param iph=200u
+.param iph=200u iref=50u
 
 * the block and its reference, on their own supply so that power is the block alone
 vsupply vdd 0 {vdd}
-ireference vdd iref 50u
+ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias

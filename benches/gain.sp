@@ -1,10 +1,10 @@
 gain block bench
 
-.param iph=200u
+.param iph=200u iref=50u
 
 * supply and reference
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+iref vdd iref {iref}
 rref vdd iref 1meg
 cref vdd iref 1p
 

@@ -3,11 +3,11 @@ ganlux two-tone intermodulation, 500 and 510 MHz at -20 dBm per tone per side
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u
+.param iph=200u iref=50u
 .param tone1=10u tone2=10u
 
 vsupply vdd 0 {vdd}
-ireference vdd iref 50u
+ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vdd pdj dc {iph} ac 1

@@ -3,10 +3,10 @@ ganlux input-referred noise
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u
+.param iph=200u iref=50u
 
 vsupply vdd 0 {vdd}
-ireference vdd iref 50u
+ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vdd pdj dc {iph} ac 1

@@ -1,11 +1,11 @@
 output block bench
 
-.param iph=200u
+.param iph=200u iref=50u
 .param tone1=25.8m tone2=25.8m
 
 * supply and reference
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+iref vdd iref {iref}
 rref vdd iref 1meg
 cref vdd iref 1p
 

@@ -3,10 +3,10 @@ ganlux power-up, supply, reference and photodiode bias ramping together
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u
+.param iph=200u iref=50u
 
 vsupply vdd 0 pwl(0 0 2u {vdd})
-ireference vdd iref pwl(0 0 2u 50u)
+ireference vdd iref pwl(0 0 2u {iref})
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vdd pdj dc {iph}

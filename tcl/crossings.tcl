@@ -46,8 +46,11 @@ foreach {name process vdd temp passives about} $crossings {
     foreach {bench channel} $channels {
         set text [read $channel]
         puts $log "== $bench at $name\n$text"
-        if {[catch {close $channel} message]} {
-            lappend failures "$bench at $name: signoff sim failed ($message)"
+        # signoff sim exits non-zero on a missed row, so only a run that never
+        # reached its closing line counts as failed here
+        catch {close $channel}
+        if {![regexp -line {^Not a sign-off\.} $text]} {
+            lappend failures "$bench at $name: signoff sim did not finish, see build/crossings/run.log"
             set result($name,$bench) {}
             continue
         }

@@ -1,7 +1,8 @@
 CONFIG := signoff/ganlux.toml
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff
+.PHONY: bench test measure-tests signoff layout
 
 bench:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -13,3 +14,8 @@ measure-tests:
 
 signoff:
 	signoff run $(CONFIG)
+
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds build/layout/core.extblock

@@ -1,0 +1,22 @@
+ganlux core transimpedance into the gain pair
+.include spice/gain.spice
+.include spice/bias.spice
+.include benches/photodiode.inc
+.param iph=200u
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 50u
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj dc {iph} ac 1
+xcore inp hp hn sensep sensen servo ni nb pb vbg vdd 0 core
+xgain hp hn gp gn nb vcas vdd 0 gain
+xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
+
+.control
+op
+ac dec 50 1e6 10e9
+let tz = db(v(hp) - v(hn))
+meas ac tz_dbohm find tz at=100e6
+.endc
+.end

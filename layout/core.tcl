@@ -1,0 +1,339 @@
+# device sizes and nets, named as in spice/rgc.spice and spice/isolator.spice
+# MOS: w is the total width, nets are drain gate source (bodies go to the rails).
+# Resistors: nets are the two ends. Capacitors: top plate first.
+set devices {
+    xrni             rppd          {w 0.5 l 96}          {NI nif}
+    xcni             cap_cmim      {w 36.5 l 36.5}       {nif VSS}
+    xrpb             rppd          {w 0.5 l 96}          {PB pbf}
+    xcpb             cap_cmim      {w 36.5 l 36.5}       {VDD pbf}
+    xrsv             rppd          {w 0.5 l 38}          {SERVO svf}
+    xcsv             cap_cmim      {w 18.3 l 18.3}       {svf VSS}
+
+    xm1p             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XP g1p INP}
+    xr1p             rppd          {w 2 l 6.6}           {VDD XP}
+    xm2p             sg13_hv_nmos  {w 140 l 0.6 ng 14}   {g1p INP VSS}
+    xmbp             sg13_hv_pmos  {w 200 l 1 ng 20}     {g1p pbf VDD}
+    xr2p             rppd          {w 1 l 5}             {g1p r2p}
+    xc2p             cap_cmim      {w 36.5 l 36.5}       {r2p VDD}
+    xmip             sg13_hv_nmos  {w 30.4 l 2 ng 4}     {INP nif VSS}
+    xmsp             sg13_hv_nmos  {w 20 l 1 ng 2}       {INP svf sdp}
+    xrsp             rppd          {w 1 l 5.5}           {sdp scp}
+    xmcp             sg13_hv_nmos  {w 36 l 2 ng 6}       {scp nif VSS}
+
+    xm1n             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XN g1n ind}
+    xr1n             rppd          {w 2 l 6.6}           {VDD XN}
+    xm2n             sg13_hv_nmos  {w 140 l 0.6 ng 14}   {g1n ind VSS}
+    xmbn             sg13_hv_pmos  {w 200 l 1 ng 20}     {g1n pbf VDD}
+    xr2n             rppd          {w 1 l 5}             {g1n r2n}
+    xc2n             cap_cmim      {w 36.5 l 36.5}       {r2n VDD}
+    xmin             sg13_hv_nmos  {w 30.4 l 2 ng 4}     {ind nif VSS}
+    xmsn             sg13_hv_nmos  {w 20 l 1 ng 2}       {ind dark sdn}
+    xrsn             rppd          {w 1 l 5.5}           {sdn scn}
+    xmcn             sg13_hv_nmos  {w 36 l 2 ng 6}       {scn nif VSS}
+
+    xmdk             sg13_hv_pmos  {w 4 l 1 ng 1}        {dark pbf VDD}
+    xmdd             sg13_hv_nmos  {w 20 l 1 ng 2}       {dark dark sdd}
+    xrdd             rppd          {w 1 l 5.5}           {sdd scd}
+    xmcd             sg13_hv_nmos  {w 36 l 2 ng 6}       {scd nif VSS}
+    xcdk             cap_cmim      {w 18.3 l 18.3}       {dark VSS}
+
+    xrpd             rsil          {w 2 l 2}             {ind pdn}
+    xcpd             cap_cmim      {w 18.3 l 18.3}       {VDD pdn}
+    xcpad            cap_cmim      {w 8.2 l 8.2}         {ind VSS}
+
+    xrtp             rppd          {w 0.5 l 38}          {XP SENSEP}
+    xctp             cap_cmim      {w 18.3 l 18.3}       {SENSEP VSS}
+    xrtn             rppd          {w 0.5 l 38}          {XN SENSEN}
+    xctn             cap_cmim      {w 18.3 l 18.3}       {SENSEN VSS}
+
+    xisolatorp.xmf   sg13_hv_nmos  {w 100 l 0.45 ng 10}  {VDD XP srcp}
+    xisolatorp.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {srcp NB VSS}
+    xisolatorp.xcc   cap_cmim      {w 73 l 73}           {HP srcp}
+    xisolatorp.xrb   rppd          {w 0.5 l 12.6}        {HP VBG}
+
+    xisolatorn.xmf   sg13_hv_nmos  {w 100 l 0.45 ng 10}  {VDD XN srcn}
+    xisolatorn.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {srcn NB VSS}
+    xisolatorn.xcc   cap_cmim      {w 73 l 73}           {HN srcn}
+    xisolatorn.xrb   rppd          {w 0.5 l 12.6}        {HN VBG}
+}
+
+# matched devices are drawn as equal pieces, interdigitated with the other half
+set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
+
+# device row, left to right; the centre is mirrored about its middle with the halves swapped
+set centre {
+    dummy:xm2p xm2p xm2n xm2p xm2n xm2p xm2n xm2p dummy:xm2p
+    dummy:xr1p xr1p xr1n dummy:xr1p
+    dummy:xm1p xm1p xm1n xm1p xm1n xm1p xm1n dummy:xm1p
+    dummy:xr1p xr1p xr1n dummy:xr1p
+    dummy:xm2n xm2n xm2p xm2n xm2p xm2n xm2p xm2n dummy:xm2n
+}
+set row [list \
+    xrni xrsv xmcp xrsp xmsp xmip xr2p xmbp xrtp \
+    xisolatorp.xrb xisolatorp.xms xisolatorp.xmf \
+    {*}$centre \
+    xisolatorn.xmf xisolatorn.xms xisolatorn.xrb \
+    xrtn xmbn xr2n xmin xmsn xrsn xmcn \
+    xrpd xmdd xrdd xmcd xmdk xrpb]
+
+# capacitor row above the wiring channel, mirrored likewise
+set caps {
+    xcni xcsv xc2p xctp xisolatorp.xcc xisolatorn.xcc xctn xc2n xcpad xcpd xcdk xcpb
+}
+
+# channel tracks, bottom up; the rails are wider
+set tracks {
+    XP XN INP ind g1p g1n srcp srcn VSS
+    nif pbf svf r2p r2n sdp scp sdn scn dark sdd scd pdn
+    SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
+}
+set wide {VDD 2.0 VSS 2.0}
+set ports {INP HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
+
+set gap 2.0
+set track_pitch 1.2
+set stub 0.3
+
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a square via of the given layer centred on a point
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# landing: a net reached at x, y from below on metal3 or from above on metal5 or topmetal1
+set landings {}
+proc land {net x y layer} {
+    global landings
+    lappend landings [list $net $x $y $layer]
+}
+
+proc place {name kind size x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    switch $kind {
+        sg13_hv_nmos - sg13_hv_pmos {
+            set nf [dict get $size ng]
+            magic::gencell sg13g2::$kind $name w [expr {[dict get $size w] / $nf}] \
+                l [dict get $size l] nf $nf guard 1 viasrc 0 viadrn 0
+        }
+        rppd - rsil {
+            magic::gencell sg13g2::$kind $name w [dict get $size w] l [dict get $size l] bar 0 guard 0
+        }
+        cap_cmim {
+            magic::gencell sg13g2::$kind $name w [dict get $size w] l [dict get $size l] wmax 75 lmax 75
+        }
+    }
+    select cell $name
+    move to [um $x] [um $y]
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+proc wire_mos {kind size nets bbox} {
+    lassign $bbox x1 y1 x2 y2
+    lassign $nets drain gate source
+    set nf [dict get $size ng]
+    set finger [expr {[dict get $size w] / $nf}]
+    set pitch [expr {[dict get $size l] + 0.38}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set left [expr {$cx - $nf * $pitch / 2.0}]
+    set right [expr {$cx + $nf * $pitch / 2.0}]
+    set strip [expr {$finger / 2.0 - 0.07}]
+
+    # gate pads joined on metal2, top and bottom
+    foreach side {1 -1} {
+        set yg [expr {$cy + $side * ($finger / 2.0 + 0.22)}]
+        rect metal2 [expr {$left - 0.19}] [expr {$yg - 0.145}] [expr {$right + 0.19}] [expr {$yg + 0.145}]
+    }
+
+    # drain bar in the upper half, source bar in the lower half
+    set top [expr {$cy + $strip - 0.1}]
+    set bottom [expr {$cy - $strip + 0.1}]
+    rect metal2 [expr {$left - 0.1}] [expr {$cy + 0.15}] [expr {$right + 0.1}] $top
+    rect metal2 [expr {$left - 0.1}] $bottom [expr {$right + 0.1}] [expr {$cy - 0.15}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$left + $i * $pitch}]
+        if {$i % 2 == 0} {
+            rect via1 [expr {$xs - 0.1}] [expr {$cy + 0.21}] [expr {$xs + 0.1}] [expr {$top - 0.06}]
+        } else {
+            rect via1 [expr {$xs - 0.1}] [expr {$bottom + 0.06}] [expr {$xs + 0.1}] [expr {$cy - 0.21}]
+        }
+    }
+
+    # stubs from the bars
+    set yd [expr {($cy + 0.15 + $top) / 2.0}]
+    set ys [expr {($bottom + $cy - 0.15) / 2.0}]
+    set yg [expr {$cy + $finger / 2.0 + 0.22}]
+    set xg [expr {($left + $right) / 2.0}]
+    via via2 $left $yd
+    land $drain $left $yd metal3
+    via via2 $xg $yg
+    land $gate $xg $yg metal3
+    via via2 $right $ys
+    land $source $right $ys metal3
+
+    # body from the guard ring's top edge
+    set ring [expr {$cy + $finger / 2.0 + 0.51}]
+    set xb [expr {$right + 0.79}]
+    rect metal1 [expr {$xb - 0.25}] $ring [expr {$xb + 0.25}] [expr {$ring + 0.66}]
+    via via1 $xb [expr {$ring + 0.41}]
+    rect metal2 [expr {$xb - 0.25}] [expr {$ring + 0.16}] [expr {$xb + 0.25}] [expr {$ring + 0.66}]
+    via via2 $xb [expr {$ring + 0.41}]
+    land [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] $xb [expr {$ring + 0.41}] metal3
+}
+
+proc wire_resistor {kind nets bbox} {
+    lassign $bbox x1 y1 x2 y2
+    lassign $nets one two
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set inset [expr {$kind eq "rsil" ? 0.15 : 0.19}]
+    set yt [expr {$y2 - $inset}]
+    set yb [expr {$y1 + $inset}]
+    rect metal2 [expr {$cx - 0.25}] [expr {$yt - 0.25}] [expr {$cx + 0.25}] [expr {$yt + 0.25}]
+    via via2 $cx $yt
+    land $one $cx $yt metal3
+
+    # the lower end turns right on metal2 to clear the upper end's stub
+    set xr [expr {$x2 + 0.8}]
+    rect metal2 [expr {$cx - 0.25}] [expr {$yb - 0.25}] [expr {$xr + 0.25}] [expr {$yb + 0.25}]
+    via via2 $xr $yb
+    land $two $xr $yb metal3
+}
+
+proc wire_cap {nets bbox} {
+    lassign $bbox x1 y1 x2 y2
+    lassign $nets top bottom
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set quarter [expr {($x2 - $x1) / 4.0}]
+    land $bottom [expr {$cx - $quarter}] $y1 metal5
+    land $top [expr {$cx + $quarter}] [expr {$y1 + 1.5}] metal6
+}
+
+load core
+snap internal
+
+# expand the matched pieces
+set sized [dict create]
+set wired [dict create]
+foreach {name kind size nets} $devices {
+    set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
+    set each $size
+    foreach key {w ng} {
+        if {[dict exists $size $key]} {
+            dict set each $key [expr {[dict get $size $key] / $count}]
+        }
+    }
+    dict set sized $name [list $kind $each $nets]
+}
+
+# device row
+set x 0.0
+set serial 0
+set extblock {}
+foreach entry $row {
+    if {[string match dummy:* $entry]} {
+        lassign [dict get $sized [string range $entry 6 end]] kind size nets
+        set nets [lrepeat [llength $nets] VSS]
+    } else {
+        lassign [dict get $sized $entry] kind size nets
+    }
+    set name [string map {. _ : _} $entry]_[incr serial]
+    set bbox [place $name $kind $size $x 0.0]
+    switch $kind {
+        sg13_hv_nmos - sg13_hv_pmos { wire_mos $kind $size $nets $bbox }
+        rppd - rsil {
+            wire_resistor $kind $nets $bbox
+            if {$kind eq "rppd"} { lappend extblock $bbox }
+        }
+    }
+    set x [expr {[lindex $bbox 2] + $gap + ($kind in {rppd rsil} ? 1.2 : 0.0)}]
+    if {$kind eq "sg13_hv_pmos"} { set x [expr {$x + 1.0}] }
+}
+set row_width $x
+
+# channel above the tallest device
+select top cell
+set channel [expr {[lindex [box values] 3] + 3.0}]
+set level $channel
+set track_y [dict create]
+foreach net $tracks {
+    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.6}]
+    dict set track_y $net [list [expr {$level + $width / 2.0}] $width]
+    set level [expr {$level + $width + $track_pitch - 0.6}]
+}
+set channel_top $level
+
+# capacitor row above the channel, centred on the device row
+set span 0.0
+foreach entry $caps {
+    lassign [dict get $sized $entry] kind size nets
+    set span [expr {$span + [dict get $size w] + 1.2 + 2 * $gap}]
+}
+set x [expr {($row_width - $span) / 2.0}]
+set y [expr {$channel_top + 6.0}]
+foreach entry $caps {
+    lassign [dict get $sized $entry] kind size nets
+    set name [string map {. _} $entry]_[incr serial]
+    set bbox [place $name $kind $size $x $y]
+    wire_cap $nets $bbox
+    set x [expr {[lindex $bbox 2] + 2 * $gap}]
+}
+
+# stubs and tracks
+set ends [dict create]
+foreach landing $landings {
+    lassign $landing net x y layer
+    if {![dict exists $track_y $net]} { error "no track for net $net" }
+    lassign [dict get $track_y $net] yt width
+    switch $layer {
+        metal3 {
+            rect metal3 [expr {$x - $stub / 2}] [expr {$y - 0.15}] [expr {$x + $stub / 2}] [expr {$yt + 0.15}]
+            via via3 $x $yt
+        }
+        metal5 {
+            rect metal5 [expr {$x - 0.5}] [expr {$yt - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            via via4 $x $yt
+        }
+        metal6 {
+            rect metal6 [expr {$x - 1.0}] [expr {$yt - 1.0}] [expr {$x + 1.0}] $y
+            via via5 $x $yt 0.31
+            via via4 $x $yt
+        }
+    }
+    if {[dict exists $ends $net]} {
+        lassign [dict get $ends $net] low high
+        dict set ends $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set ends $net [list $x $x]
+    }
+}
+dict for {net span} $ends {
+    lassign $span low high
+    lassign [dict get $track_y $net] yt width
+    rect metal4 [expr {$low - 0.5}] [expr {$yt - $width / 2}] [expr {$high + 0.5}] [expr {$yt + $width / 2}]
+}
+
+# port labels on the tracks
+foreach port $ports {
+    lassign [dict get $ends $port] low high
+    lassign [dict get $track_y $port] yt width
+    box [um $low] [um $yt] [um $low] [um $yt]
+    label $port c metal4
+}
+
+# rppd needs EXTBlock, which Magic leaves out; the build adds it over these boxes
+set out [open build/layout/core.extblock w]
+foreach bbox $extblock { puts $out $bbox }
+close $out
+
+select top cell
+gds write build/layout/core.gds
+quit -noprompt

@@ -60,20 +60,22 @@ set devices {
 # matched devices are drawn as equal pieces, interdigitated with the other half
 set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 
-# device row, left to right; the centre is mirrored about its middle with the halves swapped
+# device row, left to right. Each matched group is mirrored about the middle
+# of the row with the halves swapped. The followers sit between the booster
+# arrays and the M1 and R1 array, which keeps XP and XN short.
+set boosters_left {dummy:xm2p xm2p xm2n xm2p xm2n xm2p xm2n xm2p dummy:xm2p}
+set boosters_right {dummy:xm2n xm2n xm2p xm2n xm2p xm2n xm2p xm2n dummy:xm2n}
 set centre {
-    dummy:xm2p xm2p xm2n xm2p xm2n xm2p xm2n xm2p dummy:xm2p
     dummy:xr1p xr1p xr1n dummy:xr1p
     dummy:xm1p xm1p xm1n xm1p xm1n xm1p xm1n dummy:xm1p
     dummy:xr1p xr1p xr1n dummy:xr1p
-    dummy:xm2n xm2n xm2p xm2n xm2p xm2n xm2p xm2n dummy:xm2n
 }
 set row [list \
-    xrni xrsv xmcp xrsp xmsp xmip xr2p xmbp xrtp \
-    xisolatorp.xrb xisolatorp.xms xisolatorp.xmf \
+    xrni xrsv xmbp xr2p xmcp xrsp xmsp xmip {*}$boosters_left \
+    xisolatorp.xrb xisolatorp.xms xisolatorp.xmf xrtp \
     {*}$centre \
-    xisolatorn.xmf xisolatorn.xms xisolatorn.xrb \
-    xrtn xmbn xr2n xmin xmsn xrsn xmcn \
+    xrtn xisolatorn.xmf xisolatorn.xms xisolatorn.xrb \
+    {*}$boosters_right xmin xmsn xrsn xmcn xr2n xmbn \
     xrpd xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel, mirrored likewise
@@ -87,7 +89,7 @@ set tracks {
     nif pbf svf r2p r2n sdp scp sdn scn dark sdd scd pdn
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
-set wide {VDD 2.0 VSS 2.0}
+set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}
 set ports {INP HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
 
 set gap 2.0
@@ -128,6 +130,10 @@ proc place {name kind size x y} {
             magic::gencell sg13g2::$kind $name w [dict get $size w] l [dict get $size l] wmax 75 lmax 75
         }
     }
+    return [move_cell $name $x $y]
+}
+
+proc move_cell {name x y} {
     select cell $name
     move to [um $x] [um $y]
     select cell $name
@@ -234,7 +240,7 @@ foreach {name kind size nets} $devices {
     dict set sized $name [list $kind $each $nets]
 }
 
-# device row
+# device row, hung from its top edge so that the stubs into the channel stay short
 set x 0.0
 set serial 0
 set extblock {}
@@ -247,6 +253,7 @@ foreach entry $row {
     }
     set name [string map {. _ : _} $entry]_[incr serial]
     set bbox [place $name $kind $size $x 0.0]
+    set bbox [move_cell $name $x [expr {[lindex $bbox 1] - [lindex $bbox 3]}]]
     switch $kind {
         sg13_hv_nmos - sg13_hv_pmos { wire_mos $kind $size $nets $bbox }
         rppd - rsil {

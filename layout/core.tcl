@@ -63,13 +63,32 @@ set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 # device row, left to right. Each matched group is mirrored about the middle
 # of the row with the halves swapped. The followers sit between the booster
 # arrays and the M1 and R1 array, which keeps XP and XN short.
-set boosters_left {dummy:xm2p xm2p xm2n xm2p xm2n xm2p xm2n xm2p dummy:xm2p}
-set boosters_right {dummy:xm2n xm2n xm2p xm2n xm2p xm2n xm2p xm2n dummy:xm2n}
-set centre {
-    dummy:xr1p xr1p xr1n dummy:xr1p
-    dummy:xm1p xm1p xm1n xm1p xm1n xm1p xm1n dummy:xm1p
-    dummy:xr1p xr1p xr1n dummy:xr1p
+proc interleave {a b count} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend out [expr {$i % 2 ? $b : $a}]
+    }
+    return $out
 }
+
+proc swapped {group a b} {
+    set out {}
+    foreach name [lreverse $group] {
+        lappend out [expr {$name eq $a ? $b : $name eq $b ? $a : $name}]
+    }
+    return $out
+}
+
+proc framed {group dummy} {
+    list dummy:$dummy {*}$group dummy:$dummy
+}
+
+set m2 [interleave xm2p xm2n [dict get $pieces xm2p]]
+set r1 [interleave xr1p xr1n [dict get $pieces xr1p]]
+set m1 [interleave xm1p xm1n [expr {2 * [dict get $pieces xm1p]}]]
+set boosters_left [framed $m2 xm2p]
+set boosters_right [framed [swapped $m2 xm2p xm2n] xm2n]
+set centre [list {*}[framed $r1 xr1p] {*}[framed $m1 xm1p] {*}[framed [swapped $r1 xr1p xr1n] xr1p]]
 set row [list \
     xrni xrsv xmbp xr2p xmcp xrsp xmsp xmip {*}$boosters_left \
     xisolatorp.xrb xisolatorp.xms xisolatorp.xmf xrtp \
@@ -231,6 +250,9 @@ set sized [dict create]
 set wired [dict create]
 foreach {name kind size nets} $devices {
     set count [expr {[dict exists $pieces $name] ? [dict get $pieces $name] : 1}]
+    if {[dict exists $size ng] && [dict get $size ng] % $count} {
+        error "$name: $count pieces do not share [dict get $size ng] fingers"
+    }
     set each $size
     foreach key {w ng} {
         if {[dict exists $size $key]} {

@@ -15,9 +15,13 @@ measure-tests:
 signoff:
 	signoff run $(CONFIG)
 
+# Magic reports an error in its script and still exits with 0, so the build
+# starts from no GDS and fails on any error in the log.
 layout:
 	mkdir -p build/layout
-	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1
+	rm -f build/layout/core.gds build/layout/core.extblock
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	! grep -i '^error' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds build/layout/core.extblock
 
 layout-png: layout

@@ -1,18 +1,33 @@
 CONFIG := signoff/ganlux.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff crossings
+.PHONY: bench test measure-tests signoff layout layout-png crossings
 
 bench:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
-test: measure-tests signoff
+test: measure-tests layout signoff
 
 measure-tests:
 	tclsh tests/all.tcl
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs even when an earlier one fails
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Magic reports an error in its script and still exits with 0, so the build
+# starts from no GDS and fails on any error in the log.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds build/layout/core.extblock
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	! grep -i '^error' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds build/layout/core.extblock
+
+layout-png: layout
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
 
 crossings:
 	tclsh tcl/crossings.tcl

@@ -52,3 +52,18 @@ Bench faults
 ------------
 
 The first photodiode include also carried the output loads, which left OUTP floating at DC in the RGC bench. The loads are now a separate include. In ngspice, ``ac lin 2`` between two frequencies returned one point, so the IM3 bench sweeps three points from 500 to 520 MHz. Plot numbers are shared between analyses, so ``setplot noise1`` failed after earlier analyses and the noise benches use ``setplot previous``. Tcl's ``expr`` reads a number with a leading zero as octal, so the measurement reader parses numbers with ``scan``.
+
+XP wire of the first core layout
+--------------------------------
+
+The first floorplan lined the devices up by their bottom edges under the bus channel. The 96 um filter resistors set the channel height, so every connection up to the buses was about 100 um long and XP carried 97 fF of wiring. Hanging the row from its top edge, moving the followers and the sense resistor beside the M1 and R1 group and narrowing the XP and XN buses brought XP to 41 fF.
+
+Metal2 spacing inside the drawn transistors
+-------------------------------------------
+
+The drain and source bars drawn over each transistor came within 0.195 um of the kit's gate-contact bars and broke M2.b and M2.e. The bars now stop 0.245 um short of them.
+
+Stale layout after a script error
+---------------------------------
+
+Magic reports an error in its script and still exits with 0, so a broken layout script left the previous GDS in place and the checks ran on an old drawing. ``make layout`` now deletes the GDS first, runs Magic with no input and fails on any error line in its log.

@@ -60,9 +60,16 @@ set devices {
 # matched devices are drawn as equal pieces, interdigitated with the other half
 set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 
-# device row, left to right. Each matched group is mirrored about the middle
-# of the row with the halves swapped. The followers sit between the booster
-# arrays and the M1 and R1 array, which keeps XP and XN short.
+# Resistors longer than this are drawn as series pieces in a serpentine, which
+# netgen merges back into one, so that they stay within the MOS row height.
+# The pieces are whole microns long, because the comparison drops the fraction
+# of each piece's length and the total then misses the schematic.
+set fold_length 13.0
+
+# device row, left to right. M1 and R1 are interdigitated across the middle
+# of the row and mirrored with the halves swapped. Each booster sits on the
+# far side of the other half's follower, so that INP and XP leave the middle
+# on opposite sides, and the bias devices and long filters go to the ends.
 proc interleave {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {
@@ -83,23 +90,22 @@ proc framed {group dummy} {
     list dummy:$dummy {*}$group dummy:$dummy
 }
 
-set m2 [interleave xm2p xm2n [dict get $pieces xm2p]]
 set r1 [interleave xr1p xr1n [dict get $pieces xr1p]]
 set m1 [interleave xm1p xm1n [expr {2 * [dict get $pieces xm1p]}]]
-set boosters_left [framed $m2 xm2p]
-set boosters_right [framed [swapped $m2 xm2p xm2n] xm2n]
 set centre [list {*}[framed $r1 xr1p] {*}[framed $m1 xm1p] {*}[framed [swapped $r1 xr1p xr1n] xr1p]]
+set boosters_p [framed [lrepeat [dict get $pieces xm2p] xm2p] xm2p]
+set boosters_n [framed [lrepeat [dict get $pieces xm2n] xm2n] xm2n]
 set row [list \
-    xrni xrsv xmbp xr2p xmcp xrsp xmsp xmip {*}$boosters_left \
-    xisolatorp.xrb xisolatorp.xms xisolatorp.xmf xrtp \
+    xrni xrsv xisolatorn.xms xmcp xrsp xmbp xr2p xmsp xmip {*}$boosters_p \
+    xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$centre \
-    xrtn xisolatorn.xmf xisolatorn.xms xisolatorn.xrb \
-    {*}$boosters_right xmin xmsn xrsn xmcn xr2n xmbn \
-    xrpd xmdd xrdd xmcd xmdk xrpb]
+    xrtp xisolatorp.xmf xisolatorp.xrb \
+    {*}$boosters_n xmin xmsn xrpd xr2n xmbn xrsn xmcn \
+    xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel, mirrored likewise
 set caps {
-    xcni xcsv xc2p xctp xisolatorp.xcc xisolatorn.xcc xctn xc2n xcpad xcpd xcdk xcpb
+    xcni xcsv xc2p xctn xisolatorn.xcc xisolatorp.xcc xctp xc2n xcpad xcpd xcdk xcpb
 }
 
 # channel tracks, bottom up; the rails are wider
@@ -215,22 +221,43 @@ proc wire_mos {kind size nets bbox} {
     land [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] $xb [expr {$ring + 0.41}] metal3
 }
 
-proc wire_resistor {kind nets bbox} {
-    lassign $bbox x1 y1 x2 y2
+# a resistor drawn as series pieces side by side, joined alternately at the
+# bottom and the top; a single piece is the plain case
+proc wire_resistor {kind nets boxes} {
     lassign $nets one two
-    set cx [expr {($x1 + $x2) / 2.0}]
     set inset [expr {$kind eq "rsil" ? 0.15 : 0.19}]
-    set yt [expr {$y2 - $inset}]
-    set yb [expr {$y1 + $inset}]
+    set ends {}
+    foreach bbox $boxes {
+        lassign $bbox x1 y1 x2 y2
+        lappend ends [list [expr {($x1 + $x2) / 2.0}] [expr {$y2 - $inset}] [expr {$y1 + $inset}] $x2]
+    }
+
+    lassign [lindex $ends 0] cx yt
     rect metal2 [expr {$cx - 0.25}] [expr {$yt - 0.25}] [expr {$cx + 0.25}] [expr {$yt + 0.25}]
     via via2 $cx $yt
     land $one $cx $yt metal3
 
-    # the lower end turns right on metal2 to clear the upper end's stub
-    set xr [expr {$x2 + 0.8}]
-    rect metal2 [expr {$cx - 0.25}] [expr {$yb - 0.25}] [expr {$xr + 0.25}] [expr {$yb + 0.25}]
-    via via2 $xr $yb
-    land $two $xr $yb metal3
+    # jumpers
+    set last [expr {[llength $ends] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        lassign [lindex $ends $i] xa ta ba
+        lassign [lindex $ends [expr {$i + 1}]] xb tb bb
+        set y [expr {$i % 2 ? $ta : $ba}]
+        rect metal2 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+    }
+
+    lassign [lindex $ends $last] cx yt yb x2
+    if {$last % 2} {
+        rect metal2 [expr {$cx - 0.25}] [expr {$yt - 0.25}] [expr {$cx + 0.25}] [expr {$yt + 0.25}]
+        via via2 $cx $yt
+        land $two $cx $yt metal3
+    } else {
+        # the lower end turns right on metal2 to clear the upper end's stub
+        set xr [expr {$x2 + 0.8}]
+        rect metal2 [expr {$cx - 0.25}] [expr {$yb - 0.25}] [expr {$xr + 0.25}] [expr {$yb + 0.25}]
+        via via2 $xr $yb
+        land $two $xr $yb metal3
+    }
 }
 
 proc wire_cap {nets bbox} {
@@ -259,7 +286,20 @@ foreach {name kind size nets} $devices {
             dict set each $key [expr {[dict get $size $key] / $count}]
         }
     }
-    dict set sized $name [list $kind $each $nets]
+    set lengths {}
+    if {$kind in {rppd rsil}} {
+        set length [dict get $size l]
+        set folds [expr {int(ceil($length / $fold_length))}]
+        set whole [expr {int($length / $folds)}]
+        if {$folds == 1} { set whole $length }
+        for {set i 1} {$i < $folds} {incr i} {
+            set piece [expr {$length - $whole * ($folds - $i) > $whole * 1.0 ? $whole + 1 : $whole}]
+            lappend lengths $piece
+            set length [expr {$length - $piece}]
+        }
+        lappend lengths [expr {round($length * 1000) / 1000.0}]
+    }
+    dict set sized $name [list $kind $each $nets $lengths]
 }
 
 # device row, hung from its top edge so that the stubs into the channel stay short
@@ -268,23 +308,27 @@ set serial 0
 set extblock {}
 foreach entry $row {
     if {[string match dummy:* $entry]} {
-        lassign [dict get $sized [string range $entry 6 end]] kind size nets
+        lassign [dict get $sized [string range $entry 6 end]] kind size nets lengths
         set nets [lrepeat [llength $nets] VSS]
     } else {
-        lassign [dict get $sized $entry] kind size nets
+        lassign [dict get $sized $entry] kind size nets lengths
     }
-    set name [string map {. _ : _} $entry]_[incr serial]
-    set bbox [place $name $kind $size $x 0.0]
-    set bbox [move_cell $name $x [expr {[lindex $bbox 1] - [lindex $bbox 3]}]]
+    set boxes {}
+    if {$lengths eq ""} { set lengths [list {}] }
+    foreach length $lengths {
+        if {$length ne ""} { dict set size l $length }
+        set name [string map {. _ : _} $entry]_[incr serial]
+        set bbox [place $name $kind $size $x 0.0]
+        set bbox [move_cell $name $x [expr {[lindex $bbox 1] - [lindex $bbox 3]}]]
+        lappend boxes $bbox
+        if {$kind eq "rppd"} { lappend extblock $bbox }
+        set x [expr {[lindex $bbox 2] + $gap + ($kind in {rppd rsil} ? 1.2 : 0.0)}]
+        if {$kind eq "sg13_hv_pmos"} { set x [expr {$x + 1.0}] }
+    }
     switch $kind {
         sg13_hv_nmos - sg13_hv_pmos { wire_mos $kind $size $nets $bbox }
-        rppd - rsil {
-            wire_resistor $kind $nets $bbox
-            if {$kind eq "rppd"} { lappend extblock $bbox }
-        }
+        rppd - rsil { wire_resistor $kind $nets $boxes }
     }
-    set x [expr {[lindex $bbox 2] + $gap + ($kind in {rppd rsil} ? 1.2 : 0.0)}]
-    if {$kind eq "sg13_hv_pmos"} { set x [expr {$x + 1.0}] }
 }
 set row_width $x
 

@@ -115,6 +115,10 @@ set tracks {
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
 set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}
+
+# the nets that set the bandwidth and the noise keep a wider space above them
+set spaced {XP XN INP ind g1p g1n HP HN}
+set spaced_pitch 2.4
 set ports {INP HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
 
 set gap 2.0
@@ -185,9 +189,10 @@ proc wire_mos {kind size nets bbox} {
         rect metal2 [expr {$left - 0.19}] [expr {$yg - 0.145}] [expr {$right + 0.19}] [expr {$yg + 0.145}]
     }
 
-    # drain bar in the upper half, source bar in the lower half
-    set top [expr {$cy + $strip - 0.1}]
-    set bottom [expr {$cy - $strip + 0.1}]
+    # Drain bar in the upper half, source bar in the lower half. The bars stop
+    # 0.7 um short of the gate pads, which cuts the gate to drain wiring capacitance.
+    set top [expr {$cy + $strip - 0.6}]
+    set bottom [expr {$cy - $strip + 0.6}]
     rect metal2 [expr {$left - 0.1}] [expr {$cy + 0.15}] [expr {$right + 0.1}] $top
     rect metal2 [expr {$left - 0.1}] $bottom [expr {$right + 0.1}] [expr {$cy - 0.15}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -340,7 +345,8 @@ set track_y [dict create]
 foreach net $tracks {
     set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.6}]
     dict set track_y $net [list [expr {$level + $width / 2.0}] $width]
-    set level [expr {$level + $width + $track_pitch - 0.6}]
+    set pitch [expr {$net in $spaced ? $spaced_pitch : $track_pitch}]
+    set level [expr {$level + $width + $pitch - 0.6}]
 }
 set channel_top $level
 

@@ -48,6 +48,11 @@ Follower sinks above their current
 
 The NB unit is matched to the tails with its drain near 0.6 V, but the follower sinks sit near 1.5 V and draw 2.2 to 2.36 mA instead of 2 mA at L of 0.5 um. This is not mended yet. A longer sink or a cascoded sink in the isolator would fix it.
 
+Folded resistor lengths
+-----------------------
+
+The 38 um sense and servo filter resistors were first folded into three pieces of 12.667 um and then four of 9.5 um. LVS reported 36 um in the layout both times, although the extracted netlist gave 38 um, because the comparison drops the fraction of each series piece's length. The layout script now cuts a folded resistor into whole-micron pieces (13, 13 and 12 um), which match.
+
 Bench faults
 ------------
 

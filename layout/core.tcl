@@ -57,7 +57,7 @@ set devices {
     xisolatorn.xrb   rppd          {w 0.5 l 12.6}        {HN VBG}
 }
 
-# matched devices are drawn as equal pieces, interdigitated with the other half
+# matched devices are drawn as equal pieces framed by dummies
 set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
@@ -66,10 +66,12 @@ set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 # of each piece's length and the total then misses the schematic.
 set fold_length 13.0
 
-# device row, left to right. M1 and R1 are interdigitated across the middle
-# of the row and mirrored with the halves swapped. Each booster sits on the
-# far side of the other half's follower, so that INP and XP leave the middle
-# on opposite sides, and the bias devices and long filters go to the ends.
+# Device row, left to right. M1 and R1 are interdigitated across the middle
+# of the row and mirrored with the halves swapped. Each booster sits whole on
+# the far side of the other half's follower, so that INP and XP leave the
+# middle on opposite sides. The boosters need no interdigitation, because the
+# sinks set the M1 currents and an M2 offset only moves INP and ind. The bias
+# devices and the long filters go to the ends.
 proc interleave {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {

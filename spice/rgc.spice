@@ -10,12 +10,13 @@ xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 
 * signal half
 xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up
-xr1p VDD XP VSS rppd w=2u l=6.6u                        $ R1 0.9 kOhm sets the 59 dBOhm share
-xm2p g1p INP VSS VSS sg13_hv_nmos w=140u l=0.6u ng=14   $ booster, Vgs near 0.85 V at 1 mA, gm set by its noise into C_in
-xmbp g1p pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20     $ booster source, 10 PB units, 1 mA
-xr2p g1p r2p VSS rppd w=1u l=5u                         $ R2 about 1.4 kOhm, booster AC gain for 1.6 dB peaking at most
-xc2p r2p VDD cap_cmim w=36.5u l=36.5u                   $ 2 pF blocks R2 at DC so PB alone sets the booster current
-xmip INP nif VSS VSS sg13_hv_nmos w=30.4u l=2u ng=4      $ INP sink, 7.6 NI units, 380 uA at high overdrive for low noise
+xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the 59 dBOhm share
+xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10   $ booster, 1 to 1.9 mA, width at the noise optimum against the 0.6 pF photodiode
+xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB units, 0.5 mA floor under R2
+* R2 returns to VDD and carries about half the booster current, because per mA it makes half the
+* noise of a PMOS source; the PMOS floor holds the booster current within 2x over the supply range.
+xr2p VDD g1p VSS rppd w=1u l=5.5u                        $ R2 1.5 kOhm, booster gain for 1.2 dB peaking at tt and half the booster current
+xrip INP VSS VSS rppd w=2u l=17.7u                      $ INP sink 2.34 kOhm, 0.4 mA with half the noise of a MOS sink
 
 * servo sink, degenerated and capped
 xmsp INP svf sdp VSS sg13_hv_nmos w=20u l=1u ng=2        $ servo sink, 20 uA dark to 220 uA full light
@@ -23,18 +24,19 @@ xrsp sdp scp VSS rppd w=1u l=5.5u                        $ 1.5 kOhm degeneration
 xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limits the sink near 450 uA
 
 * dummy half
-xm1n XN g1n ind VSS sg13_hv_nmos w=30u l=0.6u ng=6
-xr1n VDD XN VSS rppd w=2u l=6.6u
-xm2n g1n ind VSS VSS sg13_hv_nmos w=140u l=0.6u ng=14
+* Every device of the dummy half and its photodiode copy is twice the signal half, which halves
+* its noise power at the output while the levels and the supply coupling stay matched.
+xm1n XN g1n ind VSS sg13_hv_nmos w=60u l=0.6u ng=12    $ twice xm1p
+xr1n VDD XN VSS rppd w=4u l=6.8u                        $ half of R1, so XN sits at the XP level
+xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 xmbn g1n pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20
-xr2n g1n r2n VSS rppd w=1u l=5u
-xc2n r2n VDD cap_cmim w=36.5u l=36.5u
-xmin ind nif VSS VSS sg13_hv_nmos w=30.4u l=2u ng=4
+xr2n VDD g1n VSS rppd w=2u l=5.5u
+xrin ind VSS VSS rppd w=4u l=17.7u
 
-* replica servo sink at the dark floor
-xmsn ind dark sdn VSS sg13_hv_nmos w=20u l=1u ng=2
-xrsn sdn scn VSS rppd w=1u l=5.5u
-xmcn scn nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6
+* replica servo sink at twice the dark floor
+xmsn ind dark sdn VSS sg13_hv_nmos w=40u l=1u ng=4
+xrsn sdn scn VSS rppd w=2u l=5.5u
+xmcn scn nif VSS VSS sg13_hv_nmos w=72u l=2u ng=12
 
 * dark level from a 20 uA diode copy of the servo sink
 xmdk dark pbf VDD VDD sg13_hv_pmos w=4u l=1u ng=1       $ one fifth of a PB unit, 20 uA
@@ -44,9 +46,9 @@ xmcd scd nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6
 xcdk dark VSS cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
 
 * dummy photodiode network
-xrpd ind pdn VSS rsil w=2u l=2u                         $ 10 Ohm series resistance
-xcpd VDD pdn cap_cmim w=18.3u l=18.3u                   $ 0.5 pF junction copy, returned to VDD as the diode is
-xcpad ind VSS cap_cmim w=8.2u l=8.2u                    $ 0.1 pF pad copy
+xrpd ind pdn VSS rsil w=4u l=2u                         $ 5 Ohm, half the series resistance
+xcpd VDD pdn cap_cmim w=25.9u l=25.9u                   $ 1 pF, twice the junction, returned to VDD as the diode is
+xcpad ind VSS cap_cmim w=11.6u l=11.6u                  $ 0.2 pF, twice the pad
 
 * sense taps
 xrtp XP SENSEP VSS rppd w=0.5u l=38u                    $ 20 kOhm, 16 MHz with 0.5 pF

@@ -13,12 +13,30 @@ xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 
+* copies of the servo sink stack of spice/rgc.spice, one on the sink's gate and one with its gate at the rail
+ecopydrain copydrain 0 inp 0 1
+ecopygate copygate 0 xrgc.svf 0 1
+xcopysink copydrain copygate copysource 0 sg13_hv_nmos w=40u l=1u ng=4
+xcopydegeneration copysource copycap 0 rppd w=1u l=4.4u
+xcopycap copycap ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
+erailsense raildrain 0 inp 0 1
+vrailsense raildrain railsense 0
+xrailsink railsense vdd railsource 0 sg13_hv_nmos w=40u l=1u ng=4
+xraildegeneration railsource railcap 0 rppd w=1u l=4.4u
+xrailcap railcap ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
+
 .control
 op
 let inp_v = v(inp)
 let xp_v = v(xp)
 let servo_v = v(servo)
 print inp_v xp_v servo_v
+
+* servo sink headroom and its current with SERVO at the rail
+let sink_ua = -i(ecopydrain) * 1e6
+let sink_headroom_v = v(copydrain) - v(copysource) - @n.xcopysink.nsg13_hv_nmos[vdss]
+let sink_rail_ua = i(vrailsense) * 1e6
+print sink_ua sink_headroom_v sink_rail_ua
 
 * transimpedance, input impedance and peaking
 ac dec 50 1e6 10e9

@@ -19,8 +19,8 @@ xr2p VDD g1p VSS rppd w=1u l=5.5u                        $ R2 1.5 kOhm, booster 
 xrip INP VSS VSS rppd w=2u l=17.7u                      $ INP sink 2.34 kOhm, 0.4 mA with half the noise of a MOS sink
 
 * servo sink, degenerated and capped
-xmsp INP svf sdp VSS sg13_hv_nmos w=20u l=1u ng=2        $ servo sink, 20 uA dark to 220 uA full light
-xrsp sdp scp VSS rppd w=1u l=5.5u                        $ 1.5 kOhm degeneration keeps gm within 2x over light
+xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
+xrsp sdp scp VSS rppd w=1u l=4.4u                        $ 1.2 kOhm degeneration keeps gm within 2x over light
 xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limits the sink near 450 uA
 
 * dummy half
@@ -34,14 +34,14 @@ xr2n VDD g1n VSS rppd w=2u l=5.5u
 xrin ind VSS VSS rppd w=4u l=17.7u
 
 * replica servo sink at twice the dark floor
-xmsn ind dark sdn VSS sg13_hv_nmos w=40u l=1u ng=4
-xrsn sdn scn VSS rppd w=2u l=5.5u
+xmsn ind dark sdn VSS sg13_hv_nmos w=80u l=1u ng=8
+xrsn sdn scn VSS rppd w=2u l=4.4u
 xmcn scn nif VSS VSS sg13_hv_nmos w=72u l=2u ng=12
 
 * dark level from a 20 uA diode copy of the servo sink
 xmdk dark pbf VDD VDD sg13_hv_pmos w=4u l=1u ng=1       $ one fifth of a PB unit, 20 uA
-xmdd dark dark sdd VSS sg13_hv_nmos w=20u l=1u ng=2
-xrdd sdd scd VSS rppd w=1u l=5.5u
+xmdd dark dark sdd VSS sg13_hv_nmos w=40u l=1u ng=4
+xrdd sdd scd VSS rppd w=1u l=4.4u
 xmcd scd nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6
 xcdk dark VSS cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
 

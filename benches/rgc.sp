@@ -73,8 +73,9 @@ let r1_pa = sqrt(mean((onoise_n.xrgc.xr1p.nr1^2 + onoise_n.xrgc.xr1n.nr1^2) / z^
 let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xrip.nr1^2 + onoise_n.xrgc.xrin.nr1^2) / z^2)) * 1e12
 let servo_sinks_pa = sqrt(mean((onoise_n.xrgc.xmsp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmsn.nsg13_hv_nmos^2 + onoise_n.xrgc.xrsp.nr1^2 + onoise_n.xrgc.xrsn.nr1^2 + onoise_n.xrgc.xmcp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmcn.nsg13_hv_nmos^2) / z^2)) * 1e12
 let boosters_pa = sqrt(mean((onoise_n.xrgc.xm2p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm2n.nsg13_hv_nmos^2 + onoise_n.xrgc.xmbp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmbn.nsg13_hv_pmos^2 + onoise_n.xrgc.xr2p.nr1^2 + onoise_n.xrgc.xr2n.nr1^2) / z^2)) * 1e12
+let clamps_pa = sqrt(mean((onoise_n.xrgc.xmkp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmkn.nsg13_hv_pmos^2) / z^2)) * 1e12
 let m1_pa = sqrt(mean((onoise_n.xrgc.xm1p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm1n.nsg13_hv_nmos^2) / z^2)) * 1e12
 let isolators_pa = sqrt(mean((onoise_n.xisolatorp.xmf.nsg13_hv_nmos^2 + onoise_n.xisolatorn.xmf.nsg13_hv_nmos^2) / z^2)) * 1e12
-print total_pa r1_pa inp_sinks_pa servo_sinks_pa boosters_pa m1_pa isolators_pa
+print total_pa r1_pa inp_sinks_pa servo_sinks_pa boosters_pa clamps_pa m1_pa isolators_pa
 .endc
 .end

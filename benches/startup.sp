@@ -15,18 +15,18 @@ xdut inp outp outn iref vdd 0 ganlux
 .control
 tran 10n 25u uic
 
-let m1_drain_source = v(xdut.xcore.xp) - v(inp)
-let m2_drain_source = v(xdut.xcore.xrgc.g1p)
-let m1_gate_source = v(xdut.xcore.xrgc.g1p) - v(inp)
-meas tran m1_vds_max_v max m1_drain_source
-meas tran m2_vds_max_v max m2_drain_source
-meas tran m1_vgs_max_v max m1_gate_source
-let device_vmax_v = m1_vds_max_v
-if m2_vds_max_v > device_vmax_v
-  let device_vmax_v = m2_vds_max_v
-end
-if m1_vgs_max_v > device_vmax_v
-  let device_vmax_v = m1_vgs_max_v
+let m1_drain_source = abs(v(xdut.xcore.xp) - v(inp))
+let m1_gate_source = abs(v(xdut.xcore.xrgc.g1p) - v(inp))
+let m2_drain_source = abs(v(xdut.xcore.xrgc.g1p))
+let m2_gate_source = abs(v(inp))
+
+* the clamp shares the M1 and M2 gate-source pairs
+let device_vmax_v = 0
+foreach pair m1_drain_source m1_gate_source m2_drain_source m2_gate_source
+  meas tran peak max $pair
+  if peak > device_vmax_v
+    let device_vmax_v = peak
+  end
 end
 print device_vmax_v
 

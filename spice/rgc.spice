@@ -9,7 +9,7 @@ xrsv SERVO svf VSS rppd w=0.5u l=38u               $ 20 kOhm, 16 MHz with 0.5 pF
 xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 
 * signal half
-xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up
+xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up and overload
 xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the 59 dBOhm share
 xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10   $ booster, 1 to 1.9 mA, width at the noise optimum against the 0.6 pF photodiode
 xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB units, 0.5 mA floor under R2
@@ -17,6 +17,9 @@ xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB u
 * noise of a PMOS source; the PMOS floor holds the booster current within 2x over the supply range.
 xr2p VDD g1p VSS rppd w=1u l=5.5u                        $ R2 1.5 kOhm, booster gain for 1.2 dB peaking at tt and half the booster current
 xrip INP VSS VSS rppd w=2u l=17.7u                      $ INP sink 2.34 kOhm, 0.4 mA with half the noise of a MOS sink
+* The clamp conducts only once the booster has pulled g1p near VSS, so it is off and silent in
+* normal operation and takes the excess photocurrent when M1 is cut off.
+xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds INP near 2.1 V at 2 mA of excess light
 
 * servo sink, degenerated and capped
 xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
@@ -32,6 +35,7 @@ xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 xmbn g1n pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20
 xr2n VDD g1n VSS rppd w=2u l=5.5u
 xrin ind VSS VSS rppd w=4u l=17.7u
+xmkn VSS g1n ind VDD sg13_hv_pmos w=80u l=0.5u ng=8
 
 * replica servo sink at twice the dark floor
 xmsn ind dark sdn VSS sg13_hv_nmos w=80u l=1u ng=8

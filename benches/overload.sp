@@ -1,0 +1,84 @@
+ganlux optical overload, light pulses and a fast power-up with light on
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u iref=50u
+
+* light pulses of 1 mA and 2 mA above the average, 100 ns each with 0.5 ns edges
+vsupply vdd 0 {vdd}
+ireference vdd iref {iref}
+rreference vdd iref 1meg
+creference vdd iref 1p
+iphoto vdd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+1m} 120n {iph+1m} 120.5n {iph}
++ 420n {iph} 420.5n {iph+2m} 520n {iph+2m} 520.5n {iph})
+xdut inp outp outn iref vdd 0 ganlux
+
+* a second copy powered up in 100 ns with the average light already on
+vsupplyramp vddramp 0 pwl(0 0 100n {vdd})
+ireferenceramp vddramp irefr pwl(0 0 100n {iref})
+rreferenceramp vddramp irefr 1meg
+creferenceramp vddramp irefr 1p
+iphotoramp vddramp pdjr dc {iph}
+cjunctionramp pdjr vddramp 0.5p
+djunctionramp pdjr vddramp photodiode
+rseriesramp pdjr inpr 10
+cpadramp inpr 0 0.1p
+cpinpramp outpr 0 0.5p
+cblockpramp outpr loadpr 100n
+rloadpramp loadpr 0 75
+cpinnramp outnr 0 0.5p
+cblocknramp outnr loadnr 100n
+rloadnramp loadnr 0 75
+xdutramp inpr outpr outnr irefr vddramp 0 ganlux
+
+.control
+save inp outp outn vdd xdut.xcore.xp xdut.xcore.xrgc.g1p xdut.xcore.xrgc.sdp xdut.xcore.xrgc.svf
++ inpr vddramp xdutramp.xcore.xp xdutramp.xcore.xrgc.g1p xdutramp.xcore.xrgc.sdp xdutramp.xcore.xrgc.svf
+tran 0.1n 820n
+
+* terminal voltages of M1, M2, the INP sink and the servo sink
+let m1_ds = abs(v(xdut.xcore.xp) - v(inp))
+let m1_gs = abs(v(xdut.xcore.xrgc.g1p) - v(inp))
+let m2_ds = abs(v(xdut.xcore.xrgc.g1p))
+let m2_gs = abs(v(inp))
+let servo_ds = abs(v(inp) - v(xdut.xcore.xrgc.sdp))
+let servo_gs = abs(v(xdut.xcore.xrgc.svf) - v(xdut.xcore.xrgc.sdp))
+let m1_ds_ramp = abs(v(xdutramp.xcore.xp) - v(inpr))
+let m1_gs_ramp = abs(v(xdutramp.xcore.xrgc.g1p) - v(inpr))
+let m2_ds_ramp = abs(v(xdutramp.xcore.xrgc.g1p))
+let m2_gs_ramp = abs(v(inpr))
+let servo_ds_ramp = abs(v(inpr) - v(xdutramp.xcore.xrgc.sdp))
+let servo_gs_ramp = abs(v(xdutramp.xcore.xrgc.svf) - v(xdutramp.xcore.xrgc.sdp))
+
+* The clamp's pairs are M1's gate-source and M2's gate-source, and the INP sink sees INP. Pairs that
+* span VDD to VSS, such as M1's gate-drain while g1p sits at VSS, are bounded by the supply itself.
+let device_vmax_v = 0
+foreach pair m1_ds m1_gs m2_ds m2_gs servo_ds servo_gs m1_ds_ramp m1_gs_ramp m2_ds_ramp m2_gs_ramp servo_ds_ramp servo_gs_ramp
+  meas tran peak max $pair
+  if peak > device_vmax_v
+    let device_vmax_v = peak
+  end
+end
+meas tran inp_max_v max v(inp)
+meas tran inp_ramp_max_v max v(inpr)
+print device_vmax_v inp_max_v inp_ramp_max_v
+
+* recovery of the differential output to within 10 mV of its settled value, a record only
+let output_difference = v(outp) - v(outn)
+meas tran settled avg output_difference from=10n to=20n
+let error = abs(output_difference - settled)
+let outside = (error gt 0.01) * time
+meas tran last_first max outside from=120.5n to=420n
+meas tran last_second max outside from=520.5n to=820n
+meas tran residual_first find error at=420n
+meas tran residual_second find error at=820n
+
+* an output still outside the band at the end of its window reads as the whole 300 ns
+let recovery_1ma_ns = (last_first - 120.5e-9) * 1e9
+let recovery_2ma_ns = (last_second - 520.5e-9) * 1e9
+let residual_1ma_mv = residual_first * 1000
+let residual_2ma_mv = residual_second * 1000
+print recovery_1ma_ns recovery_2ma_ns residual_1ma_mv residual_2ma_mv
+.endc
+.end

@@ -16,7 +16,12 @@ xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB u
 * R2 returns to VDD and carries about half the booster current, because per mA it makes half the
 * noise of a PMOS source; the PMOS floor holds the booster current within 2x over the supply range.
 xr2p VDD g1p VSS rppd w=1u l=5.5u                        $ R2 1.5 kOhm, booster gain for 1.2 dB peaking at tt and half the booster current
-xrip INP VSS VSS rppd w=2u l=17.7u                      $ INP sink 2.34 kOhm, 0.4 mA with half the noise of a MOS sink
+* The kit draws rppd mismatch once for each instance whatever its area, so each INP sink is
+* four 9.3 kOhm units in parallel to halve its mismatch.
+xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 2.34 kOhm in all, 0.4 mA with half the noise of a MOS sink
+xrip2 INP VSS VSS rppd w=1u l=35.4u
+xrip3 INP VSS VSS rppd w=1u l=35.4u
+xrip4 INP VSS VSS rppd w=1u l=35.4u
 * The clamp conducts only once the booster has pulled g1p near VSS, so it is off and silent in
 * normal operation and takes the excess photocurrent when M1 is cut off.
 xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds INP near 2.1 V at 2 mA of excess light
@@ -24,7 +29,7 @@ xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds 
 * servo sink, degenerated and capped
 xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
 xrsp sdp scp VSS rppd w=1u l=4.4u                        $ 1.2 kOhm degeneration keeps gm within 2x over light
-xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limits the sink near 450 uA
+xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limits the sink to 370 to 440 uA with SERVO at the rail
 
 * dummy half
 * Every device of the dummy half and its photodiode copy is twice the signal half, which halves
@@ -34,7 +39,14 @@ xr1n VDD XN VSS rppd w=4u l=6.8u                        $ half of R1, so XN sits
 xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
 xmbn g1n pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20
 xr2n VDD g1n VSS rppd w=2u l=5.5u
-xrin ind VSS VSS rppd w=4u l=17.7u
+xrin1 ind VSS VSS rppd w=1u l=35.4u
+xrin2 ind VSS VSS rppd w=1u l=35.4u
+xrin3 ind VSS VSS rppd w=1u l=35.4u
+xrin4 ind VSS VSS rppd w=1u l=35.4u
+xrin5 ind VSS VSS rppd w=1u l=35.4u
+xrin6 ind VSS VSS rppd w=1u l=35.4u
+xrin7 ind VSS VSS rppd w=1u l=35.4u
+xrin8 ind VSS VSS rppd w=1u l=35.4u
 xmkn VSS g1n ind VDD sg13_hv_pmos w=80u l=0.5u ng=8
 
 * replica servo sink at twice the dark floor

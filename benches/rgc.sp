@@ -13,12 +13,30 @@ xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 
+* copies of the servo sink stack of spice/rgc.spice, one on the sink's gate and one with its gate at the rail
+ecopydrain copydrain 0 inp 0 1
+ecopygate copygate 0 xrgc.svf 0 1
+xcopysink copydrain copygate copysource 0 sg13_hv_nmos w=40u l=1u ng=4
+xcopydegeneration copysource copycap 0 rppd w=1u l=4.4u
+xcopycap copycap ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
+erailsense raildrain 0 inp 0 1
+vrailsense raildrain railsense 0
+xrailsink railsense vdd railsource 0 sg13_hv_nmos w=40u l=1u ng=4
+xraildegeneration railsource railcap 0 rppd w=1u l=4.4u
+xrailcap railcap ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
+
 .control
 op
 let inp_v = v(inp)
 let xp_v = v(xp)
 let servo_v = v(servo)
 print inp_v xp_v servo_v
+
+* servo sink headroom and its current with SERVO at the rail
+let sink_ua = -i(ecopydrain) * 1e6
+let sink_headroom_v = v(copydrain) - v(copysource) - @n.xcopysink.nsg13_hv_nmos[vdss]
+let sink_rail_ua = i(vrailsense) * 1e6
+print sink_ua sink_headroom_v sink_rail_ua
 
 * transimpedance, input impedance and peaking
 ac dec 50 1e6 10e9
@@ -52,11 +70,12 @@ setplot previous
 let z = onoise_spectrum / inoise_spectrum
 let total_pa = sqrt(mean(inoise_spectrum^2)) * 1e12
 let r1_pa = sqrt(mean((onoise_n.xrgc.xr1p.nr1^2 + onoise_n.xrgc.xr1n.nr1^2) / z^2)) * 1e12
-let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xmip.nsg13_hv_nmos^2 + onoise_n.xrgc.xmin.nsg13_hv_nmos^2) / z^2)) * 1e12
+let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xrip1.nr1^2 + onoise_n.xrgc.xrip2.nr1^2 + onoise_n.xrgc.xrip3.nr1^2 + onoise_n.xrgc.xrip4.nr1^2 + onoise_n.xrgc.xrin1.nr1^2 + onoise_n.xrgc.xrin2.nr1^2 + onoise_n.xrgc.xrin3.nr1^2 + onoise_n.xrgc.xrin4.nr1^2 + onoise_n.xrgc.xrin5.nr1^2 + onoise_n.xrgc.xrin6.nr1^2 + onoise_n.xrgc.xrin7.nr1^2 + onoise_n.xrgc.xrin8.nr1^2) / z^2)) * 1e12
 let servo_sinks_pa = sqrt(mean((onoise_n.xrgc.xmsp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmsn.nsg13_hv_nmos^2 + onoise_n.xrgc.xrsp.nr1^2 + onoise_n.xrgc.xrsn.nr1^2 + onoise_n.xrgc.xmcp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmcn.nsg13_hv_nmos^2) / z^2)) * 1e12
 let boosters_pa = sqrt(mean((onoise_n.xrgc.xm2p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm2n.nsg13_hv_nmos^2 + onoise_n.xrgc.xmbp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmbn.nsg13_hv_pmos^2 + onoise_n.xrgc.xr2p.nr1^2 + onoise_n.xrgc.xr2n.nr1^2) / z^2)) * 1e12
+let clamps_pa = sqrt(mean((onoise_n.xrgc.xmkp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmkn.nsg13_hv_pmos^2) / z^2)) * 1e12
 let m1_pa = sqrt(mean((onoise_n.xrgc.xm1p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm1n.nsg13_hv_nmos^2) / z^2)) * 1e12
 let isolators_pa = sqrt(mean((onoise_n.xisolatorp.xmf.nsg13_hv_nmos^2 + onoise_n.xisolatorn.xmf.nsg13_hv_nmos^2) / z^2)) * 1e12
-print total_pa r1_pa inp_sinks_pa servo_sinks_pa boosters_pa m1_pa isolators_pa
+print total_pa r1_pa inp_sinks_pa servo_sinks_pa boosters_pa clamps_pa m1_pa isolators_pa
 .endc
 .end

@@ -72,3 +72,28 @@ Stale layout after a script error
 ---------------------------------
 
 Magic reports an error in its script and still exits with 0, so a broken layout script left the previous GDS in place and the checks ran on an old drawing. ``make layout`` now deletes the GDS first, runs Magic with no input and fails on any error line in its log.
+
+Booster current raised to 1.5 mA
+--------------------------------
+
+Scaling M2 and its PMOS source together to 1.5 mA barely moved the RGC noise (13.32 to 13.23 pA/rtHz at ss_hot), because M2's gate capacitance grew with its width, the PMOS source's noise grew with its current and M1's share rose. Half of the booster current now flows through R2 from VDD, which per milliampere makes about half the noise of the PMOS source, and M2 went down to 100 um at its noise optimum against the photodiode.
+
+INP sinks as single resistors
+-----------------------------
+
+Replacing the MOS INP sinks by one rppd each widened the dark spread of the servo sink current from 16.4 to 20.3 uA sigma, and a resistor of four times the area gave the same 20.3. The kit draws rppd mismatch once for each instance whatever its area, so each sink is now four parallel instances (eight on the dummy half), which gives 17.4.
+
+Gain lost to the resistor sinks
+-------------------------------
+
+The resistor sinks shunt part of the photocurrent at INP, which cost 0.25 dB of transimpedance. R1 went up 3 percent to 0.92 kOhm.
+
+Overload bench measures
+-----------------------
+
+ngspice takes ``>`` inside a ``let`` as output redirection, so the comparison is written with ``gt``. A ``when ... fall=last`` search reported an early recovery while the output later drifted out of the band again, so the bench takes the last time that the output lies outside the band.
+
+M2 gate-source missing from the start-up stress
+-----------------------------------------------
+
+The start-up bench watched M1's drain-source and gate-source voltages and M2's drain-source voltage, but not M2's gate-source voltage, which is INP itself and where the overstress of the first circuit sat. It now includes it.

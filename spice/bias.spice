@@ -7,44 +7,79 @@ xmnpmc pm IREF npm VSS sg13_hv_nmos w=10u l=1u ng=1         $ leg cascodes at th
 xmnpm npm nr VSS VSS sg13_hv_nmos w=10u l=2u ng=1           $ 50 uA into the PMOS master
 xmnpbc PB IREF npb VSS sg13_hv_nmos w=20u l=1u ng=2
 xmnpb npb nr VSS VSS sg13_hv_nmos w=20u l=2u ng=2           $ 100 uA, one PB unit
-xmnpcc pc IREF npc VSS sg13_hv_nmos w=10u l=1u ng=1
-xmnpc npc nr VSS VSS sg13_hv_nmos w=10u l=2u ng=1           $ 50 uA into the cascode-level master
 
 * pmos master
 xmpm pm pm VDD VDD sg13_hv_pmos w=20u l=2u ng=2             $ long L, legs copy within 2% over their drain range
 xcpm VDD pm cap_cmim w=26u l=26u                            $ 1 pF to VDD holds the legs off while VDD ramps
 
-* wide pmos master for the cascode level
-xmpc pc pc VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ weak inversion, its leg stays saturated 0.3 V below VDD
-xcpc VDD pc cap_cmim w=26u l=26u                            $ 1 pF to VDD, as for pm
-
 * pb line
 xmpb PB PB VDD VDD sg13_hv_pmos w=20u l=1u ng=2             $ the PB unit
 xcpb VDD PB cap_cmim w=26u l=26u                            $ 1 pF to VDD keeps the boosters off while VDD ramps
-
-* nb line
-xmpnb NB pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4            $ 100 uA
-xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
-xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 
 * ni line
 xmpni NI pm VDD VDD sg13_hv_pmos w=20u l=2u ng=2            $ 50 uA
 xmni NI NI VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ the NI unit
 
+* constant-gm core
+* A beta multiplier whose M1 copies a pair finger at the pairs' current density and whose
+* resistor is rppd, so the pair transconductance follows 1/R of the stage loads.
+xmga ga gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ wide and cascoded, the two branches copy within 1%
+xmgac g1 gy ga VDD sg13_hv_pmos w=80u l=2u ng=8            $ cascode, holds both mirror drains at one level
+xmgb gb gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ as xmga
+xmgbc gx gy gb VDD sg13_hv_pmos w=80u l=2u ng=8             $ as xmgac
+xrgy gx gy VSS rppd w=1u l=8u                               $ 2 kOhm, the cascode gate sits one drop below the diode
+xmg1 g1 g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ pair density, 100 uA in 4 um
+xmg2 g2d g1 g2s VSS sg13_hv_nmos w=16u l=0.45u ng=4            $ four times m1
+xmg2c gy gn g2d VSS sg13_hv_nmos w=16u l=0.45u ng=4           $ holds m2's drain at m1's, no drain-induced error
+xrg g2s VSS VSS rppd w=2u l=13.1u                            $ 1.73 kOhm sets 100 uA at tt
+xcgx VDD gx cap_cmim w=26u l=26u                            $ 1 pF to VDD holds the legs off while VDD ramps
+
+* constant-gm cascode gate
+xmgnp gn gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8            $ not cascoded, its current only sets a gate level
+xmgn1 gn gn gn0 VSS sg13_hv_nmos w=8u l=0.45u ng=2           $ half the density of m1, puts m2 at m1's drain voltage
+xmgn0 gn0 gn0 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1         $ copy of m1
+
+* start-up from the reference
+* A reference leg pulls st up while the core is off, and xmsi then draws current from the PMOS
+* diode gx. Once m1 conducts, xmsd takes several times the leg's current and pulls st to VSS.
+xmsk st pm VDD VDD sg13_hv_pmos w=4u l=2u ng=1               $ 10 uA from the reference
+xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks the core current
+xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode
+
+* nb line
+xmpnb nbp gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8           $ 100 uA at tt, a core branch
+xmpnbc NB gy nbp VDD sg13_hv_pmos w=80u l=2u ng=8           $ cascode at the core's drain level
+xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
+xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
+
 * gain gate level
-xmpbg VBG pm VDD VDD sg13_hv_pmos w=100u l=2u ng=10         $ 250 uA, one finger's share of 10 mA
-xmbg VBG VBG sbg VSS sg13_hv_nmos w=10u l=0.45u ng=1         $ one gain-pair finger
-xrbg sbg VSS VSS rppd w=2u l=18.9u                          $ 2.5 kOhm, 4% above 0.6 V because the real pair sits at a lower drain voltage
+* The replica finger carries a constant-gm current at the pairs' density, so VBG less the tail
+* level is the pairs' Vgs at every corner. The tail level itself takes most of its current from
+* the reference, because a level proportional to the constant-gm current would rise by half at
+* slow, hot and low resistors, where the stack has no room for it.
+xmpbg bgp gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 50 uA at tt, half a core branch
+xmpbgc VBG gy bgp VDD sg13_hv_pmos w=40u l=2u ng=4          $ cascode at the core's drain level
+xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um
+xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
+xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
 
 * output gate level
-xmpbo VBO pm VDD VDD sg13_hv_pmos w=100u l=2u ng=10         $ 250 uA, one finger's share of 10 mA
-xmbo VBO VBO sbo VSS sg13_hv_nmos w=10u l=0.45u ng=1         $ one output-pair finger
-xrbo sbo VSS VSS rppd w=2u l=17.8u                          $ 2.35 kOhm, 2% below 0.6 V because the real pair sits at a higher drain voltage
+xmpbo bop gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ as the gain gate level
+xmpboc VBO gy bop VDD sg13_hv_pmos w=40u l=2u ng=4          $ as xmpbgc
+xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density
+xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
+xrbo sbo VSS VSS rppd w=2u l=23u                            $ 3 kOhm, as xrbg
 
 * cascode level
-xmpcas VCAS pc VDD VDD sg13_hv_pmos w=160u l=2u ng=16       $ 100 uA, saturated down to 0.3 V
-xmcas VCAS VCAS scas VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ cascode density of the gain stage, 10 mA in 200 um
-xrcas scas VSS VSS rppd w=1u l=47.5u                        $ 12.5 kOhm puts the gain pair drains 0.3 V beyond saturation at ss_cold
+* VCAS sits a constant-gm drop above a copy of VBG, so the pair's drain margin grows with its
+* saturation voltage. The leg is not cascoded because VCAS comes within 0.3 V of VDD at slow
+* and hot, where a cascoded leg would fall out of saturation.
+xmpcas VCAS gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4          $ 50 uA at tt
+xrcas VCAS cxg VSS rppd w=1u l=42u                         $ 11 kOhm, 0.55 V above the VBG copy at tt
+xmcas cxg cxg cxs VSS sg13_hv_nmos w=2u l=0.45u ng=1         $ copy of the VBG finger
+xmpxc cxs pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ as xmpxg
+xrcx cxs VSS VSS rppd w=2u l=23u                            $ as xrbg
+xccas VCAS VSS cap_cmim w=26u l=26u                         $ 1 pF, quiet cascode gates
 
 * servo ota input pair
 xm1 d1 SENSEP s1 VSS sg13_hv_nmos w=20u l=2u ng=2            $ nmos takes a common mode near VDD, wide so the tail cascodes keep headroom

@@ -45,7 +45,7 @@ xm1n19 dn IN tail VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm1n20 dn IN tail VSS sg13_hv_nmos w=20u l=0.45u ng=2
 
 * cascodes, drains crossed so OP follows IP
-xm2p1 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2    $ half the pair width, halves the drain cap on GP
+xm2p1 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2    $ the pair's width and density, so its saturation voltage leaves the pair room at slow and hot
 xm2p2 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2p3 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2p4 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
@@ -55,6 +55,16 @@ xm2p7 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2p8 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2p9 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2p10 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p11 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p12 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p13 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p14 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p15 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p16 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p17 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p18 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p19 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2p20 ON VCAS dp VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n1 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n2 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n3 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
@@ -65,6 +75,16 @@ xm2n7 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n8 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n9 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n10 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n11 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n12 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n13 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n14 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n15 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n16 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n17 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n18 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n19 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
+xm2n20 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 
 * loads
 xrlp VDD OP VSS rppd w=13u l=3.75u                      $ 80 Ohm, 0.8 V drop leaves GP at 2.17 V at 2.97 V

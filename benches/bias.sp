@@ -16,8 +16,10 @@ vtail dtail 0 0.6
 xtailg dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
 xtailo dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
 vfollower dfollower 0 1.5
-xsinkp dfollower nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
-xsinkn dfollower nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
+xsinkcascodep dfollower vbg sinkp 0 sg13_hv_nmos w=80u l=0.45u ng=8
+xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
+xsinkcascoden dfollower vbg sinkn 0 sg13_hv_nmos w=80u l=0.45u ng=8
+xsinkn sinkn nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
 
 * ni loads, the INP sinks and current caps of the RGC
 vinp dinp 0 0.85
@@ -34,7 +36,8 @@ xboostn dbooster pb vl vl sg13_hv_pmos w=100u l=1u ng=10
 
 * unit devices at their lines, the NB unit is a fifth of the scaled gain tail
 vfollowerunit dfollowerunit 0 1.5
-xfollowerunit dfollowerunit nb 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+xfollowercascode dfollowerunit vbg followerunit 0 sg13_hv_nmos w=4u l=0.45u ng=1
+xfollowerunit followerunit nb 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
 vniunit dniunit 0 0.85
 xniunit dniunit ni 0 0 sg13_hv_nmos w=4u l=2u ng=1
 vpbunit dpbunit 0 2.0
@@ -45,8 +48,8 @@ xgrp ggp vbg 0 rppd w=0.5u l=12.6u
 xgrn ggn vbg 0 rppd w=0.5u l=12.6u
 xgpp gdp ggp gtail 0 sg13_hv_nmos w=10u l=0.45u ng=1
 xgpn gdn ggn gtail 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xgcp gop vcas gdp 0 sg13_hv_nmos w=5u l=0.45u ng=1
-xgcn gon vcas gdn 0 sg13_hv_nmos w=5u l=0.45u ng=1
+xgcp gop vcas gdp 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xgcn gon vcas gdn 0 sg13_hv_nmos w=10u l=0.45u ng=1
 xglp vl gop 0 rppd w=0.5u l=6.1u
 xgln vl gon 0 rppd w=0.5u l=6.1u
 vgtail gtail gtailsink 0
@@ -83,6 +86,13 @@ op
 
 let nb_unit_ua = i(vgtail) / 5 * 1e6
 let nb_follower_unit_ua = -i(vfollowerunit) * 1e6
+let core_ua = @n.xbias.xmg1.nsg13_hv_nmos[ids] * 1e6
+let core_gm_r = @n.xbias.xmg1.nsg13_hv_nmos[gm] * v(xbias.g2s) / @n.xbias.xmg2.nsg13_hv_nmos[ids]
+let nb_error_pct = (nb_unit_ua / core_ua - 1) * 100
+let start_v = v(xbias.st)
+let follower_sink_error_pct = (nb_follower_unit_ua / nb_unit_ua - 1) * 100
+let gain_tail_margin_v = @n.xgt.nsg13_hv_nmos[vds] - @n.xgt.nsg13_hv_nmos[vdss]
+let output_tail_margin_v = @n.xot.nsg13_hv_nmos[vds] - @n.xot.nsg13_hv_nmos[vdss]
 let ni_unit_ua = -i(vniunit) * 1e6
 let pb_unit_ua = i(vpbunit) * 1e6
 let vbg_v = v(vbg)
@@ -95,8 +105,9 @@ let gain_pair_margin_v = @n.xgpp.nsg13_hv_nmos[vds] - @n.xgpp.nsg13_hv_nmos[vdss
 let cascode_margin_v = @n.xgcp.nsg13_hv_nmos[vds] - @n.xgcp.nsg13_hv_nmos[vdss]
 let servo_v = v(servo)
 let power_mw = -i(vsupply) * v(vdd) * 1e3
-print nb_unit_ua nb_follower_unit_ua ni_unit_ua pb_unit_ua
-print vbg_v vbo_v vcas_v gain_tail_v output_tail_v gain_drain_v gain_pair_margin_v cascode_margin_v
+print core_ua core_gm_r nb_error_pct start_v
+print nb_unit_ua nb_follower_unit_ua follower_sink_error_pct ni_unit_ua pb_unit_ua
+print vbg_v vbo_v vcas_v gain_tail_v output_tail_v gain_tail_margin_v output_tail_margin_v gain_drain_v gain_pair_margin_v cascode_margin_v
 print servo_v power_mw
 
 * ota open loop with its load

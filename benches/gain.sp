@@ -57,6 +57,14 @@ let cascvds = v(gn) - v(xgain.dp)
 echo "gp_dc_v = $&vgp"
 echo "pair_vds_v = $&pairvds"
 echo "cascode_vds_v = $&cascvds"
+let tailmargin = @n.xgain.xmt.nsg13_hv_nmos[vds] - @n.xgain.xmt.nsg13_hv_nmos[vdss]
+let pairmargin = @n.xgain.xm1p1.nsg13_hv_nmos[vds] - @n.xgain.xm1p1.nsg13_hv_nmos[vdss]
+let cascmargin = @n.xgain.xm2n1.nsg13_hv_nmos[vds] - @n.xgain.xm2n1.nsg13_hv_nmos[vdss]
+let tailma = @n.xgain.xmt.nsg13_hv_nmos[ids] * 1e3
+echo "tail_margin_v = $&tailmargin"
+echo "pair_margin_v = $&pairmargin"
+echo "cascode_margin_v = $&cascmargin"
+echo "tail_ma = $&tailma"
 
 ac dec 50 1meg 20g
 let adiff = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))

@@ -47,6 +47,12 @@ let vos = (v(outp)-v(outn))*1e3
 echo "tail_v = $&tail"
 echo "power_mw = $&pw"
 echo "vos_mv = $&vos"
+let tailmargin = @n.xout.xmt.nsg13_hv_nmos[vds] - @n.xout.xmt.nsg13_hv_nmos[vdss]
+let pairmargin = @n.xout.xm1p1.nsg13_hv_nmos[vds] - @n.xout.xm1p1.nsg13_hv_nmos[vdss]
+let tailma = @n.xout.xmt.nsg13_hv_nmos[ids] * 1e3
+echo "tail_margin_v = $&tailmargin"
+echo "pair_margin_v = $&pairmargin"
+echo "tail_ma = $&tailma"
 
 ac dec 50 1meg 30g
 let aout = mag(v(outp)-v(outn))/mag(v(gp)-v(gn))

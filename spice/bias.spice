@@ -35,9 +35,9 @@ xrg g2s VSS VSS rppd w=2u l=13.1u                            $ 1.73 kOhm sets 10
 xcgx VDD gx cap_cmim w=26u l=26u                            $ 1 pF to VDD holds the legs off while VDD ramps
 
 * constant-gm cascode gate
-xmgnp gn gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8            $ not cascoded, its current only sets a gate level
-xmgn1 gn gn gn0 VSS sg13_hv_nmos w=8u l=0.45u ng=2           $ half the density of m1, puts m2 at m1's drain voltage
-xmgn0 gn0 gn0 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1         $ copy of m1
+xmgnp gn gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4            $ not cascoded, its current only sets a gate level
+xmgn1 gn gn gn0 VSS sg13_hv_nmos w=4u l=0.45u ng=1           $ half the density of m1, puts m2 at m1's drain voltage
+xmgn0 gn0 gn0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1         $ m1 at half its current
 
 * start-up from the reference
 * A reference leg pulls st up while the core is off, and xmsi then draws current from the PMOS
@@ -57,8 +57,8 @@ xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 * level is the pairs' Vgs at every corner. The tail level itself takes most of its current from
 * the reference, because a level proportional to the constant-gm current would rise by half at
 * slow, hot and low resistors, where the stack has no room for it.
-xmpbg bgp gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 50 uA at tt, half a core branch
-xmpbgc VBG gy bgp VDD sg13_hv_pmos w=40u l=2u ng=4          $ cascode at the core's drain level
+xmpbg bgp gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2           $ 25 uA at tt, with the VCAS leg 50 uA in the finger
+xmpbgc VBG gy bgp VDD sg13_hv_pmos w=20u l=2u ng=2          $ cascode at the core's drain level
 xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um
 xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
@@ -71,14 +71,12 @@ xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the re
 xrbo sbo VSS VSS rppd w=2u l=23u                            $ 3 kOhm, as xrbg
 
 * cascode level
-* VCAS sits a constant-gm drop above a copy of VBG, so the pair's drain margin grows with its
-* saturation voltage. The leg is not cascoded because VCAS comes within 0.3 V of VDD at slow
-* and hot, where a cascoded leg would fall out of saturation.
-xmpcas VCAS gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4          $ 50 uA at tt
-xrcas VCAS cxg VSS rppd w=1u l=42u                         $ 11 kOhm, 0.55 V above the VBG copy at tt
-xmcas cxg cxg cxs VSS sg13_hv_nmos w=2u l=0.45u ng=1         $ copy of the VBG finger
-xmpxc cxs pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ as xmpxg
-xrcx cxs VSS VSS rppd w=2u l=23u                            $ as xrbg
+* VCAS sits a constant-gm drop above VBG, so the pair's drain margin grows with its saturation
+* voltage. Its leg returns through the VBG finger. The leg is not cascoded because VCAS comes
+* within 0.3 V of VDD at slow and hot, where a cascoded leg would fall out of saturation; there
+* the leg loses some current and the tail level falls by a few tens of mV.
+xmpcas VCAS gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2          $ 25 uA at tt
+xrcas VCAS VBG VSS rppd w=0.5u l=42u                        $ 22 kOhm, 0.55 V above VBG at tt
 xccas VCAS VSS cap_cmim w=26u l=26u                         $ 1 pF, quiet cascode gates
 
 * servo ota input pair

@@ -88,7 +88,8 @@ let nb_unit_ua = i(vgtail) / 5 * 1e6
 let nb_follower_unit_ua = -i(vfollowerunit) * 1e6
 let core_ua = @n.xbias.xmg1.nsg13_hv_nmos[ids] * 1e6
 let core_gm_r = @n.xbias.xmg1.nsg13_hv_nmos[gm] * v(xbias.g2s) / @n.xbias.xmg2.nsg13_hv_nmos[ids]
-let nb_error_pct = (nb_unit_ua / core_ua - 1) * 100
+let reference_ua = @n.xbias.xmnpm.nsg13_hv_nmos[ids] * 1e6
+let nb_error_pct = (nb_unit_ua / (0.6 * core_ua + 0.8 * reference_ua) - 1) * 100
 let start_v = v(xbias.st)
 let follower_sink_error_pct = (nb_follower_unit_ua / nb_unit_ua - 1) * 100
 let gain_tail_margin_v = @n.xgt.nsg13_hv_nmos[vds] - @n.xgt.nsg13_hv_nmos[vdss]

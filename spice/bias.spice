@@ -1,4 +1,5 @@
 .subckt bias IREF SENSEP SENSEN SERVO NB NI PB VCAS VBG VBO VDD VSS
+.param RZ=19u WCC=60u
 
 * reference mirror
 xmrefc IREF IREF nr VSS sg13_hv_nmos w=10.25u l=1u ng=1     $ cascode diode, every leg bottom then sits at the diode's drain voltage
@@ -47,25 +48,32 @@ xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks
 xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode
 
 * nb line
-xmpnb nbp gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8           $ 100 uA at tt, a core branch
-xmpnbc NB gy nbp VDD sg13_hv_pmos w=80u l=2u ng=8           $ cascode at the core's drain level
+* Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the
+* reference. Pure constant-gm current falls to 0.6 of typical at fast, cold and high resistors,
+* where the output pair's IM3 then reached -50.5 dBc. The reference share holds it up there and
+* trims the current at slow and hot with low resistors, where the gain stage has the least room.
+xmpnb nbp gx VDD VDD sg13_hv_pmos w=48u l=2u ng=6           $ 60 uA at tt, 0.6 of a core branch
+xmpnbc NB gy nbp VDD sg13_hv_pmos w=48u l=2u ng=6           $ cascode at the core's drain level
+xmpnr NB pm VDD VDD sg13_hv_pmos w=16u l=2u ng=2            $ 40 uA from the reference
 xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
 xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 
 * gain gate level
-* The replica finger carries a constant-gm current at the pairs' density, so VBG less the tail
-* level is the pairs' Vgs at every corner. The tail level itself takes most of its current from
+* The replica finger carries the NB mix at the pairs' density, so VBG less the tail level is
+* the pairs' Vgs at every corner. The tail level itself takes most of its current from
 * the reference, because a level proportional to the constant-gm current would rise by half at
 * slow, hot and low resistors, where the stack has no room for it.
-xmpbg bgp gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2           $ 25 uA at tt, with the VCAS leg 50 uA in the finger
-xmpbgc VBG gy bgp VDD sg13_hv_pmos w=20u l=2u ng=2          $ cascode at the core's drain level
-xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um
+xmpbg bgp gx VDD VDD sg13_hv_pmos w=4u l=2u ng=1            $ 5 uA at tt, with the VCAS leg 30 uA from the core
+xmpbgc VBG gy bgp VDD sg13_hv_pmos w=4u l=2u ng=1           $ cascode at the core's drain level
+xmprg VBG pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA from the reference, the finger carries the NB mix
+xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um, 50 uA at tt
 xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
 
 * output gate level
-xmpbo bop gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ as the gain gate level
-xmpboc VBO gy bop VDD sg13_hv_pmos w=40u l=2u ng=4          $ as xmpbgc
+xmpbo bop gx VDD VDD sg13_hv_pmos w=24u l=2u ng=3           $ 30 uA at tt from the core
+xmpboc VBO gy bop VDD sg13_hv_pmos w=24u l=2u ng=3          $ as xmpbgc
+xmpro VBO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA from the reference
 xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density
 xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbo sbo VSS VSS rppd w=2u l=23u                            $ 3 kOhm, as xrbg
@@ -80,27 +88,29 @@ xrcas VCAS VBG VSS rppd w=0.5u l=42u                        $ 22 kOhm, 0.55 V ab
 xccas VCAS VSS cap_cmim w=26u l=26u                         $ 1 pF, quiet cascode gates
 
 * servo ota input pair
-xm1 d1 SENSEP s1 VSS sg13_hv_nmos w=20u l=2u ng=2            $ nmos takes a common mode near VDD, wide so the tail cascodes keep headroom
-xm2 d2 SENSEN s2 VSS sg13_hv_nmos w=20u l=2u ng=2
-xrdeg s1 s2 VSS rppd w=0.5u l=96u                           $ 50 kOhm between split tails holds the transconductance near 30 uS
-xmt1c s1 IREF t1 VSS sg13_hv_nmos w=4u l=1u ng=1             $ reference density
-xmt1 t1 nr VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ 20 uA
-xmt2c s2 IREF t2 VSS sg13_hv_nmos w=4u l=1u ng=1
-xmt2 t2 nr VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ 20 uA
+* The pair runs undegenerated in weak inversion on one tail, so a tail mismatch causes no
+* offset and a mirror mismatch of d refers to the input as d times n Ut only. Each mV at the
+* input moves the servo sink by about 1.1 uA.
+xm1 d1 SENSEP s12 VSS sg13_hv_nmos w=40u l=4u ng=4           $ 160 um2 for a low Vth mismatch, 2.5 uA a side
+xm2 d2 SENSEN s12 VSS sg13_hv_nmos w=40u l=4u ng=4
+xmtc s12 IREF t12 VSS sg13_hv_nmos w=1u l=1u ng=1            $ tail cascode
+xmt t12 nr VSS VSS sg13_hv_nmos w=1u l=2u ng=1               $ 5 uA, a tenth of the reference
 
 * first stage mirrors
-xm3 d1 d1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2               $ wide for a low Vsg, keeps the pair saturated
-xm4 d2 d2 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm5 d5 d1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm6 o1 d2 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm7 d5 d5 VSS VSS sg13_hv_nmos w=8u l=2u ng=1                $ half of m9, sets the o1 level to the Vgs of m9
-xm8 o1 d5 VSS VSS sg13_hv_nmos w=8u l=2u ng=1
+* The mirrors run in strong inversion at large area, so their mismatch reaches the input
+* reduced by the ratio of their gm to the pair's.
+xm3 d1 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1              $ about 0.3 V overdrive, keeps the pair drain above its source
+xm4 d2 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm5 d5 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm6 o1 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm7 d5 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1                $ 12 um2, sets the o1 level to the Vgs of m9
+xm8 o1 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1
 
 * output stage
 * The pull-up is a copy of the reference and the pull-down is the gain device, so SERVO cannot rise before the reference is up.
-xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=2u ng=2            $ twice m7 at 40 uA, no systematic offset
-xm10 SERVO pm VDD VDD sg13_hv_pmos w=16u l=2u ng=2           $ 40 uA, 0.8 of the master
-xrz SERVO cz VSS rppd w=0.5u l=5.5u                         $ near 1/gm of m9, cancels the right-half-plane zero
-xcc cz o1 cap_cmim w=44u l=44u                              $ 2.9 pF Miller capacitor, unity gain near 1.5 MHz
+xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=6u ng=2           $ eight times m7 at 20 uA, no systematic offset
+xm10 SERVO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA, 0.4 of the master
+xrz SERVO cz VSS rppd w=0.5u l={RZ}                         $ near 1/gm of m9, cancels the right-half-plane zero
+xcc cz o1 cap_cmim w={WCC} l={WCC}                          $ Miller capacitor
 
 .ends bias

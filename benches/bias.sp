@@ -11,10 +11,10 @@ xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 * supply for the loads
 vload vl 0 {vdd}
 
-* nb loads, two 20 mA tails and two 2 mA follower sinks
+* nb loads, the 20 mA gain tail, the 24 mA output tail and two 2 mA follower sinks
 vtail dtail 0 0.6
 xtailg dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
-xtailo dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
+xtailo dtail nb 0 0 sg13_hv_nmos w=2400u l=0.5u ng=240
 vfollower dfollower 0 1.5
 xsinkcascodep dfollower vbg sinkp 0 sg13_hv_nmos w=80u l=0.45u ng=8
 xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
@@ -62,7 +62,7 @@ xopp odp ogp otail 0 sg13_hv_nmos w=10u l=0.45u ng=1
 xopn odn ogn otail 0 sg13_hv_nmos w=10u l=0.45u ng=1
 xolp vl odp 0 rppd w=0.5u l=5.7u
 xoln vl odn 0 rppd w=0.5u l=5.7u
-xot otail nb 0 0 sg13_hv_nmos w=50u l=0.5u ng=5
+xot otail nb 0 0 sg13_hv_nmos w=60u l=0.5u ng=6
 
 * servo load, the RGC gate filter and a degenerated sink that closes the loop at DC
 * The sink drain returns to SENSEP through 1 GOhm and takes the AC drive through 1 F, so the loop is open above a fraction of a hertz.

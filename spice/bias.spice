@@ -71,12 +71,12 @@ xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the re
 xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
 
 * output gate level
-xmpbo bop gx VDD VDD sg13_hv_pmos w=24u l=2u ng=3           $ 30 uA at tt from the core
-xmpboc VBO gy bop VDD sg13_hv_pmos w=24u l=2u ng=3          $ as xmpbgc
-xmpro VBO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA from the reference
-xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density
+xmpbo bop gx VDD VDD sg13_hv_pmos w=28.8u l=2u ng=3         $ 36 uA at tt from the core
+xmpboc VBO gy bop VDD sg13_hv_pmos w=28.8u l=2u ng=3          $ as xmpbgc
+xmpro VBO pm VDD VDD sg13_hv_pmos w=9.6u l=2u ng=1          $ 24 uA from the reference
+xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density, 30 uA/um
 xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
-xrbo sbo VSS VSS rppd w=2u l=23u                            $ 3 kOhm, as xrbg
+xrbo sbo VSS VSS rppd w=2u l=21u                            $ 2.75 kOhm, 0.45 V tail level at tt
 
 * cascode level
 * VCAS sits a constant-gm drop above VBG, so the pair's drain margin grows with its saturation

@@ -97,6 +97,6 @@ xrtp VDD OUTP VSS rppd w=30u l=8.39u                    $ 75 Ohm, four times the
 xrtn VDD OUTN VSS rppd w=30u l=8.39u
 
 * tail
-xmt tail NB VSS VSS sg13_hv_nmos w=2000u l=0.5u ng=200   $ 200 NB units, 20 mA
+xmt tail NB VSS VSS sg13_hv_nmos w=2400u l=0.5u ng=240   $ 240 NB units, 24 mA at tt, holds the IM3 share at slow and cold where the constant-gm share of the current falls
 
 .ends output

@@ -1,5 +1,4 @@
 .subckt bias IREF SENSEP SENSEN SERVO NB NI PB VCAS VBG VBO VDD VSS
-.param RZ=19u WCC=60u
 
 * reference mirror
 xmrefc IREF IREF nr VSS sg13_hv_nmos w=10.25u l=1u ng=1     $ cascode diode, every leg bottom then sits at the diode's drain voltage
@@ -99,7 +98,7 @@ xmt t12 nr VSS VSS sg13_hv_nmos w=1u l=2u ng=1               $ 5 uA, a tenth of 
 * first stage mirrors
 * The mirrors run in strong inversion at large area, so their mismatch reaches the input
 * reduced by the ratio of their gm to the pair's.
-xm3 d1 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1              $ about 0.3 V overdrive, keeps the pair drain above its source
+xm3 d1 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1              $ strong inversion at 2.5 uA, a low Vsg keeps the pair drain above its source
 xm4 d2 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
 xm5 d5 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
 xm6 o1 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
@@ -110,7 +109,7 @@ xm8 o1 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1
 * The pull-up is a copy of the reference and the pull-down is the gain device, so SERVO cannot rise before the reference is up.
 xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=6u ng=2           $ eight times m7 at 20 uA, no systematic offset
 xm10 SERVO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA, 0.4 of the master
-xrz SERVO cz VSS rppd w=0.5u l={RZ}                         $ near 1/gm of m9, cancels the right-half-plane zero
-xcc cz o1 cap_cmim w={WCC} l={WCC}                          $ Miller capacitor
+xrz SERVO cz VSS rppd w=0.5u l=19u                          $ 10 kOhm near 1/gm of m9, cancels the right-half-plane zero
+xcc cz o1 cap_cmim w=60u l=60u                              $ 5.4 pF Miller capacitor, OTA unity gain near 1.3 MHz
 
 .ends bias

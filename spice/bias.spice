@@ -7,67 +7,109 @@ xmnpmc pm IREF npm VSS sg13_hv_nmos w=10u l=1u ng=1         $ leg cascodes at th
 xmnpm npm nr VSS VSS sg13_hv_nmos w=10u l=2u ng=1           $ 50 uA into the PMOS master
 xmnpbc PB IREF npb VSS sg13_hv_nmos w=20u l=1u ng=2
 xmnpb npb nr VSS VSS sg13_hv_nmos w=20u l=2u ng=2           $ 100 uA, one PB unit
-xmnpcc pc IREF npc VSS sg13_hv_nmos w=10u l=1u ng=1
-xmnpc npc nr VSS VSS sg13_hv_nmos w=10u l=2u ng=1           $ 50 uA into the cascode-level master
 
 * pmos master
 xmpm pm pm VDD VDD sg13_hv_pmos w=20u l=2u ng=2             $ long L, legs copy within 2% over their drain range
 xcpm VDD pm cap_cmim w=26u l=26u                            $ 1 pF to VDD holds the legs off while VDD ramps
 
-* wide pmos master for the cascode level
-xmpc pc pc VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ weak inversion, its leg stays saturated 0.3 V below VDD
-xcpc VDD pc cap_cmim w=26u l=26u                            $ 1 pF to VDD, as for pm
-
 * pb line
 xmpb PB PB VDD VDD sg13_hv_pmos w=20u l=1u ng=2             $ the PB unit
 xcpb VDD PB cap_cmim w=26u l=26u                            $ 1 pF to VDD keeps the boosters off while VDD ramps
-
-* nb line
-xmpnb NB pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4            $ 100 uA
-xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
-xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 
 * ni line
 xmpni NI pm VDD VDD sg13_hv_pmos w=20u l=2u ng=2            $ 50 uA
 xmni NI NI VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ the NI unit
 
+* constant-gm core
+* A beta multiplier whose M1 copies a pair finger at the pairs' current density and whose
+* resistor is rppd, so the pair transconductance follows 1/R of the stage loads.
+xmga ga gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ wide and cascoded, the two branches copy within 1%
+xmgac g1 gy ga VDD sg13_hv_pmos w=80u l=2u ng=8            $ cascode, holds both mirror drains at one level
+xmgb gb gx VDD VDD sg13_hv_pmos w=80u l=2u ng=8             $ as xmga
+xmgbc gx gy gb VDD sg13_hv_pmos w=80u l=2u ng=8             $ as xmgac
+xrgy gx gy VSS rppd w=1u l=8u                               $ 2 kOhm, the cascode gate sits one drop below the diode
+xmg1 g1 g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ pair density, 100 uA in 4 um
+xmg2 g2d g1 g2s VSS sg13_hv_nmos w=16u l=0.45u ng=4            $ four times m1
+xmg2c gy gn g2d VSS sg13_hv_nmos w=16u l=0.45u ng=4           $ holds m2's drain at m1's, no drain-induced error
+xrg g2s VSS VSS rppd w=2u l=13.1u                            $ 1.73 kOhm sets 100 uA at tt
+xcgx VDD gx cap_cmim w=26u l=26u                            $ 1 pF to VDD holds the legs off while VDD ramps
+
+* constant-gm cascode gate
+xmgnp gn gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4            $ not cascoded, its current only sets a gate level
+xmgn1 gn gn gn0 VSS sg13_hv_nmos w=4u l=0.45u ng=1           $ half the density of m1, puts m2 at m1's drain voltage
+xmgn0 gn0 gn0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1         $ m1 at half its current
+
+* start-up from the reference
+* A reference leg pulls st up while the core is off, and xmsi then draws current from the PMOS
+* diode gx. Once m1 conducts, xmsd takes several times the leg's current and pulls st to VSS.
+xmsk st pm VDD VDD sg13_hv_pmos w=4u l=2u ng=1               $ 10 uA from the reference
+xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks the core current
+xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode
+
+* nb line
+* Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the
+* reference. Pure constant-gm current falls to 0.6 of typical at fast, cold and high resistors,
+* where the output pair's IM3 then reached -50.5 dBc. The reference share holds it up there and
+* trims the current at slow and hot with low resistors, where the gain stage has the least room.
+xmpnb nbp gx VDD VDD sg13_hv_pmos w=48u l=2u ng=6           $ 60 uA at tt, 0.6 of a core branch
+xmpnbc NB gy nbp VDD sg13_hv_pmos w=48u l=2u ng=6           $ cascode at the core's drain level
+xmpnr NB pm VDD VDD sg13_hv_pmos w=16u l=2u ng=2            $ 40 uA from the reference
+xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
+xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
+
 * gain gate level
-xmpbg VBG pm VDD VDD sg13_hv_pmos w=100u l=2u ng=10         $ 250 uA, one finger's share of 10 mA
-xmbg VBG VBG sbg VSS sg13_hv_nmos w=10u l=0.45u ng=1         $ one gain-pair finger
-xrbg sbg VSS VSS rppd w=2u l=18.9u                          $ 2.5 kOhm, 4% above 0.6 V because the real pair sits at a lower drain voltage
+* The replica finger carries the NB mix at the pairs' density, so VBG less the tail level is
+* the pairs' Vgs at every corner. The tail level itself takes most of its current from
+* the reference, because a level proportional to the constant-gm current would rise by half at
+* slow, hot and low resistors, where the stack has no room for it.
+xmpbg bgp gx VDD VDD sg13_hv_pmos w=4u l=2u ng=1            $ 5 uA at tt, with the VCAS leg 30 uA from the core
+xmpbgc VBG gy bgp VDD sg13_hv_pmos w=4u l=2u ng=1           $ cascode at the core's drain level
+xmprg VBG pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA from the reference, the finger carries the NB mix
+xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um, 50 uA at tt
+xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
+xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
 
 * output gate level
-xmpbo VBO pm VDD VDD sg13_hv_pmos w=100u l=2u ng=10         $ 250 uA, one finger's share of 10 mA
-xmbo VBO VBO sbo VSS sg13_hv_nmos w=10u l=0.45u ng=1         $ one output-pair finger
-xrbo sbo VSS VSS rppd w=2u l=17.8u                          $ 2.35 kOhm, 2% below 0.6 V because the real pair sits at a higher drain voltage
+xmpbo bop gx VDD VDD sg13_hv_pmos w=28.8u l=2u ng=3         $ 36 uA at tt from the core
+xmpboc VBO gy bop VDD sg13_hv_pmos w=28.8u l=2u ng=3          $ as xmpbgc
+xmpro VBO pm VDD VDD sg13_hv_pmos w=9.6u l=2u ng=1          $ 24 uA from the reference
+xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density, 30 uA/um
+xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
+xrbo sbo VSS VSS rppd w=2u l=21u                            $ 2.75 kOhm, 0.45 V tail level at tt
 
 * cascode level
-xmpcas VCAS pc VDD VDD sg13_hv_pmos w=160u l=2u ng=16       $ 100 uA, saturated down to 0.3 V
-xmcas VCAS VCAS scas VSS sg13_hv_nmos w=2u l=0.45u ng=1      $ cascode density of the gain stage, 10 mA in 200 um
-xrcas scas VSS VSS rppd w=1u l=47.5u                        $ 12.5 kOhm puts the gain pair drains 0.3 V beyond saturation at ss_cold
+* VCAS sits a constant-gm drop above VBG, so the pair's drain margin grows with its saturation
+* voltage. Its leg returns through the VBG finger. The leg is not cascoded because VCAS comes
+* within 0.3 V of VDD at slow and hot, where a cascoded leg would fall out of saturation; there
+* the leg loses some current and the tail level falls by a few tens of mV.
+xmpcas VCAS gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2          $ 25 uA at tt
+xrcas VCAS VBG VSS rppd w=0.5u l=42u                        $ 22 kOhm, 0.55 V above VBG at tt
+xccas VCAS VSS cap_cmim w=26u l=26u                         $ 1 pF, quiet cascode gates
 
 * servo ota input pair
-xm1 d1 SENSEP s1 VSS sg13_hv_nmos w=20u l=2u ng=2            $ nmos takes a common mode near VDD, wide so the tail cascodes keep headroom
-xm2 d2 SENSEN s2 VSS sg13_hv_nmos w=20u l=2u ng=2
-xrdeg s1 s2 VSS rppd w=0.5u l=96u                           $ 50 kOhm between split tails holds the transconductance near 30 uS
-xmt1c s1 IREF t1 VSS sg13_hv_nmos w=4u l=1u ng=1             $ reference density
-xmt1 t1 nr VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ 20 uA
-xmt2c s2 IREF t2 VSS sg13_hv_nmos w=4u l=1u ng=1
-xmt2 t2 nr VSS VSS sg13_hv_nmos w=4u l=2u ng=1               $ 20 uA
+* The pair runs undegenerated in weak inversion on one tail, so a tail mismatch causes no
+* offset and a mirror mismatch of d refers to the input as d times n Ut only. Each mV at the
+* input moves the servo sink by about 1.1 uA.
+xm1 d1 SENSEP s12 VSS sg13_hv_nmos w=40u l=4u ng=4           $ 160 um2 for a low Vth mismatch, 2.5 uA a side
+xm2 d2 SENSEN s12 VSS sg13_hv_nmos w=40u l=4u ng=4
+xmtc s12 IREF t12 VSS sg13_hv_nmos w=1u l=1u ng=1            $ tail cascode
+xmt t12 nr VSS VSS sg13_hv_nmos w=1u l=2u ng=1               $ 5 uA, a tenth of the reference
 
 * first stage mirrors
-xm3 d1 d1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2               $ wide for a low Vsg, keeps the pair saturated
-xm4 d2 d2 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm5 d5 d1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm6 o1 d2 VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-xm7 d5 d5 VSS VSS sg13_hv_nmos w=8u l=2u ng=1                $ half of m9, sets the o1 level to the Vgs of m9
-xm8 o1 d5 VSS VSS sg13_hv_nmos w=8u l=2u ng=1
+* The mirrors run in strong inversion at large area, so their mismatch reaches the input
+* reduced by the ratio of their gm to the pair's.
+xm3 d1 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1              $ strong inversion at 2.5 uA, a low Vsg keeps the pair drain above its source
+xm4 d2 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm5 d5 d1 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm6 o1 d2 VDD VDD sg13_hv_pmos w=6u l=4u ng=1
+xm7 d5 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1                $ 12 um2, sets the o1 level to the Vgs of m9
+xm8 o1 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1
 
 * output stage
 * The pull-up is a copy of the reference and the pull-down is the gain device, so SERVO cannot rise before the reference is up.
-xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=2u ng=2            $ twice m7 at 40 uA, no systematic offset
-xm10 SERVO pm VDD VDD sg13_hv_pmos w=16u l=2u ng=2           $ 40 uA, 0.8 of the master
-xrz SERVO cz VSS rppd w=0.5u l=5.5u                         $ near 1/gm of m9, cancels the right-half-plane zero
-xcc cz o1 cap_cmim w=44u l=44u                              $ 2.9 pF Miller capacitor, unity gain near 1.5 MHz
+xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=6u ng=2           $ eight times m7 at 20 uA, no systematic offset
+xm10 SERVO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA, 0.4 of the master
+xrz SERVO cz VSS rppd w=0.5u l=19u                          $ 10 kOhm near 1/gm of m9, cancels the right-half-plane zero
+xcc cz o1 cap_cmim w=60u l=60u                              $ 5.4 pF Miller capacitor, OTA unity gain near 1.3 MHz
 
 .ends bias

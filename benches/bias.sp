@@ -21,18 +21,17 @@ xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
 xsinkcascoden dfollower vbg sinkn 0 sg13_hv_nmos w=80u l=0.45u ng=8
 xsinkn sinkn nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
 
-* ni loads, the INP sinks and current caps of the RGC
+* ni loads, the current caps of the servo sink, its dummy replica and the dark diode
 vinp dinp 0 0.85
-xinpp dinp ni 0 0 sg13_hv_nmos w=30.4u l=2u ng=4
-xinpn dinp ni 0 0 sg13_hv_nmos w=30.4u l=2u ng=4
 xcapp dinp ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
-xcapn dinp ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
+xcapn dinp ni 0 0 sg13_hv_nmos w=72u l=2u ng=12
 xcapd dinp ni 0 0 sg13_hv_nmos w=36u l=2u ng=6
 
-* pb loads, the two booster sources at the M1 gate level
+* pb loads, the two booster sources at the M1 gate level and the dark-level source
 vbooster dbooster 0 2.0
 xboostp dbooster pb vl vl sg13_hv_pmos w=100u l=1u ng=10
-xboostn dbooster pb vl vl sg13_hv_pmos w=100u l=1u ng=10
+xboostn dbooster pb vl vl sg13_hv_pmos w=200u l=1u ng=20
+xdarksource dbooster pb vl vl sg13_hv_pmos w=4u l=1u ng=1
 
 * unit devices at their lines, the NB unit is a fifth of the scaled gain tail
 vfollowerunit dfollowerunit 0 1.5

@@ -29,5 +29,5 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
 
-crossings:
+crossings: layout
 	tclsh tcl/crossings.tcl

@@ -10,36 +10,46 @@ set devices {
     xcsv             cap_cmim      {w 18.3 l 18.3}       {svf VSS}
 
     xm1p             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XP g1p INP}
-    xr1p             rppd          {w 2 l 6.6}           {VDD XP}
-    xm2p             sg13_hv_nmos  {w 140 l 0.6 ng 14}   {g1p INP VSS}
-    xmbp             sg13_hv_pmos  {w 200 l 1 ng 20}     {g1p pbf VDD}
-    xr2p             rppd          {w 1 l 5}             {g1p r2p}
-    xc2p             cap_cmim      {w 36.5 l 36.5}       {r2p VDD}
-    xmip             sg13_hv_nmos  {w 30.4 l 2 ng 4}     {INP nif VSS}
-    xmsp             sg13_hv_nmos  {w 20 l 1 ng 2}       {INP svf sdp}
-    xrsp             rppd          {w 1 l 5.5}           {sdp scp}
+    xr1p             rppd          {w 2 l 6.8}           {VDD XP}
+    xm2p             sg13_hv_nmos  {w 100 l 0.6 ng 10}   {g1p INP VSS}
+    xmbp             sg13_hv_pmos  {w 100 l 1 ng 10}     {g1p pbf VDD}
+    xr2p             rppd          {w 1 l 5.5}           {VDD g1p}
+    xrip1            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip2            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip3            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip4            rppd          {w 1 l 35.4}          {INP VSS}
+    xmkp             sg13_hv_pmos  {w 40 l 0.5 ng 4}     {VSS g1p INP}
+    xmsp             sg13_hv_nmos  {w 40 l 1 ng 4}       {INP svf sdp}
+    xrsp             rppd          {w 1 l 4.4}           {sdp scp}
     xmcp             sg13_hv_nmos  {w 36 l 2 ng 6}       {scp nif VSS}
 
-    xm1n             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XN g1n ind}
-    xr1n             rppd          {w 2 l 6.6}           {VDD XN}
-    xm2n             sg13_hv_nmos  {w 140 l 0.6 ng 14}   {g1n ind VSS}
+    xm1n             sg13_hv_nmos  {w 60 l 0.6 ng 12}    {XN g1n ind}
+    xr1n             rppd          {w 4 l 6.8}           {VDD XN}
+    xm2n             sg13_hv_nmos  {w 200 l 0.6 ng 20}   {g1n ind VSS}
     xmbn             sg13_hv_pmos  {w 200 l 1 ng 20}     {g1n pbf VDD}
-    xr2n             rppd          {w 1 l 5}             {g1n r2n}
-    xc2n             cap_cmim      {w 36.5 l 36.5}       {r2n VDD}
-    xmin             sg13_hv_nmos  {w 30.4 l 2 ng 4}     {ind nif VSS}
-    xmsn             sg13_hv_nmos  {w 20 l 1 ng 2}       {ind dark sdn}
-    xrsn             rppd          {w 1 l 5.5}           {sdn scn}
-    xmcn             sg13_hv_nmos  {w 36 l 2 ng 6}       {scn nif VSS}
+    xr2n             rppd          {w 2 l 5.5}           {VDD g1n}
+    xrin1            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin2            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin3            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin4            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin5            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin6            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin7            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin8            rppd          {w 1 l 35.4}          {ind VSS}
+    xmkn             sg13_hv_pmos  {w 80 l 0.5 ng 8}     {VSS g1n ind}
+    xmsn             sg13_hv_nmos  {w 80 l 1 ng 8}       {ind dark sdn}
+    xrsn             rppd          {w 2 l 4.4}           {sdn scn}
+    xmcn             sg13_hv_nmos  {w 72 l 2 ng 12}      {scn nif VSS}
 
     xmdk             sg13_hv_pmos  {w 4 l 1 ng 1}        {dark pbf VDD}
-    xmdd             sg13_hv_nmos  {w 20 l 1 ng 2}       {dark dark sdd}
-    xrdd             rppd          {w 1 l 5.5}           {sdd scd}
+    xmdd             sg13_hv_nmos  {w 40 l 1 ng 4}       {dark dark sdd}
+    xrdd             rppd          {w 1 l 4.4}           {sdd scd}
     xmcd             sg13_hv_nmos  {w 36 l 2 ng 6}       {scd nif VSS}
     xcdk             cap_cmim      {w 18.3 l 18.3}       {dark VSS}
 
-    xrpd             rsil          {w 2 l 2}             {ind pdn}
-    xcpd             cap_cmim      {w 18.3 l 18.3}       {VDD pdn}
-    xcpad            cap_cmim      {w 8.2 l 8.2}         {ind VSS}
+    xrpd             rsil          {w 4 l 2}             {ind pdn}
+    xcpd             cap_cmim      {w 25.9 l 25.9}       {VDD pdn}
+    xcpad            cap_cmim      {w 11.6 l 11.6}       {ind VSS}
 
     xrtp             rppd          {w 0.5 l 38}          {XP SENSEP}
     xctp             cap_cmim      {w 18.3 l 18.3}       {SENSEP VSS}
@@ -47,18 +57,24 @@ set devices {
     xctn             cap_cmim      {w 18.3 l 18.3}       {SENSEN VSS}
 
     xisolatorp.xmf   sg13_hv_nmos  {w 100 l 0.45 ng 10}  {VDD XP srcp}
-    xisolatorp.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {srcp NB VSS}
+    xisolatorp.xmsc  sg13_hv_nmos  {w 80 l 0.45 ng 8}    {srcp VBG sinkp}
+    xisolatorp.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {sinkp NB VSS}
     xisolatorp.xcc   cap_cmim      {w 73 l 73}           {HP srcp}
     xisolatorp.xrb   rppd          {w 0.5 l 12.6}        {HP VBG}
 
     xisolatorn.xmf   sg13_hv_nmos  {w 100 l 0.45 ng 10}  {VDD XN srcn}
-    xisolatorn.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {srcn NB VSS}
+    xisolatorn.xmsc  sg13_hv_nmos  {w 80 l 0.45 ng 8}    {srcn VBG sinkn}
+    xisolatorn.xms   sg13_hv_nmos  {w 200 l 0.5 ng 20}   {sinkn NB VSS}
     xisolatorn.xcc   cap_cmim      {w 73 l 73}           {HN srcn}
     xisolatorn.xrb   rppd          {w 0.5 l 12.6}        {HN VBG}
 }
 
-# matched devices are drawn as equal pieces framed by dummies
-set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
+# The dummy half is twice the signal half. Both are drawn from equal unit
+# pieces, the matched groups framed by dummies.
+set pieces {
+    xm1p 3 xm1n 6 xr1p 1 xr1n 2 xm2p 5 xm2n 10
+    xmbp 1 xmbn 2 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
+}
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
 # netgen merges back into one, so that they stay within the MOS row height.
@@ -66,24 +82,18 @@ set pieces {xm1p 3 xm1n 3 xm2p 7 xm2n 7 xr1p 2 xr1n 2}
 # of each piece's length and the total then misses the schematic.
 set fold_length 13.0
 
-# Device row, left to right. M1 and R1 are interdigitated across the middle
-# of the row and mirrored with the halves swapped. Each booster sits whole on
-# the far side of the other half's follower, so that INP and XP leave the
-# middle on opposite sides. The boosters need no interdigitation, because the
-# sinks set the M1 currents and an M2 offset only moves INP and ind. The bias
-# devices and the long filters go to the ends.
-proc interleave {a b count} {
+# Device row, left to right. M1 and R1 are each a group of units in the
+# order n p n repeated, so that both halves share one centroid, framed by
+# dummies, with M1 on the centre line of the row and R1 on its XP side. Each
+# booster sits whole on the far side of the other half's follower, so that
+# INP and XP leave the middle on opposite sides, with its INP sinks and clamp
+# beside it. The boosters need no interdigitation, because the sinks set the
+# M1 currents and an M2 offset only moves INP and ind. The bias devices and
+# the long filters go to the ends.
+proc centroid {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend out [expr {$i % 2 ? $b : $a}]
-    }
-    return $out
-}
-
-proc swapped {group a b} {
-    set out {}
-    foreach name [lreverse $group] {
-        lappend out [expr {$name eq $a ? $b : $name eq $b ? $a : $name}]
+        lappend out $b $a $b
     }
     return $out
 }
@@ -92,28 +102,34 @@ proc framed {group dummy} {
     list dummy:$dummy {*}$group dummy:$dummy
 }
 
-set r1 [interleave xr1p xr1n [dict get $pieces xr1p]]
-set m1 [interleave xm1p xm1n [expr {2 * [dict get $pieces xm1p]}]]
-set centre [list {*}[framed $r1 xr1p] {*}[framed $m1 xm1p] {*}[framed [swapped $r1 xr1p xr1n] xr1p]]
-set boosters_p [framed [lrepeat [dict get $pieces xm2p] xm2p] xm2p]
-set boosters_n [framed [lrepeat [dict get $pieces xm2n] xm2n] xm2n]
-set row [list \
-    xrni xrsv xisolatorn.xms xmcp xrsp xmbp xr2p xmsp xmip {*}$boosters_p \
-    xisolatorn.xrb xisolatorn.xmf xrtn \
-    {*}$centre \
-    xrtp xisolatorp.xmf xisolatorp.xrb \
-    {*}$boosters_n xmin xmsn xrpd xr2n xmbn xrsn xmcn \
-    xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
+proc unit_pieces {name} {
+    global pieces
+    lrepeat [dict get $pieces $name] $name
+}
 
-# capacitor row above the wiring channel, mirrored likewise
+set m1 [framed [centroid xm1p xm1n [dict get $pieces xm1p]] xm1p]
+set r1 [framed [centroid xr1p xr1n [dict get $pieces xr1p]] xr1p]
+set boosters_p [framed [unit_pieces xm2p] xm2p]
+set boosters_n [framed [unit_pieces xm2n] xm2n]
+set row [list \
+    xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmsp] \
+    xrip1 xrip2 xrip3 xrip4 {*}[unit_pieces xmkp] {*}$boosters_p \
+    xisolatorn.xrb xisolatorn.xmf xrtn \
+    {*}$m1 {*}$r1 \
+    xrtp xisolatorp.xmf xisolatorp.xrb \
+    {*}$boosters_n {*}[unit_pieces xmkn] xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd \
+    {*}[unit_pieces xmsn] xr2n {*}[unit_pieces xmbn] xrsn {*}[unit_pieces xmcn] \
+    xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
+
+# capacitor row above the wiring channel
 set caps {
-    xcni xcsv xc2p xctn xisolatorn.xcc xisolatorp.xcc xctp xc2n xcpad xcpd xcdk xcpb
+    xcni xcsv xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcdk xcpb
 }
 
 # channel tracks, bottom up; the rails are wider
 set tracks {
-    XP XN INP ind g1p g1n srcp srcn VSS
-    nif pbf svf r2p r2n sdp scp sdn scn dark sdd scd pdn
+    XP XN INP ind g1p g1n srcp srcn sinkp sinkn VSS
+    nif pbf svf sdp scp sdn scn dark sdd scd pdn
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
 set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}

@@ -426,6 +426,17 @@ foreach port $ports {
     label $port c metal4
 }
 
+# Label the inner nets that the whole-circuit benches probe, under their
+# flattened schematic names, so that they keep those names when the layout
+# does not match. Magic drops a label with a slash, hence the underscores.
+set probed {XP XP XN XN g1p xrgc_g1p g1n xrgc_g1n sdp xrgc_sdp svf xrgc_svf}
+foreach {net name} $probed {
+    lassign [dict get $ends $net] low high
+    lassign [dict get $track_y $net] yt width
+    box [um $high] [um $yt] [um $high] [um $yt]
+    label $name c metal4
+}
+
 # rppd needs EXTBlock, which Magic leaves out; the build adds it over these boxes
 set out [open build/layout/core.extblock w]
 foreach bbox $extblock { puts $out $bbox }

@@ -23,7 +23,7 @@ layout:
 	mkdir -p build/layout
 	rm -f build/layout/core.gds build/layout/core.extblock
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
-	! grep -i '^error' build/layout/magic.log
+	! grep -i -e '^error' -e 'wrong # args' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds build/layout/core.extblock
 
 layout-png: layout

@@ -86,8 +86,8 @@ set fold_length 13.0
 # order n p n repeated, so that both halves share one centroid, framed by
 # dummies, with M1 on the centre line of the row and R1 on its XP side. Each
 # booster sits whole on the far side of the other half's follower, so that
-# INP and XP leave the middle on opposite sides, with its INP sinks and clamp
-# beside it. The boosters need no interdigitation, because the sinks set the
+# INP and XP leave the middle on opposite sides, with its clamp, R2 and PMOS
+# source beside it and the INP sinks beyond, which keeps g1p and g1n short. The boosters need no interdigitation, because the sinks set the
 # M1 currents and an M2 offset only moves INP and ind. The bias devices and
 # the long filters go to the ends.
 proc centroid {a b count} {
@@ -112,13 +112,13 @@ set r1 [framed [centroid xr1p xr1n [dict get $pieces xr1p]] xr1p]
 set boosters_p [framed [unit_pieces xm2p] xm2p]
 set boosters_n [framed [unit_pieces xm2n] xm2n]
 set row [list \
-    xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmsp] \
-    xrip1 xrip2 xrip3 xrip4 {*}[unit_pieces xmkp] {*}$boosters_p \
+    xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
+    xrip1 xrip2 xrip3 xrip4 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
-    {*}$boosters_n {*}[unit_pieces xmkn] xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd \
-    {*}[unit_pieces xmsn] xr2n {*}[unit_pieces xmbn] xrsn {*}[unit_pieces xmcn] \
+    {*}$boosters_n {*}[unit_pieces xmkn] xr2n {*}[unit_pieces xmbn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd {*}[unit_pieces xmsn] xrsn {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel

@@ -72,3 +72,13 @@ Stale layout after a script error
 ---------------------------------
 
 Magic reports an error in its script and still exits with 0, so a broken layout script left the previous GDS in place and the checks ran on an old drawing. ``make layout`` now deletes the GDS first, runs Magic with no input and fails on any error line in its log.
+
+Layout script procedure named after a Magic command
+---------------------------------------------------
+
+The reworked layout script drew its unit pieces through a procedure called ``units``, which replaced Magic's own command of that name. Every ``box values`` call then failed, the devices and capacitors were stacked at wrong places, and LVS found all ports shorted. Magic prints this as "wrong # args" rather than as an error line, so ``make layout`` passed. The procedure is now ``unit_pieces``, and the layout build also fails on "wrong # args" in Magic's log.
+
+Probe labels with a slash
+-------------------------
+
+The inner nets that the whole-circuit benches probe were first labelled with their hierarchical schematic names, such as ``xrgc/g1p``. Magic wrote no such label into the GDS, because it reads a slash as a path into a subcell. The labels now carry the flattened names that signoff gives these nets, such as ``xrgc_g1p``.

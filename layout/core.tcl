@@ -74,6 +74,7 @@ set devices {
 set pieces {
     xm1p 3 xm1n 6 xr1p 1 xr1n 2 xm2p 5 xm2n 10
     xmbp 1 xmbn 2 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
+    xr2p 1 xr2n 2 xrsp 1 xrsn 2
 }
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
@@ -117,8 +118,8 @@ set row [list \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
-    {*}$boosters_n {*}[unit_pieces xmkn] xr2n {*}[unit_pieces xmbn] \
-    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd {*}[unit_pieces xmsn] xrsn {*}[unit_pieces xmcn] \
+    {*}$boosters_n {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel

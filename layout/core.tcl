@@ -79,18 +79,18 @@ set pieces {
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
 # netgen merges back into one, so that they stay within the MOS row height.
-# The pieces are whole microns long, because the comparison drops the fraction
-# of each piece's length and the total then misses the schematic.
+# All pieces but the last are whole microns long, because the comparison drops
+# the fraction of each such piece's length and the total then misses the schematic.
 set fold_length 13.0
 
-# Device row, left to right. M1 and R1 are each a group of units in the
-# order n p n repeated, so that both halves share one centroid, framed by
-# dummies, with M1 on the centre line of the row and R1 on its XP side. Each
-# booster sits whole on the far side of the other half's follower, so that
-# INP and XP leave the middle on opposite sides, with its clamp, R2 and PMOS
-# source beside it and the INP sinks beyond, which keeps g1p and g1n short. The boosters need no interdigitation, because the sinks set the
-# M1 currents and an M2 offset only moves INP and ind. The bias devices and
-# the long filters go to the ends.
+# Device row, left to right. M1 and R1 are each a group of units in the order
+# n p n repeated and framed by dummies, so that both halves of a group share
+# one centroid. R1 sits on the XP side of M1. Each booster sits whole on the
+# far side of the other half's follower, so that INP and XP leave the middle
+# on opposite sides, with its clamp, R2 and PMOS source beside it and the INP
+# sinks beyond, which keeps g1p and g1n short. The boosters need no
+# interdigitation, because the sinks set the M1 currents and an M2 offset only
+# moves INP and ind. The bias devices and the long filters go to the ends.
 proc centroid {a b count} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {

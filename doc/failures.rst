@@ -46,12 +46,7 @@ The OTA tail cascodes had 0.02 to 0.04 V of headroom at ss. Widening the input p
 Follower sinks above their current
 ----------------------------------
 
-The NB unit is matched to the tails with its drain near 0.6 V, but the follower sinks sit near 1.5 V and draw 2.2 to 2.36 mA instead of 2 mA at L of 0.5 um. This is not mended yet. A longer sink or a cascoded sink in the isolator would fix it.
-
-Folded resistor lengths
------------------------
-
-The 38 um sense and servo filter resistors were first folded into three pieces of 12.667 um and then four of 9.5 um. LVS reported 36 um in the layout both times, although the extracted netlist gave 38 um, because the comparison drops the fraction of each series piece's length. The layout script now cuts a folded resistor into whole-micron pieces (13, 13 and 12 um), which match.
+The NB unit is matched to the tails with its drain near 0.6 V, but the follower sinks sat near 1.5 V and drew 2.2 to 2.36 mA instead of 2 mA at L of 0.5 um. Each sink now has an 80 um cascode on VBG, which holds its drain at the NB unit's drain level, and the sinks draw within 1.5 percent of their current.
 
 Bench faults
 ------------
@@ -97,3 +92,13 @@ M2 gate-source missing from the start-up stress
 -----------------------------------------------
 
 The start-up bench watched M1's drain-source and gate-source voltages and M2's drain-source voltage, but not M2's gate-source voltage, which is INP itself and where the overstress of the first circuit sat. It now includes it.
+
+Layout script procedure named after a Magic command
+---------------------------------------------------
+
+The reworked layout script drew its unit pieces through a procedure called ``units``, which replaced Magic's own command of that name. Every ``box values`` call then failed, the devices and capacitors were stacked at wrong places, and LVS found all ports shorted. Magic prints this as "wrong # args" rather than as an error line, so ``make layout`` passed. The procedure is now ``unit_pieces``, and the layout build also fails on "wrong # args" in Magic's log.
+
+Probe labels with a slash
+-------------------------
+
+The inner nets that the whole-circuit benches probe were first labelled with their hierarchical schematic names, such as ``xrgc/g1p``. Magic wrote no such label into the GDS, because it reads a slash as a path into a subcell. The labels now carry the flattened names that signoff gives these nets, such as ``xrgc_g1p``.

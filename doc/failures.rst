@@ -102,3 +102,43 @@ Probe labels with a slash
 -------------------------
 
 The inner nets that the whole-circuit benches probe were first labelled with their hierarchical schematic names, such as ``xrgc/g1p``. Magic wrote no such label into the GDS, because it reads a slash as a path into a subcell. The labels now carry the flattened names that signoff gives these nets, such as ``xrgc_g1p``.
+
+Constant-gm core stuck off
+--------------------------
+
+The first start-up pushed current into M1's gate, but the gate of M2's cascode came from a leg of the core itself, so the core settled with its PMOS diode off. The start-up now pulls on the PMOS diode directly, and a deck with the start-up device removed shows the core staying at 86 pA, so the start-up is what brings it up.
+
+Net name shared by two parts of the bias block
+----------------------------------------------
+
+A node of the constant-gm core was named ``d2``, as was a node of the servo OTA in the same subcircuit, which merged the two nets and gave a wrong operating point. The core's nodes are now ``g1``, ``g2d`` and ``g2s``.
+
+Constant-gm core sensitive to the supply
+----------------------------------------
+
+Without cascodes, gm times R of the core fell from 0.90 at 3.63 V to 0.86 at 2.97 V at the fast hot corner, from the PMOS output conductance and the drain-induced threshold shift of M2. A cascoded PMOS mirror and a cascode on M2 hold it between 0.80 and 0.85 over the five corners.
+
+Levels that scaled with the core current
+----------------------------------------
+
+Feeding the VBG and VCAS replicas through fixed resistors with pure core current raised the tail and the pair drain by about half at ss, 85 C, 2.97 V with bcs passives. The pair margin went to -0.31 V and the gain share to 8.4 dB. The tail levels now take most of their current from the reference, VCAS sits a core-current drop above VBG, and the cascodes are at the pair's width.
+
+IM3 at the cold corners with pure constant-gm tails
+---------------------------------------------------
+
+Pure constant-gm current falls to 0.6 of typical at ff, -40 C with wcs passives, where IM3 reached -50.5 dBc (and -52.0 at ss_cold). Every pair current now takes 60 percent from the core and 40 percent from the reference, and the output tail went from 20 to 24 mA, which gives -58.1 and -58.6 dBc there.
+
+Bias power of full replica stacks
+---------------------------------
+
+Constant-gm replica stacks for every level took 5.66 mW at ff_hot against the 5 mW share. Returning the VCAS leg through the VBG finger and halving the cascode-gate branch brought it to 4.24 mW.
+
+Servo OTA offset and phase margin
+---------------------------------
+
+The first OTA split its tails with 50 kOhm between them, which turned any tail current mismatch into input offset (half the mismatch current times 50 kOhm) and let the servo sink rail in the dark. The new pair runs undegenerated in weak inversion on one tail. Large strong-inversion mirrors at 2.5 uA then put mirror poles near 8 to 10 MHz and the OTA margin at 39 degrees, so the mirrors are smaller (6/4 um PMOS, 2/6 um NMOS), which gives 70 to 80 degrees and still an offset of 1.1 to 1.4 mV sigma.
+
+Bias bench measures
+-------------------
+
+ngspice does not allow ``i()`` of a current source in control code, and a device current measured in a transient must be saved explicitly or the measure fails with "out of interval".

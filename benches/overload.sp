@@ -33,23 +33,25 @@ rloadnramp loadnr 0 75
 xdutramp inpr outpr outnr irefr vddramp 0 ganlux
 
 .control
-save inp outp outn vdd xdut.xcore.xp xdut.xcore.xrgc.g1p xdut.xcore.xrgc.sdp xdut.xcore.xrgc.svf
-+ inpr vddramp xdutramp.xcore.xp xdutramp.xcore.xrgc.g1p xdutramp.xcore.xrgc.sdp xdutramp.xcore.xrgc.svf
-tran 0.1n 820n
+* The core runs from the extraction of its layout, whose inner nets carry flattened
+* names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
+save inp outp outn vdd xdut.xcore.xp xdut.xcore.xrgc_g1p xdut.xcore.xrgc_sdp xdut.xcore.xrgc_svf
++ inpr vddramp xdutramp.xcore.xp xdutramp.xcore.xrgc_g1p xdutramp.xcore.xrgc_sdp xdutramp.xcore.xrgc_svf
+tran 0.5n 820n
 
 * terminal voltages of M1, M2, the INP sink and the servo sink
 let m1_ds = abs(v(xdut.xcore.xp) - v(inp))
-let m1_gs = abs(v(xdut.xcore.xrgc.g1p) - v(inp))
-let m2_ds = abs(v(xdut.xcore.xrgc.g1p))
+let m1_gs = abs(v(xdut.xcore.xrgc_g1p) - v(inp))
+let m2_ds = abs(v(xdut.xcore.xrgc_g1p))
 let m2_gs = abs(v(inp))
-let servo_ds = abs(v(inp) - v(xdut.xcore.xrgc.sdp))
-let servo_gs = abs(v(xdut.xcore.xrgc.svf) - v(xdut.xcore.xrgc.sdp))
+let servo_ds = abs(v(inp) - v(xdut.xcore.xrgc_sdp))
+let servo_gs = abs(v(xdut.xcore.xrgc_svf) - v(xdut.xcore.xrgc_sdp))
 let m1_ds_ramp = abs(v(xdutramp.xcore.xp) - v(inpr))
-let m1_gs_ramp = abs(v(xdutramp.xcore.xrgc.g1p) - v(inpr))
-let m2_ds_ramp = abs(v(xdutramp.xcore.xrgc.g1p))
+let m1_gs_ramp = abs(v(xdutramp.xcore.xrgc_g1p) - v(inpr))
+let m2_ds_ramp = abs(v(xdutramp.xcore.xrgc_g1p))
 let m2_gs_ramp = abs(v(inpr))
-let servo_ds_ramp = abs(v(inpr) - v(xdutramp.xcore.xrgc.sdp))
-let servo_gs_ramp = abs(v(xdutramp.xcore.xrgc.svf) - v(xdutramp.xcore.xrgc.sdp))
+let servo_ds_ramp = abs(v(inpr) - v(xdutramp.xcore.xrgc_sdp))
+let servo_gs_ramp = abs(v(xdutramp.xcore.xrgc_svf) - v(xdutramp.xcore.xrgc_sdp))
 
 * The clamp's pairs are M1's gate-source and M2's gate-source, and the INP sink sees INP. Pairs that
 * span VDD to VSS, such as M1's gate-drain while g1p sits at VSS, are bounded by the supply itself.

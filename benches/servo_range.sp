@@ -13,13 +13,15 @@ iphoto vdd pdj dc {iph}
 xdut inp outp outn iref vdd 0 ganlux
 
 .control
+* The core runs from the extraction of its layout, whose inner nets carry flattened
+* names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
 op
 
 * sink current and the headroom of SERVO at both ends
 * The extracted core renumbers its devices, so the sink current is read from the drop across its
 * 1.2 kOhm degeneration at the typical sheet value, which is within 2 percent in any sample.
-let sink_ua = (v(xdut.xcore.xrgc.sdp) - v(xdut.xcore.xrgc.scp)) / 1.2e3 * 1e6
-let sink_gate_v = v(xdut.xcore.xrgc.svf) - v(xdut.xcore.xrgc.sdp)
+let sink_ua = (v(xdut.xcore.xrgc_sdp) - v(xdut.xcore.xrgc_scp)) / 1.2e3 * 1e6
+let sink_gate_v = v(xdut.xcore.xrgc_svf) - v(xdut.xcore.xrgc_sdp)
 let servo_low_v = v(xdut.servo)
 let servo_high_v = v(vdd) - v(xdut.servo)
 let sense_mv = (v(xdut.sensep) - v(xdut.sensen)) * 1000

@@ -13,11 +13,13 @@ iphoto vdd pdj dc {iph}
 xdut inp outp outn iref vdd 0 ganlux
 
 .control
+* The core runs from the extraction of its layout, whose inner nets carry flattened
+* names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
 tran 10n 25u uic
 
 let m1_drain_source = abs(v(xdut.xcore.xp) - v(inp))
-let m1_gate_source = abs(v(xdut.xcore.xrgc.g1p) - v(inp))
-let m2_drain_source = abs(v(xdut.xcore.xrgc.g1p))
+let m1_gate_source = abs(v(xdut.xcore.xrgc_g1p) - v(inp))
+let m2_drain_source = abs(v(xdut.xcore.xrgc_g1p))
 let m2_gate_source = abs(v(inp))
 
 * the clamp shares the M1 and M2 gate-source pairs

@@ -1,0 +1,120 @@
+Budget
+======
+
+Each block has a share of the gain, noise, third-order distortion and bandwidth, and its own bench is held to that share by a row of signoff/ganlux.toml. Gain shares add in dB, noise shares add in rss, and IM3 shares add in amplitude. The whole-circuit rows of the specification decide in the end, so a block that misses its share is mended or its share is moved, and the budget below keeps the sum inside the specification with the layout allowance.
+
+Gain is the 100 MHz transimpedance or voltage gain of the block with its real load, noise is referred to the input current and rms-averaged over 30 MHz to 1 GHz with both RGC halves included, and IM3 is referred to the output at -20 dBm per tone per side.
+
+Shares
+------
+
+The measured range is the least and greatest value of the block bench over the five locked corners, from the block benches of ``signoff run signoff/ganlux.toml`` (schematic blocks). The crossings are recorded in the crossings record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 14 14 14 14
+
+   * - Block
+     - Figure
+     - First plan
+     - Share
+     - Measured
+     - Row
+     - Reason for a move
+   * - RGC
+     - gain, dBOhm
+     - 59
+     - 57.5
+     - 57.77 to 59.50
+     - rgc_gain
+     - R1 is the one absolute resistor left in the gain, so it follows the rppd corner (bcs at the fast corners). A larger R1 would cost the XP pole.
+   * - RGC
+     - noise, pA/rtHz
+     - 10
+     - 12
+     - 8.45 to 11.63
+     - rgc_noise
+     - Both halves count, and the boosters' noise against the 0.6 pF photodiode sets a floor. The rest of the chain takes less than its plan share, so the whole stays inside 13.5.
+   * - RGC
+     - XP pole, GHz
+     - 2.0
+     - 1.7
+     - 1.76 to 2.20
+     - rgc_xp_pole
+     - The follower gate and M1's drain load XP with about 100 fF. The RGC's input peaking buys back the band edge.
+   * - Isolator
+     - gain, dB
+     - -2.5
+     - -2.6
+     - -2.31 to -2.24
+     - isolator_gain
+     - At ss, 85 C, 2.97 V with bcs passives the follower loses 2.51 dB.
+   * - Isolator
+     - noise, pA/rtHz
+     - 1.5
+     - 1.5
+     - 0.48 to 0.61
+     - isolator_noise
+     -
+   * - Isolator
+     - HP pole, GHz
+     - 3.0
+     - 2.3
+     - 2.41 to 2.81
+     - isolator_pole
+     - The gain pair's cascodes at the pair's width load HP more than the plan assumed.
+   * - Gain stage
+     - gain, dB
+     - 12
+     - 9.8
+     - 10.59 to 11.22
+     - gain_gain
+     - 12 dB with a 2.7 GHz pole needs twice the gain-bandwidth of a 10 mA a side pair into the output pair's gate. The constant-gm tails hold the share within 0.7 dB over the corners, which the first plan could not, and 9.91 dB at the slowest crossing.
+   * - Gain stage
+     - noise, pA/rtHz
+     - 1
+     - 1.8
+     - 1.17 to 1.68
+     - gain_noise
+     - The floor of a 10 mA a side pair with 80 Ohm loads, referred through the RGC.
+   * - Gain stage
+     - GP pole, GHz
+     - 2.7
+     - 1.4
+     - 1.48 to 1.83
+     - gain_pole
+     - The output pair's gate at 24 mA of tail is the load.
+   * - Output stage
+     - gain into 37.5 Ohm, dB
+     - 3.5
+     - 3.5
+     - 3.71 to 4.79
+     - output_gain
+     -
+   * - Output stage
+     - IM3, dBc
+     - -59
+     - -59
+     - -67.7 to -60.4
+     - output_im3
+     -
+   * - Output stage
+     - OUT pole, GHz
+     - 5
+     - 5
+     - 6.1 to 7.0
+     - output_pole
+     -
+
+The shares with no bench of their own stay as planned: IM3 of -76 dBc for the RGC, -74 dBc for the isolators and -70 dBc for the gain stage, 0.5 pA/rtHz of noise for the output stage and 1 pA/rtHz for the bias block.
+
+Sums
+----
+
+The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm of the specification and the design target of 67 dBOhm. The extracted core changes the transimpedance by less than 0.05 dB (70.18 dBOhm on the schematic and 70.17 dBOhm extracted at ff_hot), so the layout allowance is 0.1 dB.
+
+The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The extracted core measured 11.5 pA/rtHz at ss_hot where the schematic gives 12.2, because the extracted response peaks more near the band edge, so no layout allowance is taken.
+
+The IM3 shares add in amplitude to -54.9 dBc against -50 dBc and the design target of -52 dBc.
+
+The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit reaches 1.20 GHz on the schematic and 1.06 GHz with the extracted core, so the layout allowance is 11 percent of the band edge.

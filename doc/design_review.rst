@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. Findings made while the transistor netlists were built are listed after them.
+The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them.
 
 Findings of the plan review
 ---------------------------
@@ -49,9 +49,106 @@ Findings of the plan review
      - The crossings of fast devices and cold with wcs resistors, and slow and hot with bcs resistors, are worse than the locked corners.
      - moderate
      - Peaking at tt held near 1 dB, 72 dBOhm at tt.
-     - Crossing runs outside CI, not yet run (listed in signoff/pending).
+     - ``make crossings`` and its record, doc/crossings.rst; the fast hot crossing at low supply as rows of signoff/ganlux.toml.
    * - R8
      - One NB line forced every NMOS sink to the tails' overdrive.
      - moderate
      - Separate lines NB, NI and PB.
      - Part of R2's run.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first transistor-level circuit was reviewed by reading its netlists and benches and by simulating it at the corners, at the crossings and with separate decks for overload, dark mismatch and reference tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - tz100 was 64.96 dBOhm at ss, 85 C, 2.97 V with bcs passives and 64.74 dBOhm at ff_hot with the reference at 40 uA, because three rppd-loaded stages with tails from a fixed reference scale roughly as R cubed and lose gm when hot.
+     - serious
+     - A constant-gm core (a beta multiplier on rppd, started from the reference) sets 60 percent of every pair current and the reference the rest, and the output tail went to 24 mA. The change was reviewed again (F1 to F5).
+     - Rows tz100 and function at every corner, tz100_reference and f3db_reference at 45 and 55 uA, tz100_fast_low_supply at ff_hot and 2.97 V, bias_constant_gm, and the crossings record.
+   * - C2
+     - Noise was 14.68 pA/rtHz at ss_hot and 14.75 at ff, 85 C, 2.97 V with wcs passives before any layout capacitance, with the boosters and the INP sinks dominant.
+     - serious
+     - INP sinks as rppd units, R2 from VDD carrying half the booster current, M2 at its noise optimum of 100 um, and the dummy half at twice the scale, which halves its noise power at the output.
+     - Row noise on the extracted core at every corner, noise_fast_low_supply, rgc bench contributors, crossings record.
+   * - C3
+     - A 0.7 mA light pulse on 200 uA cut M1 off and charged INP to 3.9 V at tt and 4.4 V at ff_cold, and a 100 ns power-up with light gave 4.42 V.
+     - serious
+     - A PMOS clamp from INP to VSS, gated by the M1 gate, holds INP near 2.1 V, and R2 from VDD lifts the M1 gate during power-up. M1 is still cut off during the pulse, because keeping it on needs a level-shifted drive that was not attempted.
+     - Overload bench (1 and 2 mA pulses, 100 ns power-up with light), row overload_stress at every corner.
+   * - C4
+     - In the dark under mismatch the servo sink spread from 0 to 69 uA around its 20 uA floor and railed in 3 of 24 samples, because the OTA's split tails turned tail mismatch into tens of mV of input offset.
+     - serious
+     - Undegenerated weak-inversion OTA pair on one tail with smaller mirrors, about 1.4 mV of offset sigma. The 20 uA floor stays.
+     - servo_range bench over 50 samples at tt in the dark, rows servo_sink_dark, servo_low_dark and servo_high_dark.
+   * - C5
+     - The servo sink sat at the edge of triode at 200 uA at ss_hot and reached only 322 uA with SERVO at the rail.
+     - moderate
+     - Sink twice as wide with 1.2 kOhm of degeneration.
+     - Rows servo_sink_headroom and servo_sink_reach at every corner, from copies of the sink stack in the rgc bench.
+   * - C6
+     - README held placeholders in place of the results table and the CI wall time.
+     - moderate
+     - Table and wall time filled from a named run.
+     - README.
+   * - C7
+     - Eight block-share rows missed their shares, so the budget no longer described the design.
+     - moderate
+     - Budget rebalanced with a reason for each move (Budget, Shares), the block rows moved to the new shares.
+     - Block-share rows of signoff/ganlux.toml at every corner and at the crossings.
+   * - C8
+     - The follower sinks drew 2.2 to 2.36 mA instead of 2 mA, because their drains sat near 1.5 V and the NB unit near 0.6 V.
+     - minor
+     - Each sink has a cascode on VBG.
+     - Row bias_follower_sink.
+
+Review of the plan change
+-------------------------
+
+The answers to C1 to C5 changed the bias architecture and the RGC, so the change was written as plan text (constant-gm tails with a reference share, the low-offset OTA, resistor INP sinks, R2 from VDD, the dummy half at twice the scale, the overload clamp, the wider servo sink) and reviewed by one reviewer who had no part in it and saw only the specification and that text. The reviewer worked by hand and with small decks of its own built from the text, not with the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The servo winds up during an overload, since XP rises when M1 is cut off and the OTA drives SERVO up. After a long pulse the sink stays at its cap current and the OTA's slew of about 0.9 V/us sets a recovery of microseconds.
+     - moderate
+     - None yet. The sink's cap device bounds its current at 370 to 440 uA, and no row of the specification covers overload recovery. Limiting SERVO or holding it while M1 is off is the direction.
+     - Overload bench records the residual output error 300 ns after each pulse (about 20 mV at ff_cold). Not held by a row.
+   * - F2
+     - The tail currents fall lowest at fast devices, cold and high resistors with the reference 10 percent low, and IM3 had not been run there at the low supply.
+     - moderate
+     - That case added to the crossings and IM3 held with the reference low.
+     - Crossing ff_cold_low_wcs_reference_low in the crossings record, row im3_reference at every corner.
+   * - F3
+     - One 16 um M2 in the constant-gm core behaves differently from four 4 um fingers in the kit's model (73 against 96 uA at tt).
+     - minor
+     - M2 is four fingers of M1's width (ng=4), as the netlist has it.
+     - Row bias_constant_gm at every corner.
+   * - F4
+     - The plan text gave VCAS and the tail level inconsistently, and the reviewer's own build left the gain pair 94 mV beyond saturation at fast, cold, wcs.
+     - minor
+     - Figures taken from the bias bench instead.
+     - Rows gain_pair_margin and gain_tail at every corner and at the crossings.
+   * - F5
+     - The plan text put VBO 20 mV low.
+     - minor
+     - Text only.
+     - None needed.
+
+Found to hold by the same review: the headroom of every stack over 73 combinations of process, resistor corner, temperature and reference at 2.97 V, the constant-gm core's release of its start-up, the clamp's off state in normal operation and its hold of INP below 2.5 V at 3 mA, the noise of the resistor sinks, the OTA's offset, and the power with the reference 10 percent high. Not checked by it: the servo loop margin, the transient start-up of the real core, supply and substrate rejection of the dummy at twice the scale near 1 GHz (there is no supply rejection row), and mismatch between the halves.

@@ -94,10 +94,10 @@ The measured range is the least and greatest value of the block bench over the f
    * - Output stage
      - IM3, dBc
      - -59
-     - -59
+     - -58
      - -67.7 to -60.4
      - output_im3
-     -
+     - With the reference 10 percent low at fast devices, -40 C, 2.97 V and wcs passives the output tail carries 17.1 mA and the stage gives -58.4 dBc.
    * - Output stage
      - OUT pole, GHz
      - 5
@@ -115,6 +115,6 @@ The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm 
 
 The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The extracted core measured 11.5 pA/rtHz at ss_hot where the schematic gives 12.2, because the extracted response peaks more near the band edge, so no layout allowance is taken.
 
-The IM3 shares add in amplitude to -54.9 dBc against -50 dBc and the design target of -52 dBc.
+The IM3 shares add in amplitude to -54.3 dBc against -50 dBc and the design target of -52 dBc.
 
 The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit reaches 1.20 GHz on the schematic and 1.06 GHz with the extracted core, so the layout allowance is 11 percent of the band edge.

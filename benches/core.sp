@@ -2,10 +2,10 @@ ganlux core transimpedance into the gain pair
 .include spice/gain.spice
 .include spice/bias.spice
 .include benches/photodiode.inc
-.param iph=200u
+.param iph=200u iref=50u
 
 vsupply vdd 0 {vdd}
-ireference vdd iref 50u
+ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vdd pdj dc {iph} ac 1

@@ -142,3 +142,18 @@ Bias bench measures
 -------------------
 
 ngspice does not allow ``i()`` of a current source in control code, and a device current measured in a transient must be saved explicitly or the measure fails with "out of interval".
+
+Probes of the core's inner nets on the extracted layout
+-------------------------------------------------------
+
+Once the core was simulated from its extraction, the start-up, overload and servo range benches failed, because they probed nets two levels down as in the schematic (``xdut.xcore.xrgc.g1p``) while the flat extraction names them ``xrgc_g1p`` inside the core, and the servo range bench read the sink's current from a device that the extraction renumbers. The benches now probe the flattened names and read the sink current from the drop across its degeneration resistor, so they need the layout.
+
+Overload transient on the extracted core
+----------------------------------------
+
+With the extracted core the overload bench took 3.5 minutes a corner at a 0.1 ns step. A 0.5 ns step gives the same device voltages to four digits in 1 minute.
+
+Band edge of the extracted core
+-------------------------------
+
+The drawn core adds about 34 fF of wiring at XP and 71 fF at INP, and the band edge at ss_hot fell from 1.20 GHz on the schematic to 1.06 GHz extracted. The schematic meets the 1.1 GHz design target at every corner and crossing, and the extracted core keeps the specification's 1.0 GHz with 6 percent to spare at ss_hot. A shorter XP in the layout is the next step if more is needed.

@@ -157,3 +157,8 @@ Band edge of the extracted core
 -------------------------------
 
 The drawn core adds about 34 fF of wiring at XP and 71 fF at INP, and the band edge at ss_hot fell from 1.20 GHz on the schematic to 1.06 GHz extracted. The schematic meets the 1.1 GHz design target at every corner and crossing, and the extracted core keeps the specification's 1.0 GHz with 6 percent to spare at ss_hot. A shorter XP in the layout is the next step if more is needed.
+
+IM3 run time on the extracted core
+----------------------------------
+
+The two-tone transient took 66 s of one core on the schematic and 307 s at ss_cold once the core was simulated from its extraction, slightly over the plan's 5 minutes for the longest run. It is not mended yet. A coarser step or a shorter settling interval would bring it back, once it is shown that the IM3 figure does not move with it.

@@ -1,27 +1,39 @@
 # ganlux
 
-ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode, so supply and substrate disturbances reach both halves alike. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block mirrors the 50 uA reference into every stage, sets the gate levels behind both couplings from replicas, and holds the DC-restore servo that sinks the average photocurrent at INP. The circuit uses sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
+ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet, and a PMOS clamp holds the input below 2.2 V under optical overload. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from the 50 uA reference, so the stage gains track their load resistors over process and temperature, sets the gate levels behind both couplings from replicas, and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. The RGC and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
 
 ```
- photodiode   +---------------- core ------------------------+
+ photodiode   +---------------- core (drawn) ----------------+
  INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
               | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
               +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN
                    ^ SERVO       SENSEP/SENSEN |                               +---------------+----> 75 Ohm
               +----+-------------------------------v-------------------------------+
- IREF ------->| bias: NB, NI, PB, VCAS, VBG, VBO; servo OTA                       |
+ IREF ------->| bias: constant-gm core, NB, NI, PB, VCAS, VBG, VBO; servo OTA     |
               +--------------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the `signoff run signoff/ganlux.toml` of the CI run that landed with this text. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 9abb5ba with an empty HOME, SIGNOFF OPEN with only the model row open). The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-RESULTS
+| tz100, transimpedance at 100 MHz, 200 uA | at least 66 dBOhm | 70.17 dBOhm | ff_hot | extracted core |
+| f3db, upper -3 dB frequency | at least 1.0 GHz | 1.064 GHz | ss_hot | extracted core |
+| im3, tones at 500 and 510 MHz, -20 dBm per tone per side | at most -50 dBc | -58.5 dBc | ss_cold | extracted core |
+| noise, input-referred, rms over 30 MHz to 1 GHz | at most 15 pA/rtHz | 11.50 pA/rtHz | ss_hot | extracted core |
+| offset, differential output, 3 sigma of 50 samples | at most 40 mV | 13.3 mV | tt | extracted core |
+| power | at most 200 mW | 178.6 mW | tt only | extracted core |
+| function, transimpedance from the whole-circuit transient | at least 66 dBOhm | 70.15 dBOhm | ff_hot | extracted core |
+| servo_margin, phase margin dark and at 200 uA | at least 60 deg | 82.5 deg | ff_cold, 200 uA | extracted core |
+| rgc_peaking | at most 2 dB | 1.30 dB | ss_cold | schematic |
+| startup, settling after the supply ramp | at most 20 us | 4.31 us | ss_hot, dark | extracted core |
+| model_agreement | within 0.5 dB | not measured | | the model is not built yet |
+| im3_stretch (stretch) | at most -58 dBc | -58.5 dBc | ss_cold | extracted core |
+| ripple_stretch (stretch) | at most 1 dB | 1.81 dB, missed | ss_hot | extracted core |
 
-The full table, with the project's own rows for each block's share of the budget, is written by signoff to build/signoff/ganlux/spec/table.md. Rows not met yet are listed in signoff/pending with their best figures.
+The project's own rows in the same run hold the reference at 45 and 55 uA (tz100 at least 69.95 dBOhm, f3db at least 1.057 GHz, IM3 at most -57.6 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.73 dBOhm, f3db 1.231 GHz, noise 11.30 pA/rtHz, IM3 -64.0 dBc), the overload stress (2.74 V at most across any watched device), the servo in the dark under mismatch (sink at least 14.9 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. Rows not met yet are listed in signoff/pending.
 
 ## Use
 
@@ -31,11 +43,13 @@ Run the main bench (the small-signal transimpedance) at typical:
 
     make bench
 
-Run the tests (the tcltest suite of the measurements, then `signoff run signoff/ganlux.toml` whole):
+Run the tests (the tcltest suite of the measurements, then the core layout build and `signoff run` on every configuration in signoff/, the drawn core's and the whole circuit's):
 
     make test
 
-The longest bench is the two-tone IM3 transient, which took 66 s of one core at ss_hot in a `signoff sim` run of that bench alone (the plan allows 5 minutes). A whole CI run took WALLTIME on 8 cores.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 35 minutes) and rewrites doc/crossings.rst.
+
+The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 12 minutes 2 seconds of wall time on 8 cores.
 
 ## Layout of the repository
 
@@ -43,7 +57,8 @@ The longest bench is the two-tone IM3 transient, which took 66 s of one core at 
 |---|---|
 | spice/ | one block a file (rgc, isolator, gain, output, bias) and the levels above (core, ganlux) |
 | benches/ | ngspice decks, one for each row group, and the photodiode and load includes |
-| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling) |
-| tests/ | tcltest files, tests/cases/ with their generated inputs |
-| signoff/ | the configuration, the copied locked limits and the pending list |
-| doc/ | design review table and design failures |
+| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling) and the crossings script |
+| layout/ | the Magic script of the core, the step that adds the resistor marker layer, and the picture script |
+| tests/ | tcltest files, tests/cases/ with their generated inputs, tests/faults/ with the planted layout fault |
+| signoff/ | the configurations of the whole circuit and the drawn core, the copied locked limits and the pending list |
+| doc/ | design review, budget, crossings record, design failures and the core layout picture |

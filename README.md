@@ -37,7 +37,7 @@ The project's own rows in the same run hold the reference at 45 and 55 uA (tz100
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, Magic, Netgen, KLayout with its Python module (found through `PYTHON_EXE`), and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main bench (the small-signal transimpedance) at typical:
 

@@ -96,10 +96,10 @@ The first transistor-level circuit was reviewed by reading its netlists and benc
      - Sink twice as wide with 1.2 kOhm of degeneration.
      - Rows servo_sink_headroom and servo_sink_reach at every corner, from copies of the sink stack in the rgc bench.
    * - C6
-     - README held placeholders in place of the results table and the CI wall time.
+     - The readme held placeholders in place of the results table and the CI wall time.
      - moderate
      - Table and wall time filled from a named run.
-     - README.
+     - The readme, its results table and run times.
    * - C7
      - Eight block-share rows missed their shares, so the budget no longer described the design.
      - moderate

@@ -10,9 +10,11 @@ xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 * line loads, two tails and two follower sinks on NB, one finger's share on VBG, VBO and VCAS
 vtail dtail 0 0.45
 xtailg dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
-xtailo dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
-xsinkp vdd nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
-xsinkn vdd nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
+xtailo dtail nb 0 0 sg13_hv_nmos w=2400u l=0.5u ng=240
+xsinkcascodep vdd vbg sinkp 0 sg13_hv_nmos w=80u l=0.45u ng=8
+xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
+xsinkcascoden vdd vbg sinkn 0 sg13_hv_nmos w=80u l=0.45u ng=8
+xsinkn sinkn nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
 cvbg vbg 0 2p
 cvbo vbo 0 2p
 cvcas vcas 0 2p

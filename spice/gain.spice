@@ -87,7 +87,7 @@ xm2n19 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 xm2n20 OP VCAS dn VSS sg13_hv_nmos w=20u l=0.45u ng=2
 
 * loads
-xrlp VDD OP VSS rppd w=13u l=3.75u                      $ 80 Ohm, 0.8 V drop leaves GP at 2.17 V at 2.97 V
+xrlp VDD OP VSS rppd w=13u l=3.75u                      $ 80 Ohm, 0.8 V drop at tt, the pair and cascode keep 0.1 V beyond saturation at 2.97 V over the tail range
 xrln VDD ON VSS rppd w=13u l=3.75u
 
 * tail

@@ -10,7 +10,7 @@ xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 
 * signal half
 xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up and overload
-xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the 59 dBOhm share
+xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the RGC transimpedance, 57.8 to 59.5 dBOhm over the corners
 xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10   $ booster, 1 to 1.9 mA, width at the noise optimum against the 0.6 pF photodiode
 xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB units, 0.5 mA floor under R2
 * R2 returns to VDD and carries about half the booster current, because per mA it makes half the

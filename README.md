@@ -15,7 +15,7 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 9abb5ba with an empty HOME, SIGNOFF OPEN with only the model row open). The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit fd7935d with an empty HOME, SIGNOFF OPEN with only the model row open). The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
 `make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 35 minutes) and rewrites doc/crossings.rst.
 
-The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 12 minutes 2 seconds of wall time on 8 cores.
+The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 11 minutes 6 seconds of wall time on 8 cores.
 
 ## Layout of the repository
 

@@ -69,6 +69,10 @@ echo "tail_ma = $&tailma"
 ac dec 50 1meg 20g
 let adiff = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))
 meas ac ratio_100mhz find adiff at=100meg
+let gain_response = (v(gp)-v(gn))/(v(hp)-v(hn))
+set wr_singlescale
+set wr_vecnames
+wrdata gain_response.dat gain_response
 let gdb = 20*log10(ratio_100mhz)
 echo "gain_db = $&gdb"
 let a3 = ratio_100mhz/sqrt(2)

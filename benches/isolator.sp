@@ -28,6 +28,10 @@ alter @vdrive[acmag] = 1
 ac dec 50 1e5 20e9
 let gain = db(v(hp) / v(drive))
 meas ac gain_db find gain at=100e6
+let isolator_response = v(hp) / v(drive)
+set wr_singlescale
+set wr_vecnames
+wrdata isolator_response.dat isolator_response
 let edge = gain_db - 3
 meas ac hp_pole when gain=edge fall=last
 meas ac corner when gain=edge rise=1

@@ -57,6 +57,10 @@ echo "tail_ma = $&tailma"
 ac dec 50 1meg 30g
 let aout = mag(v(outp)-v(outn))/mag(v(gp)-v(gn))
 meas ac ratio_100mhz find aout at=100meg
+let output_response = (v(outp)-v(outn))/(v(gp)-v(gn))
+set wr_singlescale
+set wr_vecnames
+wrdata output_response.dat output_response
 let gdb = 20*log10(ratio_100mhz)
 echo "gain_db = $&gdb"
 let a3 = ratio_100mhz/sqrt(2)

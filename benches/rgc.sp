@@ -43,6 +43,10 @@ ac dec 50 1e6 10e9
 let tz = db(v(xp) - v(xn))
 let zin = vm(inp)
 meas ac tz_dbohm find tz at=100e6
+let rgc_response = v(xp) - v(xn)
+set wr_singlescale
+set wr_vecnames
+wrdata rgc_response.dat rgc_response
 meas ac zin_ohm find zin at=100e6
 meas ac tz_max max tz from=100e6 to=10e9
 let edge = tz_dbohm - 3

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc im3_pick {
+proc im3_figures {
     path
     {window 100e-9}
     {tone_low 500e6}
@@ -44,10 +44,18 @@ proc im3_pick {
         }
     }
 
+    return [list $table $figures $worse_label]
+}
+
+proc im3_pick {path} {
+    lassign [im3_figures $path] table figures worse_label
     measure::report $table $figures
     puts stderr "im3_pick.tcl: the worse product is at $worse_label"
 }
 
-measure::main im3_pick.tcl {
-    im3_pick [measure::data_path im3.dat $argv]
+# the model's measurements source this file for its procedures
+if {[file tail $argv0] eq "im3_pick.tcl"} {
+    measure::main im3_pick.tcl {
+        im3_pick [measure::data_path im3.dat $argv]
+    }
 }

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc tone_amplitude {path {frequency 100e6} {longest 50e-9}} {
+proc tone_transimpedance {path {frequency 100e6} {longest 50e-9}} {
     set table [measure::read_table $path]
     measure::require_columns $table 3
     set time [measure::axis $table]
@@ -15,9 +15,17 @@ proc tone_amplitude {path {frequency 100e6} {longest 50e-9}} {
 
     set voltage_amplitude [measure::tone $time $voltage $start $stop $frequency]
     set current_amplitude [measure::tone $time $current $start $stop $frequency]
-    measure::report $table [list tz_dbohm [measure::db20 $voltage_amplitude $current_amplitude]]
+    return [list $table [measure::db20 $voltage_amplitude $current_amplitude]]
 }
 
-measure::main tone_amplitude.tcl {
-    tone_amplitude [measure::data_path tran.dat $argv]
+proc tone_amplitude {path} {
+    lassign [tone_transimpedance $path] table transimpedance
+    measure::report $table [list tz_dbohm $transimpedance]
+}
+
+# the model's measurements source this file for its procedures
+if {[file tail $argv0] eq "tone_amplitude.tcl"} {
+    measure::main tone_amplitude.tcl {
+        tone_amplitude [measure::data_path tran.dat $argv]
+    }
 }

@@ -1,0 +1,121 @@
+module ganlux_model #(
+    parameter real SAMPLE_S = 20e-12,
+    parameter real TRANSIMPEDANCE_OHM = 900.0,
+    parameter real INPUT_POLE_HZ = 1.5e9,
+    parameter real INPUT_Q = 0.8,
+    parameter real ISOLATOR_GAIN = 0.77,
+    parameter real COUPLING_HZ = 2e6,
+    parameter real ISOLATOR_POLE_HZ = 2.5e9,
+    parameter real GAIN_STAGE_GAIN = 3.5,
+    parameter real GAIN_STAGE_POLE_HZ = 1.6e9,
+    parameter real OUTPUT_GAIN = 1.6,
+    parameter real OUTPUT_POLE_HZ = 6.5e9,
+    parameter real CUBIC_PER_V2 = 0.1,
+    parameter real NOISE_A_RTHZ = 10e-12,
+    parameter real SERVO_HZ = 300e3,
+    parameter integer SEED = 1
+) (
+    input logic clock,
+    input logic reset,
+    input logic noise_enable,
+    input real servo_start_a,
+    input real photocurrent_a,
+    output real output_v,
+    output real servo_a
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real K = 2.0 / SAMPLE_S;
+
+    // Every pole is prewarped, so the bilinear transform keeps it at its own
+    // frequency whatever the sample period.
+    function automatic real warped(input real frequency_hz);
+        return K * $tan(PI * frequency_hz * SAMPLE_S);
+    endfunction
+
+    function automatic real low_pass(input real w, input real x, input real x_last, input real y_last);
+        return (w * (x + x_last) + (K - w) * y_last) / (K + w);
+    endfunction
+
+    function automatic real high_pass(input real w, input real x, input real x_last, input real y_last);
+        return (K * (x - x_last) + (K - w) * y_last) / (K + w);
+    endfunction
+
+    // input pole pair
+    localparam real W0 = warped(INPUT_POLE_HZ);
+    localparam real PAIR_DENOMINATOR = K * K + K * W0 / INPUT_Q + W0 * W0;
+    localparam real PAIR_B0 = W0 * W0 / PAIR_DENOMINATOR;
+    localparam real PAIR_A1 = 2.0 * (W0 * W0 - K * K) / PAIR_DENOMINATOR;
+    localparam real PAIR_A2 = (K * K - K * W0 / INPUT_Q + W0 * W0) / PAIR_DENOMINATOR;
+
+    // The one-sided density spread over half the sample rate gives the deviation of one sample.
+    localparam real NOISE_SIGMA_A = NOISE_A_RTHZ * $sqrt(0.5 / SAMPLE_S);
+
+    integer seed = SEED;
+
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+        u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    endfunction
+
+    real input_a, input_a1, input_a2;
+    real rgc_v, rgc_v1, rgc_v2;
+    real coupled_v, coupled_v1;
+    real isolator_v, isolator_v1;
+    real gain_v, drive_v;
+    real compressed_v, compressed_v1;
+
+    always @(posedge clock) begin
+        if (reset) begin
+            servo_a = servo_start_a;
+            input_a1 = 0.0;
+            input_a2 = 0.0;
+            rgc_v1 = 0.0;
+            rgc_v2 = 0.0;
+            coupled_v = 0.0;
+            coupled_v1 = 0.0;
+            isolator_v = 0.0;
+            isolator_v1 = 0.0;
+            gain_v = 0.0;
+            compressed_v1 = 0.0;
+            output_v = 0.0;
+        end else begin
+            // servo removes the average photocurrent
+            input_a = photocurrent_a - servo_a;
+            if (noise_enable)
+                input_a = input_a + NOISE_SIGMA_A * gaussian();
+
+            // RGC input pole pair
+            rgc_v = TRANSIMPEDANCE_OHM * PAIR_B0 * (input_a + 2.0 * input_a1 + input_a2)
+                    - PAIR_A1 * rgc_v1 - PAIR_A2 * rgc_v2;
+
+            // isolators with their coupling
+            coupled_v = high_pass(warped(COUPLING_HZ), rgc_v, rgc_v1, coupled_v);
+            isolator_v = low_pass(warped(ISOLATOR_POLE_HZ), ISOLATOR_GAIN * coupled_v,
+                                  ISOLATOR_GAIN * coupled_v1, isolator_v);
+
+            // gain stage
+            gain_v = low_pass(warped(GAIN_STAGE_POLE_HZ), GAIN_STAGE_GAIN * isolator_v,
+                              GAIN_STAGE_GAIN * isolator_v1, gain_v);
+
+            // output stage, compressive cubic into 37.5 Ohm
+            drive_v = OUTPUT_GAIN * gain_v;
+            compressed_v = drive_v - CUBIC_PER_V2 * drive_v * drive_v * drive_v;
+            output_v = low_pass(warped(OUTPUT_POLE_HZ), compressed_v, compressed_v1, output_v);
+
+            // servo integrates the RGC output
+            servo_a = servo_a + 2.0 * PI * SERVO_HZ * SAMPLE_S * rgc_v / TRANSIMPEDANCE_OHM;
+
+            input_a2 = input_a1;
+            input_a1 = input_a;
+            rgc_v2 = rgc_v1;
+            rgc_v1 = rgc_v;
+            coupled_v1 = coupled_v;
+            isolator_v1 = isolator_v;
+            compressed_v1 = compressed_v;
+        end
+    end
+
+endmodule

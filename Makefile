@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff layout layout-png crossings
+.PHONY: bench test measure-tests signoff layout layout-png crossings plots
 
 bench:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -31,3 +31,7 @@ layout-png: layout
 
 crossings: layout
 	tclsh tcl/crossings.tcl
+
+plots: layout
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh tcl/plots.tcl $(PLOTS)

@@ -28,5 +28,9 @@ let f3db_ghz = f3db / 1e9
 let flow_mhz = flow / 1e6
 let ripple_db = band_max - band_min
 print f3db_ghz flow_mhz ripple_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat tz
 .endc
 .end

@@ -38,5 +38,9 @@ meas ac dc_db find loop_db at=1e3
 let fu_khz = fu / 1e3
 let pm_deg = 180 + phase_fu
 print fu_khz pm_deg dc_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata servo.dat loop_db loop_deg
 .endc
 .end

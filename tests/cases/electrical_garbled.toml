@@ -1,0 +1,6 @@
+name = "garbled"
+
+[[spec]]
+name = "gain"
+figure "whole.tz_dbohm"
+min = 66

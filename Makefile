@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff layout layout-png crossings plots
+.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots
 
 bench:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -35,3 +35,9 @@ crossings: layout
 plots: layout
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	tclsh tcl/plots.tcl $(PLOTS)
+
+# the record takes the parameters of a model bench run at tt on the same tree
+carriers: layout
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	signoff sim $(CONFIG) model --corner tt --out build/carriers/model
+	tclsh tcl/carriers.tcl build/carriers/model/spec/model/tt

@@ -18,5 +18,9 @@ op
 ac dec 50 1e6 10e9
 let tz = db(v(hp) - v(hn))
 meas ac tz_dbohm find tz at=100e6
+let core_response = v(hp) - v(hn)
+set wr_singlescale
+set wr_vecnames
+wrdata core_response.dat core_response
 .endc
 .end

@@ -5,9 +5,9 @@ namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable average_a 200e-6
 
-    # The stages are fitted over the band and half again, where one pole (a
-    # pair for the RGC) follows each response within a quarter of a dB.
-    variable fit_band {30e6 1.5e9}
+    # The stages are fitted from the lower band edge to a fifth beyond the
+    # upper one. Above that the drawn RGC falls faster than any one pair.
+    variable fit_band {30e6 1.2e9}
 }
 
 proc model_bench::environment {name} {
@@ -90,13 +90,18 @@ proc model_bench::fit {folder header netlist} {
     variable fit_band
     lassign [simulate rgc $folder $header $netlist] run text
     set noise [model_fit::figures $text total_pa rgc]
-    lassign [model_fit::pole_pair [model_fit::response [file join $run rgc_response.dat] {*}$fit_band]] \
-        transimpedance input_pole input_q
 
     lassign [simulate isolator $folder $header $netlist] run text
     set coupling [dict get [model_fit::figures $text corner_mhz isolator] corner_mhz]
+    set isolator [model_fit::response [file join $run isolator_response.dat] 10e6 20e9]
     lassign [model_fit::pole [model_fit::response [file join $run isolator_response.dat] {*}$fit_band]] \
         isolator_gain isolator_pole
+
+    # The RGC is taken from the drawn core, whose wiring slows its input
+    # pair, less the follower of the isolator bench.
+    lassign [simulate core $folder $header $netlist] run text
+    set core [model_fit::response [file join $run core_response.dat] {*}$fit_band]
+    lassign [model_fit::pole_pair [model_fit::quotient $core $isolator]] transimpedance input_pole input_q
 
     lassign [simulate gain $folder $header $netlist] run text
     dict set noise in_pa [dict get [model_fit::figures $text in_pa gain] in_pa]

@@ -28,6 +28,29 @@ proc model_fit::response {path low high} {
     }]
 }
 
+# The divisor is interpolated in log frequency onto the numerator's points,
+# and must span them.
+proc model_fit::quotient {numerator denominator} {
+    set frequencies [lmap point $denominator {lindex $point 0}]
+    set points {}
+    foreach point $numerator {
+        lassign $point f re im
+        set index [lsearch -bisect -real $frequencies $f]
+        if {$index < 0 || $index >= [llength $frequencies] - 1 && $f != [lindex $frequencies end]} {
+            measure::fail "quotient: the divisor does not reach [format %.6g $f] Hz"
+        }
+        set index [expr {min($index, [llength $frequencies] - 2)}]
+        lassign [lindex $denominator $index] f0 re0 im0
+        lassign [lindex $denominator $index+1] f1 re1 im1
+        set share [expr {log($f / $f0) / log($f1 / $f0)}]
+        set dre [expr {$re0 + $share * ($re1 - $re0)}]
+        set dim [expr {$im0 + $share * ($im1 - $im0)}]
+        set magnitude2 [expr {$dre * $dre + $dim * $dim}]
+        lappend points [list $f [expr {($re * $dre + $im * $dim) / $magnitude2}] [expr {($im * $dre - $re * $dim) / $magnitude2}]]
+    }
+    return $points
+}
+
 # Rows are a weight, a target and the basis values. The normal equations are
 # solved by elimination with partial pivoting.
 proc model_fit::least_squares {rows} {

@@ -26,7 +26,7 @@ let voltage_ratio = -v(otaside) / v(sinkside)
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 1e3 1e9
-let current_ratio = -i(vinject) / (1 - i(vinject))
+let current_ratio = i(vinject) / (1 - i(vinject))
 let tv = ac1.voltage_ratio
 let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
 let loop_db = db(loop)

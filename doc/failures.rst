@@ -162,3 +162,18 @@ IM3 run time on the extracted core
 ----------------------------------
 
 The two-tone transient took 66 s of one core on the schematic and 307 s at ss_cold once the core was simulated from its extraction, slightly over the plan's 5 minutes for the longest run. It is not mended yet. A coarser step or a shorter settling interval would bring it back, once it is shown that the IM3 figure does not move with it.
+
+Model fitted to the phase of its stages
+---------------------------------------
+
+The first parameter fit solved for each stage's gain and pole from the real and imaginary parts of its response over 30 MHz to 5 GHz. The stages carry phase that no pole of the model has (wiring and the next stage's input), so the fitted gains came out 0.2 to 0.6 dB high and the model read 0.88 dB above the transistors at tt. The fit now uses the magnitude alone, over 30 MHz to 1.2 GHz, and fails when it strays more than 0.25 dB from the response anywhere in that band. The model then read 0.10 dB above the transistors at tt.
+
+Model RGC from the schematic
+----------------------------
+
+With the RGC fitted to its schematic block bench, the model's upper band edge was 1.43 GHz at tt and 1.17 GHz at ss_hot, while the whole circuit on the extracted core gives 1.27 and 1.06 GHz. The wiring of the drawn core slows the input pair. The RGC is now fitted to the drawn core's response less the follower of the isolator bench, which brought the model to within 0.01 GHz of the transistors at both corners and its 100 MHz transimpedance to within 0.01 dB at tt. The drawn RGC falls faster than one pole pair above about 1.2 GHz, which sets the top of the fitting band.
+
+Sign of the servo bench's current ratio
+---------------------------------------
+
+The servo bench took the current ratio of its double injection with the wrong sign. Where the loop gain is large the voltage ratio dominates and the error was small, but above the crossover the formula gave a flat +3 to +4.5 dB from about 20 MHz to 1 GHz, which the loop gain plot showed as a second crossing. The current ratio is now the current into the OTA side over the current into the sink side, and a test runs the bench's own lines on a loop of known gain. At tt the phase margin at 200 uA moved from 83.8 to 82.0 degrees and the crossover from 359 to 369 kHz, and the loop gain now falls steadily to -111 dB at 1 GHz.

@@ -37,6 +37,18 @@ proc electrical::skip_space {text index} {
     return $index
 }
 
+proc electrical::toml_separator {text index closing what path number} {
+    set index [skip_space $text $index]
+    set separator [string index $text $index]
+    if {$separator eq ","} {
+        return [skip_space $text [expr {$index + 1}]]
+    }
+    if {$separator ne $closing} {
+        toml_fail $path $number "$what not closed on its line"
+    }
+    return $index
+}
+
 proc electrical::toml_string {text index path number} {
     set quote [string index $text $index]
     set value ""
@@ -80,13 +92,7 @@ proc electrical::toml_value {text index path number} {
                 }
                 lassign [toml_value $text $index $path $number] item index
                 lappend items $item
-                set index [skip_space $text $index]
-                set separator [string index $text $index]
-                if {$separator eq ","} {
-                    set index [skip_space $text [expr {$index + 1}]]
-                } elseif {$separator ne "\]"} {
-                    toml_fail $path $number "array not closed on its line"
-                }
+                set index [toml_separator $text $index "\]" array $path $number]
             }
             return [list $items [expr {$index + 1}]]
         }
@@ -110,13 +116,7 @@ proc electrical::toml_value {text index path number} {
                 }
                 lassign [toml_value $text [expr {$index + 1}] $path $number] item index
                 dict set table $key $item
-                set index [skip_space $text $index]
-                set separator [string index $text $index]
-                if {$separator eq ","} {
-                    set index [skip_space $text [expr {$index + 1}]]
-                } elseif {$separator ne "\}"} {
-                    toml_fail $path $number "inline table not closed on its line"
-                }
+                set index [toml_separator $text $index "\}" "inline table" $path $number]
             }
             return [list $table [expr {$index + 1}]]
         }

@@ -1,0 +1,165 @@
+ganlux transimpedance front end
+===============================
+
+Design
+------
+
+ganlux turns the current of a PIN photodiode into a differential voltage across two 75 Ohm loads, with 66 dBOhm or more of transimpedance from 30 MHz to 1 GHz, for the optical receiver of an FTTH CATV chip. It is built in IHP SG13G2 with sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors, on one 3.3 V supply.
+
+A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster holds INP at a low impedance, so the photodiode's capacitance does not set the band, and R1 turns the current into a voltage at XP. The far half of the pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike. Source followers buffer XP and XN and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets every pair current from a constant-gm core and the 50 uA reference, and holds the DC-restore servo, an OTA that senses the two RGC outputs and sinks the average photocurrent at INP. The RGC and the followers form the core, which is drawn.
+
+.. code-block:: text
+
+    photodiode   +---------------- core (drawn) ----------------+
+    INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
+                 | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
+                 +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN
+                      ^ SERVO       SENSEP/SENSEN |                               +---------------+----> 75 Ohm
+                 +----+-------------------------------v-------------------------------+
+    IREF ------->| bias: constant-gm core, NB, NI, PB, VCAS, VBG, VBO; servo OTA     |
+                 +--------------------------------------------------------------------+
+
+ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow.
+
+Pins
+----
+
+The DC levels are from the operating point of the whole circuit with 200 uA of average photocurrent, given at tt and as the range over ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Pin
+     - Direction
+     - DC level
+     - Connection
+   * - INP
+     - input
+     - 0.976 V (0.965 to 0.994 V)
+     - Photodiode anode, its cathode at VDD. The servo sinks the average photocurrent here.
+   * - OUTP, OUTN
+     - output
+     - 2.41 V (2.20 to 2.57 V)
+     - Each side through a coupling capacitor (100 nF in the testbenches) into a 75 Ohm load.
+   * - IREF
+     - input
+     - 2.23 V (2.09 to 2.37 V)
+     - 50 uA of reference current into the pin from a source at VDD.
+   * - VDD
+     - supply
+     - 3.3 V
+     - Supply, 54.1 mA at tt.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground and substrate.
+
+Supply, reference and operating conditions
+------------------------------------------
+
+ganlux runs from one supply of 2.97 to 3.63 V and draws 178.6 mW at tt. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current, so a reference error of 10 percent either way moves the transimpedance by less than 0.3 dB. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Testbench
+   * - Supply VDD
+     - 2.97 to 3.63 V
+     - 3.3 V, with the corners at 2.97 and 3.63 V
+   * - Ambient temperature
+     - -40 to 85 C
+     - 27 C, with the corners at -40 and 85 C
+   * - Reference current into IREF
+     - 45 to 55 uA
+     - 50 uA through 1 MOhm and 1 pF
+   * - Average photocurrent
+     - 0 to 200 uA
+     - 200 uA, and 0 for the servo and start-up rows
+   * - Photodiode
+     - 0.5 pF junction, 0.1 pF pad, 10 Ohm series
+     - as stated
+   * - Load at each output
+     - 75 Ohm and 0.5 pF, AC coupled
+     - as stated
+
+Optical overload of 1 and 2 mA pulses is survived with every watched device below 3.63 V. The servo winds up during such a pulse and recovers afterwards, which the overload bench records without a row.
+
+Electrical characteristics
+--------------------------
+
+.. include:: electrical.rst
+   :start-line: 4
+
+Real-number model
+-----------------
+
+The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC's input pole pair with its Q, the follower and its 3 MHz coupling high-pass, the gain stage and the output stage into 37.5 Ohm, each with its pole, and applies a compressive cubic at the output stage. It adds the input-referred noise density as a seeded Gaussian source and takes out the average photocurrent with the servo, an integrator with the servo's crossover. Icarus Verilog runs it at 20 ps a sample.
+
+The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
+
+@MODEL_TABLE@
+
+A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record.
+
+Budget
+------
+
+Each block's bench is held to its share of the whole by a row of its own. The shares and the measured ranges are those of the Budget.
+
+.. include:: budget.rst
+   :start-after: The crossings are recorded in the crossings record.
+   :end-before: Sums
+
+Typical curves
+--------------
+
+The curves were made by ``make plots`` at commit cd77323, whose circuits and benches are those of this release apart from curve records added since. Each is from ``signoff sim`` runs of one bench at the corners named in its title.
+
+.. figure:: transimpedance.png
+
+   Differential transimpedance at 200 uA at the five corners, extracted core.
+
+.. figure:: noise_density.png
+
+   Input-referred noise current density at tt and ss_hot, extracted core.
+
+.. figure:: two_tone.png
+
+   Output spectrum of OUTP less OUTN with two tones at 500 and 510 MHz, -20 dBm per tone per side, at tt.
+
+.. figure:: servo_loop.png
+
+   Loop gain of the DC-restore servo at tt, dark and at 200 uA, by double injection at SERVO.
+
+Above its crossover the loop gain falls steadily, below -35 dB at 10 MHz and below -60 dB at 30 MHz in the runs of this figure, so the servo takes nothing out of the band.
+
+.. figure:: supply_rejection.png
+
+   Differential output per volt of supply ripple at tt.
+
+Supply ripple reaches the differential output at -45 dB at 1 MHz and -17.8 dB at 100 MHz. Above the band it is amplified, +7.0 dB at 1 GHz and about +8 dB from 1.3 to 1.6 GHz, so the supply must be decoupled on chip and on the board at those frequencies. Referred to the input, the rejection at 100 MHz is 89.3 dBOhm. No row of the specification holds it.
+
+Layout
+------
+
+The core (RGC with its dummy half and both followers) is drawn by layout/core.tcl in Magic, with the two halves mirrored about the centre line. It covers 115 053 um2. Its own configuration passes the kit's DRC, an LVS match in Netgen and its transimpedance row at three corners, and the extraction (capacitance only) is simulated in every whole-circuit row. The gain stage, the output stage and the bias block are not drawn and are simulated as schematics with estimated wire loads.
+
+.. figure:: core_layout.png
+
+   Layout of the core.
+
+What is not covered
+-------------------
+
+- The photodiode's own capacitance spread. The on-chip copy follows the photodiode only at its nominal 0.5 pF, and no row runs another value.
+- Bond wires and the package. No inductance is extracted or modelled, so the input and output networks are those of the testbenches.
+- The gain stage, the output stage and the bias block are not drawn, so their wiring is estimated.
+- Supply rejection has no limit, and the ripple above the band is recorded only.
+- Composite second order. The model carries no even-order term, so the multi-carrier record cannot give the transistors' second-order beats.
+- The servo's recovery after optical overload has no row, and M1 is cut off during an overload pulse.
+- Noise in transient runs. ngspice devices are silent in transient, so every noise figure comes from .noise.
+- The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.

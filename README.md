@@ -37,7 +37,7 @@ The project's own rows in the same run hold the reference at 45 and 55 uA (tz100
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, Magic, Netgen, KLayout with its Python module (found through `PYTHON_EXE`), and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, Icarus Verilog for the real-number model, gnuplot for the curves, Magic, Netgen, KLayout with its Python module (found through `PYTHON_EXE`), and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main bench (the small-signal transimpedance) at typical:
 
@@ -47,7 +47,9 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
     make test
 
-`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 35 minutes) and rewrites doc/crossings.rst.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 35 minutes) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
+
+ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 
 The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 11 minutes 6 seconds of wall time on 8 cores.
 
@@ -57,8 +59,9 @@ The longest bench is the two-tone IM3 transient on the extracted core, which too
 |---|---|
 | spice/ | one block a file (rgc, isolator, gain, output, bias) and the levels above (core, ganlux) |
 | benches/ | ngspice decks, one for each row group, and the photodiode and load includes |
-| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling) and the crossings script |
+| model/ | the real-number SystemVerilog model and its testbench |
+| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling), the model's parameter fit and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record and the electrical table |
 | layout/ | the Magic script of the core, the step that adds the resistor marker layer, and the picture script |
-| tests/ | tcltest files, tests/cases/ with their generated inputs, tests/faults/ with the planted layout fault |
+| tests/ | tcltest files, tests/cases/ with their inputs, tests/faults/ with the planted layout and circuit faults |
 | signoff/ | the configurations of the whole circuit and the drawn core, the copied locked limits and the pending list |
-| doc/ | design review, budget, crossings record, design failures and the core layout picture |
+| doc/ | datasheet with its electrical table and curves, design review, budget, crossings record, multi-carrier record, design failures and the core layout picture |

@@ -117,7 +117,7 @@ Each block's bench is held to its share of the whole by a row of its own. The sh
 Typical curves
 --------------
 
-The curves were made by ``make plots`` at commit cd77323, whose circuits and benches are those of this release apart from curve records added since. Each is from ``signoff sim`` runs of one bench at the corners named in its title.
+The curves were made by ``make plots`` from the clean tree of commit c684882. Each is from ``signoff sim`` runs of one bench at the corners named in its caption.
 
 .. figure:: transimpedance.png
 

@@ -54,7 +54,7 @@ echo "tail_margin_v = $&tailmargin"
 echo "pair_margin_v = $&pairmargin"
 echo "tail_ma = $&tailma"
 
-ac dec 50 1meg 30g
+ac dec 50 1e5 30g
 let aout = mag(v(outp)-v(outn))/mag(v(gp)-v(gn))
 meas ac ratio_100mhz find aout at=100meg
 let output_response = (v(outp)-v(outn))/(v(gp)-v(gn))
@@ -67,6 +67,9 @@ let a3 = ratio_100mhz/sqrt(2)
 meas ac pole_hz when aout=a3 fall=1
 let fo = pole_hz/1e9
 echo "out_pole_ghz = $&fo"
+meas ac coupling_hz when aout=a3 rise=1
+let coupling_mhz = coupling_hz/1e6
+echo "coupling_mhz = $&coupling_mhz"
 
 * drive for -20 dBm per tone per side into 75 Ohm, 38.73 mV
 ac lin 3 500meg 520meg

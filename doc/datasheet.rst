@@ -97,9 +97,9 @@ Electrical characteristics
 Real-number model
 -----------------
 
-The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC's input pole pair with its Q, the follower and its 3 MHz coupling high-pass, the gain stage and the output stage into 37.5 Ohm, each with its pole, and applies a compressive cubic at the output stage. It adds the input-referred noise density as a seeded Gaussian source and takes out the average photocurrent with the servo, an integrator with the servo's crossover. Icarus Verilog runs it at 20 ps a sample.
+The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC's input pole pair with its Q, the follower behind its coupling high-pass, the gain stage, and the output stage into 37.5 Ohm behind the second coupling, each stage with its pole, and applies a compressive cubic at the output stage. It adds the input-referred noise density as a seeded Gaussian source and takes out the average photocurrent with the servo, an integrator with the servo's crossover. Icarus Verilog runs it at 20 ps a sample.
 
-The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
+The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the two coupling corners from the isolator and output stage benches, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
 
 The figures are from the CI run on commit b8383d3. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
 

@@ -177,3 +177,8 @@ Sign of the servo bench's current ratio
 ---------------------------------------
 
 The servo bench took the current ratio of its double injection with the wrong sign. Where the loop gain is large the voltage ratio dominates and the error was small, but above the crossover the formula gave a flat +3 to +4.5 dB from about 20 MHz to 1 GHz, which the loop gain plot showed as a second crossing. The current ratio is now the current into the OTA side over the current into the sink side, and a test runs the bench's own lines on a loop of known gain. At tt the phase margin at 200 uA moved from 83.8 to 82.0 degrees and the crossover from 359 to 369 kHz, and the loop gain now falls steadily to -111 dB at 1 GHz.
+
+Model without the output coupling
+---------------------------------
+
+The first model carried the follower's coupling high-pass alone and left out the second coupling in front of the output pair, so its lower band edge sat near the isolator's 1.75 MHz corner where the transistors give 3.43 MHz at tt. The output stage bench now sweeps from 100 kHz and prints its coupling corner (2.69 MHz at tt), which the model takes as a second high-pass, and a model test at 5 MHz fails without it.

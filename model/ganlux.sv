@@ -4,10 +4,11 @@ module ganlux_model #(
     parameter real INPUT_POLE_HZ = 1.5e9,
     parameter real INPUT_Q = 0.8,
     parameter real ISOLATOR_GAIN = 0.77,
-    parameter real COUPLING_HZ = 2e6,
+    parameter real ISOLATOR_COUPLING_HZ = 2e6,
     parameter real ISOLATOR_POLE_HZ = 2.5e9,
     parameter real GAIN_STAGE_GAIN = 3.5,
     parameter real GAIN_STAGE_POLE_HZ = 1.6e9,
+    parameter real OUTPUT_COUPLING_HZ = 2e6,
     parameter real OUTPUT_GAIN = 1.6,
     parameter real OUTPUT_POLE_HZ = 6.5e9,
     parameter real CUBIC_PER_V2 = 0.1,
@@ -64,7 +65,9 @@ module ganlux_model #(
     real rgc_v, rgc_v1, rgc_v2;
     real coupled_v, coupled_v1;
     real isolator_v, isolator_v1;
-    real gain_v, drive_v;
+    real gain_v, gain_v1;
+    real output_coupled_v;
+    real drive_v;
     real compressed_v, compressed_v1;
 
     always @(posedge clock) begin
@@ -79,6 +82,8 @@ module ganlux_model #(
             isolator_v = 0.0;
             isolator_v1 = 0.0;
             gain_v = 0.0;
+            gain_v1 = 0.0;
+            output_coupled_v = 0.0;
             compressed_v1 = 0.0;
             output_v = 0.0;
         end else begin
@@ -92,7 +97,7 @@ module ganlux_model #(
                     - PAIR_A1 * rgc_v1 - PAIR_A2 * rgc_v2;
 
             // isolators with their coupling
-            coupled_v = high_pass(warped(COUPLING_HZ), rgc_v, rgc_v1, coupled_v);
+            coupled_v = high_pass(warped(ISOLATOR_COUPLING_HZ), rgc_v, rgc_v1, coupled_v);
             isolator_v = low_pass(warped(ISOLATOR_POLE_HZ), ISOLATOR_GAIN * coupled_v,
                                   ISOLATOR_GAIN * coupled_v1, isolator_v);
 
@@ -100,8 +105,11 @@ module ganlux_model #(
             gain_v = low_pass(warped(GAIN_STAGE_POLE_HZ), GAIN_STAGE_GAIN * isolator_v,
                               GAIN_STAGE_GAIN * isolator_v1, gain_v);
 
+            // output coupling
+            output_coupled_v = high_pass(warped(OUTPUT_COUPLING_HZ), gain_v, gain_v1, output_coupled_v);
+
             // output stage, compressive cubic into 37.5 Ohm
-            drive_v = OUTPUT_GAIN * gain_v;
+            drive_v = OUTPUT_GAIN * output_coupled_v;
             compressed_v = drive_v - CUBIC_PER_V2 * drive_v * drive_v * drive_v;
             output_v = low_pass(warped(OUTPUT_POLE_HZ), compressed_v, compressed_v1, output_v);
 
@@ -114,6 +122,7 @@ module ganlux_model #(
             rgc_v1 = rgc_v;
             coupled_v1 = coupled_v;
             isolator_v1 = isolator_v;
+            gain_v1 = gain_v;
             compressed_v1 = compressed_v;
         end
     end

@@ -110,6 +110,7 @@ proc model_bench::fit {folder header netlist} {
 
     lassign [simulate output $folder $header $netlist] run text
     set distortion [model_fit::figures $text {im3_dbc pout_dbm} output]
+    set output_coupling [dict get [model_fit::figures $text coupling_mhz output] coupling_mhz]
     lassign [model_fit::pole [model_fit::response [file join $run output_response.dat] {*}$fit_band]] \
         output_gain output_pole
 
@@ -122,10 +123,11 @@ proc model_bench::fit {folder header netlist} {
         INPUT_POLE_HZ $input_pole \
         INPUT_Q $input_q \
         ISOLATOR_GAIN $isolator_gain \
-        COUPLING_HZ [expr {$coupling * 1e6}] \
+        ISOLATOR_COUPLING_HZ [expr {$coupling * 1e6}] \
         ISOLATOR_POLE_HZ $isolator_pole \
         GAIN_STAGE_GAIN $gain_gain \
         GAIN_STAGE_POLE_HZ $gain_pole \
+        OUTPUT_COUPLING_HZ [expr {$output_coupling * 1e6}] \
         OUTPUT_GAIN $output_gain \
         OUTPUT_POLE_HZ $output_pole \
         CUBIC_PER_V2 [model_fit::cubic [dict get $distortion im3_dbc] [dict get $distortion pout_dbm] 75.0] \

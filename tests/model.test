@@ -9,8 +9,8 @@ source [file join $root tcl model_measure.tcl]
 
 set pi [expr {acos(-1)}]
 set parameters [dict create SAMPLE_S 20e-12 TRANSIMPEDANCE_OHM 1000.0 INPUT_POLE_HZ 2e9 INPUT_Q 0.7071 \
-    ISOLATOR_GAIN 0.5 COUPLING_HZ 1e6 ISOLATOR_POLE_HZ 3e9 GAIN_STAGE_GAIN 4.0 GAIN_STAGE_POLE_HZ 1.5e9 \
-    OUTPUT_GAIN 1.0 OUTPUT_POLE_HZ 6e9 CUBIC_PER_V2 0.0 NOISE_A_RTHZ 0.0 SERVO_HZ 100e3 SEED 1]
+    ISOLATOR_GAIN 0.5 ISOLATOR_COUPLING_HZ 1e6 ISOLATOR_POLE_HZ 3e9 GAIN_STAGE_GAIN 4.0 GAIN_STAGE_POLE_HZ 1.5e9 \
+    OUTPUT_COUPLING_HZ 2e6 OUTPUT_GAIN 1.0 OUTPUT_POLE_HZ 6e9 CUBIC_PER_V2 0.0 NOISE_A_RTHZ 0.0 SERVO_HZ 100e3 SEED 1]
 
 # one compiled model a parameter set
 proc compile {name changes} {
@@ -43,7 +43,10 @@ proc magnitude_db {f} {
     foreach pole {3e9 1.5e9 6e9} {
         set poles [expr {$poles / hypot(1, [ratio $f $pole])}]
     }
-    set coupling [expr {[ratio $f 1e6] / hypot(1, [ratio $f 1e6])}]
+    set coupling 1.0
+    foreach corner {1e6 2e6} {
+        set coupling [expr {$coupling * [ratio $f $corner] / hypot(1, [ratio $f $corner])}]
+    }
     set servo [expr {$f / hypot($f, 100e3)}]
     return [expr {20 * log10(1000.0 * 0.5 * 4.0 * $pair * $poles * $coupling * $servo)}]
 }
@@ -58,6 +61,12 @@ test model-100mhz {transimpedance at 100 MHz follows the equations} -body {
 test model-1ghz {transimpedance at 1 GHz follows the equations} -body {
     set path [run $linear tz1g {"1e9 2e-6 0"} 7500 2501 +noise=0]
     expr {abs([model_measure::transimpedance $path 1e9 49e-9] - [magnitude_db 1e9]) < 0.003}
+} -result 1
+
+# The record starts 1 us in, when the couplings have settled.
+test model-5mhz {both couplings shape the lower band} -body {
+    set path [run $linear tz5m {"5e6 20e-6 0"} 100000 50000 +noise=0]
+    expr {abs([model_measure::transimpedance $path 5e6 999e-9] - [magnitude_db 5e6]) < 0.05}
 } -result 1
 
 test model-servo {the servo takes up the average photocurrent} -body {

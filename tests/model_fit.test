@@ -152,15 +152,15 @@ test figures-garbled {a figure that is no number fails} -body {
 } -returnCodes error -match glob -result {rgc: total_pa is not a finite number*}
 
 set complete [dict create SAMPLE_S 2e-11 TRANSIMPEDANCE_OHM 850 INPUT_POLE_HZ 1.5e9 INPUT_Q 1.0 \
-    ISOLATOR_GAIN 0.77 COUPLING_HZ 1.75e6 ISOLATOR_POLE_HZ 2.8e9 GAIN_STAGE_GAIN 3.5 \
-    GAIN_STAGE_POLE_HZ 1.7e9 OUTPUT_GAIN 1.64 OUTPUT_POLE_HZ 6.6e9 CUBIC_PER_V2 0.14 \
+    ISOLATOR_GAIN 0.77 ISOLATOR_COUPLING_HZ 1.75e6 ISOLATOR_POLE_HZ 2.8e9 GAIN_STAGE_GAIN 3.5 \
+    GAIN_STAGE_POLE_HZ 1.7e9 OUTPUT_COUPLING_HZ 1.8e6 OUTPUT_GAIN 1.64 OUTPUT_POLE_HZ 6.6e9 CUBIC_PER_V2 0.14 \
     NOISE_A_RTHZ 1e-11 SERVO_HZ 3.6e5 SEED 1]
 
 test package-known {the package carries every parameter} -body {
     set text [model_fit::package $complete]
     list [regexp {localparam real TRANSIMPEDANCE_OHM = 850;} $text] [regexp {localparam integer SEED = 1;} $text] \
         [regexp -all {localparam} $text]
-} -result {1 1 15}
+} -result {1 1 16}
 
 test package-missing {a missing parameter fails} -body {
     model_fit::package [dict remove $complete INPUT_Q]

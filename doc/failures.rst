@@ -181,4 +181,4 @@ The servo bench took the current ratio of its double injection with the wrong si
 Model without the output coupling
 ---------------------------------
 
-The first model carried the follower's coupling high-pass alone and left out the second coupling in front of the output pair, so its lower band edge sat near the isolator's 1.75 MHz corner where the transistors give 3.43 MHz at tt. The output stage bench now sweeps from 100 kHz and prints its coupling corner (2.69 MHz at tt), which the model takes as a second high-pass, and a model test at 5 MHz fails without it.
+The first model carried the follower's coupling high-pass alone and left out the second coupling in front of the output pair, so below the band it rolled off with one coupling pole at the isolator's 1.75 MHz corner, where the transistors' lower band edge is 3.43 MHz at tt. The model's own lower band edge was not measured, before or after. The output stage bench now sweeps from 100 kHz and prints its coupling corner (2.69 MHz at tt), which the model takes as a second high-pass, and a model test at 5 MHz fails without it.

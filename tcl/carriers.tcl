@@ -139,6 +139,9 @@ proc carriers::main {run} {
     variable root
     variable count
     variable second_order_offset_hz
+    # The tree is read before the plot and the record are rewritten.
+    set tree [tree_state]
+
     set folder [file join $root build carriers record]
     file delete -force $folder
     file mkdir $folder
@@ -193,7 +196,7 @@ proc carriers::main {run} {
         measure::fail "gnuplot failed: $message"
     }
 
-    write_record $run $parameters $figures $rows $cso_hz $cso_dbc $least_level $greatest_level
+    write_record $tree $run $parameters $figures $rows $cso_hz $cso_dbc $least_level $greatest_level
     foreach row $rows {
         puts "ctb_[format %.2f [expr {[lindex $row 0] / 1e6}]]mhz_dbc = [format %.4g [lindex $row 1]]"
     }
@@ -201,7 +204,14 @@ proc carriers::main {run} {
     puts "carrier_dbmv = [format %.4g $least_level] to [format %.4g $greatest_level]"
 }
 
-proc carriers::write_record {run parameters figures rows cso_hz cso_dbc least_level greatest_level} {
+proc carriers::tree_state {} {
+    variable root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set state [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "clean" : "with uncommitted changes"}]
+    return "$commit ($state)"
+}
+
+proc carriers::write_record {tree run parameters figures rows cso_hz cso_dbc least_level greatest_level} {
     variable root
     variable count
     variable first_hz
@@ -213,9 +223,6 @@ proc carriers::write_record {run parameters figures rows cso_hz cso_dbc least_le
     variable record
     variable settle
 
-    # the tree the record was made from
-    set commit [exec git -C $root rev-parse --short HEAD]
-    set state [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "clean" : "with uncommitted changes"}]
     set last [expr {$first_hz + ($count - 1) * $spacing_hz}]
 
     set lines [list \
@@ -229,7 +236,7 @@ proc carriers::write_record {run parameters figures rows cso_hz cso_dbc least_le
         "Run" \
         "---" \
         "" \
-        "The record was made from the tree of commit $commit ($state). Its parameters are those that the model bench fitted at tt on the same tree just before (`signoff sim signoff/ganlux.toml model --corner tt`), which printed:" \
+        "The record was made from the tree of commit $tree. Its parameters are those that the model bench fitted at tt on the same tree just before (`signoff sim signoff/ganlux.toml model --corner tt`), which printed:" \
         ""]
     foreach {- name value} $figures {
         lappend lines "- $name = $value"

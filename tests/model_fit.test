@@ -106,6 +106,33 @@ test response-zero {a zero response fails} -body {
     model_fit::response [makeFile "frequency h h\n1e8 0 0\n2e8 1 0\n3e8 1 0\n4e8 1 0\n" zero.dat] 30e6 2e9
 } -returnCodes error -match glob -result {*the response is zero*}
 
+proc cascade {f} {
+    lassign [pair 900.0 1.3e9 1.0 $f] a b
+    lassign [single 0.77 2.7e9 $f] c d
+    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
+}
+
+# The divisor's points are a quarter as dense, so most quotients are interpolated.
+proc coarse_follower {} {
+    set points {}
+    for {set k 0} {$k <= 50} {incr k} {
+        set f [expr {1e6 * 10 ** ($k / 12.5)}]
+        lappend points [list $f {*}[single 0.77 2.7e9 $f]]
+    }
+    return $points
+}
+
+test quotient-known {the core less its follower gives back the pair} -body {
+    set core [model_fit::response [response_file quotient_core.dat cascade] 30e6 1.2e9]
+    lassign [model_fit::pole_pair [model_fit::quotient $core [coarse_follower]]] gain pole q
+    list [near 900.0 $gain 2e-3] [near 1.3e9 $pole 2e-3] [near 1.0 $q 5e-3]
+} -result {1 1 1}
+
+test quotient-short-divisor {a divisor that stops below the band fails} -body {
+    set core [model_fit::response [response_file quotient_short.dat cascade] 30e6 1.2e9]
+    model_fit::quotient $core [lrange [coarse_follower] 0 30]
+} -returnCodes error -match glob -result {quotient: the divisor does not reach*}
+
 test least-squares-singular {one frequency cannot fix two unknowns} -body {
     model_fit::least_squares {{1.0 2.0 1.0 4.0} {1.0 2.0 1.0 4.0}}
 } -returnCodes error -match glob -result {least squares:*}

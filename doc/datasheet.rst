@@ -101,7 +101,7 @@ The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC
 
 The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the two coupling corners from the isolator and output stage benches, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
 
-The figures are from the CI run on commit b8383d3. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
+The figures are from the CI run on commit 71302ea. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -116,37 +116,37 @@ The figures are from the CI run on commit b8383d3. The model's are printed by th
    * - tt
      - 71.53
      - 71.52
-     - 1.288
+     - 1.289
      - 1.274
      - -63.7
      - -62.0
    * - ss_cold
      - 72.80
      - 72.79
-     - 1.230
+     - 1.231
      - 1.221
      - -60.2
      - -58.5
    * - ss_hot
-     - 71.43
+     - 71.42
      - 71.42
      - 1.065
      - 1.064
      - -65.2
      - -62.7
    * - ff_cold
-     - 71.24
      - 71.23
-     - 1.456
+     - 71.23
      - 1.457
-     - -61.1
+     - 1.457
+     - -61.2
      - -59.6
    * - ff_hot
-     - 70.18
      - 70.17
-     - 1.342
+     - 70.17
+     - 1.343
      - 1.322
-     - -67.5
+     - -67.6
      - -65.4
 
 A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record.

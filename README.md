@@ -15,7 +15,7 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit b8383d3 with an empty HOME, SIGNOFF PASS with signoff/pending empty). The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 71302ea with an empty HOME and nothing beside it, SIGNOFF PASS with signoff/pending empty). With no lock beside that clone, signoff reported its lock check as not applicable there. The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -29,11 +29,11 @@ Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run 
 | servo_margin, phase margin dark and at 200 uA | at least 60 deg | 80.5 deg | ff_cold, 200 uA | extracted core |
 | rgc_peaking | at most 2 dB | 1.30 dB | ss_cold | schematic |
 | startup, settling after the supply ramp | at most 20 us | 4.31 us | ss_hot, dark | extracted core |
-| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.011 dB | tt | real-number model against the whole circuit, extracted core |
+| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.008 dB | tt | real-number model against the whole circuit, extracted core |
 | im3_stretch (stretch) | at most -58 dBc | -58.5 dBc | ss_cold | extracted core |
 | ripple_stretch (stretch) | at most 1 dB | 1.81 dB, missed | ss_hot | extracted core |
 
-The real-number model, fitted at each corner by the model bench of the same run, reads 70.18 to 72.80 dBOhm at 100 MHz, an upper band edge of 1.065 GHz (ss_hot) to 1.456 GHz (ff_cold) against the transistors' 1.064 to 1.457 GHz, and an IM3 of the output stage alone of -60.2 dBc at worst (ss_cold). The datasheet (doc/datasheet.rst) gives them by corner. The multi-carrier record, doc/carriers.rst, runs the model at tt with 158 carriers and reads a composite triple beat of -34.7 dBc at worst. It gates nothing.
+The real-number model, fitted at each corner by the model bench of the same run, reads 70.17 to 72.80 dBOhm at 100 MHz, an upper band edge of 1.065 GHz (ss_hot) to 1.457 GHz (ff_cold) against the transistors' 1.064 to 1.457 GHz, and an IM3 of the output stage alone of -60.2 dBc at worst (ss_cold). The datasheet (doc/datasheet.rst) gives them by corner. The multi-carrier record, doc/carriers.rst, runs the model at tt with 158 carriers and reads a composite triple beat of -34.7 dBc at worst. It gates nothing.
 
 The project's own rows in the same run hold the reference at 45 and 55 uA (tz100 at least 69.95 dBOhm, f3db at least 1.057 GHz, IM3 at most -57.6 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.73 dBOhm, f3db 1.231 GHz, noise 11.30 pA/rtHz, IM3 -64.0 dBc), the overload stress (2.74 V at most across any watched device), the servo in the dark under mismatch (sink at least 14.9 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending lists the rows not met yet, and it is empty.
 
@@ -53,7 +53,7 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 
-The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 12 minutes 26 seconds of wall time on 8 cores.
+The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 13 minutes 41 seconds of wall time on 8 cores.
 
 ## Layout of the repository
 

@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
 test: measure-tests layout signoff

@@ -9,8 +9,8 @@ vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdj dc {iph} ac 1
-xdut inp outp outn iref vdd 0 ganlux
+iphoto vpd pdj dc {iph} ac 1
+xdut inp vpd outp outn iref vdd 0 ganlux
 
 * the ideal photocurrent source is noiseless, so photodiode shot noise stays out
 .control

@@ -10,18 +10,18 @@ vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+1m} 120n {iph+1m} 120.5n {iph}
+iphoto vpd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+1m} 120n {iph+1m} 120.5n {iph}
 + 420n {iph} 420.5n {iph+2m} 520n {iph+2m} 520.5n {iph})
-xdut inp outp outn iref vdd 0 ganlux
+xdut inp vpd outp outn iref vdd 0 ganlux
 
 * a second copy powered up in 100 ns with the average light already on
 vsupplyramp vddramp 0 pwl(0 0 100n {vdd})
 ireferenceramp vddramp irefr pwl(0 0 100n {iref})
 rreferenceramp vddramp irefr 1meg
 creferenceramp vddramp irefr 1p
-iphotoramp vddramp pdjr dc {iph}
-cjunctionramp pdjr vddramp 0.5p
-djunctionramp pdjr vddramp photodiode
+iphotoramp vpdr pdjr dc {iph}
+cjunctionramp pdjr vpdr 0.5p
+djunctionramp pdjr vpdr photodiode
 rseriesramp pdjr inpr 10
 cpadramp inpr 0 0.1p
 cpinpramp outpr 0 0.5p
@@ -30,7 +30,7 @@ rloadpramp loadpr 0 75
 cpinnramp outnr 0 0.5p
 cblocknramp outnr loadnr 100n
 rloadnramp loadnr 0 75
-xdutramp inpr outpr outnr irefr vddramp 0 ganlux
+xdutramp inpr vpdr outpr outnr irefr vddramp 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened

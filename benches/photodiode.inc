@@ -1,6 +1,6 @@
-* photodiode junction, forward diode to its bias at VDD, series resistance and pad
-cjunction pdj vdd 0.5p
-djunction pdj vdd photodiode
+* photodiode junction, forward diode to its bias at VPD, series resistance and pad
+cjunction pdj vpd 0.5p
+djunction pdj vpd photodiode
 .model photodiode d is=1e-15 cjo=0
 rseries pdj inp 10
 cpad inp 0 0.1p

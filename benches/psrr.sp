@@ -9,8 +9,8 @@ vsupply vdd 0 dc {vdd} ac 1
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdj dc {iph} ac 0
-xdut inp outp outn iref vdd 0 ganlux
+iphoto vpd pdj dc {iph} ac 0
+xdut inp vpd outp outn iref vdd 0 ganlux
 
 .control
 op
@@ -21,6 +21,7 @@ let supply_gain_db = db(v(outp) - v(outn))
 meas ac supply_gain_1mhz_db find supply_gain_db at=1e6
 meas ac supply_gain_100mhz_db find supply_gain_db at=100e6
 meas ac supply_gain_1ghz_db find supply_gain_db at=1e9
+meas ac supply_gain_max_db max supply_gain_db from=30e6 to=1e9
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.dat supply_gain_db

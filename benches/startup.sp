@@ -9,8 +9,8 @@ vsupply vdd 0 pwl(0 0 2u {vdd})
 ireference vdd iref pwl(0 0 2u {iref})
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdj dc {iph}
-xdut inp outp outn iref vdd 0 ganlux
+iphoto vpd pdj dc {iph}
+xdut inp vpd outp outn iref vdd 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened

@@ -9,9 +9,9 @@ vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdm dc {iph} sin({iph} 20u 100meg)
+iphoto vpd pdm dc {iph} sin({iph} 20u 100meg)
 vphoto pdm pdj 0
-xdut inp outp outn iref vdd 0 ganlux
+xdut inp vpd outp outn iref vdd 0 ganlux
 
 .control
 tran 5p 60n

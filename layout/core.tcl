@@ -48,8 +48,13 @@ set devices {
     xcdk             cap_cmim      {w 18.3 l 18.3}       {dark VSS}
 
     xrpd             rsil          {w 4 l 2}             {ind pdn}
-    xcpd             cap_cmim      {w 25.9 l 25.9}       {VDD pdn}
+    xcpd             cap_cmim      {w 25.9 l 25.9}       {VPD pdn}
     xcpad            cap_cmim      {w 11.6 l 11.6}       {ind VSS}
+
+    xrvpd            rppd          {w 4 l 5.9}           {VDD VPD}
+    xcvpd1           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcvpd2           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcxn             cap_cmim      {w 5 l 5}             {XN VSS}
 
     xrtp             rppd          {w 0.5 l 38}          {XP SENSEP}
     xctp             cap_cmim      {w 18.3 l 18.3}       {SENSEP VSS}
@@ -119,18 +124,18 @@ set row [list \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
     {*}$boosters_n {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
-    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd xrvpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel
 set caps {
-    xcni xcsv xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcdk xcpb
+    xcni xcsv xcxn xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcvpd1 xcvpd2 xcdk xcpb
 }
 
 # channel tracks, bottom up; the rails are wider
 set tracks {
     XP XN INP ind g1p g1n srcp srcn sinkp sinkn VSS
-    nif pbf svf sdp scp sdn scn dark sdd scd pdn
+    nif pbf svf sdp scp sdn scn dark sdd scd pdn VPD
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
 set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}
@@ -138,7 +143,7 @@ set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}
 # the nets that set the bandwidth and the noise keep a wider space above them
 set spaced {XP XN INP ind g1p g1n HP HN}
 set spaced_pitch 2.4
-set ports {INP HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
+set ports {INP VPD HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
 
 set gap 2.0
 set track_pitch 1.2

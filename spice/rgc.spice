@@ -1,4 +1,4 @@
-.subckt rgc INP XP XN SENSEP SENSEN SERVO NI PB VDD VSS
+.subckt rgc INP XP XN SENSEP SENSEN SERVO NI PB VPD VDD VSS
 
 * bias line filters
 xrni NI nif VSS rppd w=0.5u l=96u                  $ 50 kOhm, with 2 pF a 1.6 MHz pole
@@ -63,8 +63,21 @@ xcdk dark VSS cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
 
 * dummy photodiode network
 xrpd ind pdn VSS rsil w=4u l=2u                         $ 5 Ohm, half the series resistance
-xcpd VDD pdn cap_cmim w=25.9u l=25.9u                   $ 1 pF, twice the junction, returned to VDD as the diode is
+xcpd VPD pdn cap_cmim w=25.9u l=25.9u                   $ 1 pF, twice the junction, returned to VPD as the diode is
 xcpad ind VSS cap_cmim w=11.6u l=11.6u                  $ 0.2 pF, twice the pad
+
+* photodiode bias
+* The photodiode's cathode is bonded to VPD, not to VDD. Its junction would otherwise carry supply
+* ripple into INP as a current, which the cap_cmim copy on the dummy half cancels only within
+* the cap corner's 10 percent, so the filter keeps the ripple off both halves above 25 MHz.
+xrvpd VDD VPD VSS rppd w=4u l=5.9u                       $ 400 Ohm, 0.9 V drop at 2.2 mA of overload light, 4.8 mA rating
+xcvpd1 VPD VSS cap_cmim w=73u l=73u                      $ 8 pF, with xcvpd2 a 25 MHz corner
+xcvpd2 VPD VSS cap_cmim w=73u l=73u
+
+* xn load
+* XN must carry twice XP's capacitance, as half of R1 does, so that supply ripple through R1 leaves
+* the halves alike. The follower and sense tap on XN are the signal half's size, so XN falls short.
+xcxn XN VSS cap_cmim w=5u l=5u                           $ 40 fF, with its wiring the shortfall of the drawn core
 
 * sense taps
 xrtp XP SENSEP VSS rppd w=0.5u l=38u                    $ 20 kOhm, 16 MHz with 0.5 pF

@@ -2,7 +2,7 @@ ganlux core transimpedance into the gain pair
 .include spice/gain.spice
 .include spice/bias.spice
 .include benches/photodiode.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

@@ -3,7 +3,7 @@ ganlux two-tone intermodulation, 500 and 510 MHz at -20 dBm per tone per side
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 .param tone1=10u tone2=10u
 
 vsupply vdd 0 {vdd}

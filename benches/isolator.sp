@@ -1,7 +1,7 @@
 ganlux isolator into the gain pair
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

@@ -3,7 +3,7 @@ ganlux optical overload, light pulses and a fast power-up with light on
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 * light pulses of 1 mA and 2 mA above the average, 100 ns each with 0.5 ns edges
 vsupply vdd 0 {vdd}

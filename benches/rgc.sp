@@ -1,6 +1,6 @@
 ganlux RGC input stage loaded by two isolators
 .include benches/photodiode.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

@@ -2,7 +2,7 @@ ganlux DC-restore servo loop gain by double injection at SERVO
 .include spice/core.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

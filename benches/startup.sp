@@ -3,7 +3,7 @@ ganlux power-up, supply, reference and photodiode bias ramping together
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 pwl(0 0 2u {vdd})
 ireference vdd iref pwl(0 0 2u {iref})

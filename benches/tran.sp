@@ -3,7 +3,7 @@ ganlux whole-circuit transient, 20 uA at 100 MHz on the average photocurrent
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

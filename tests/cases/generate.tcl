@@ -75,6 +75,45 @@ lset rows 7 [lindex $rows 8]
 lset rows 8 $swapped
 write_table im3_backwards.dat {time v(outp) v(outn)} $rows
 
+# second-order records
+# Output tones per side as in the IM3 records, so the smaller differential tone
+# is the 550 MHz one. XP's smaller tone is at 400 MHz and HP less HN's at 550 MHz,
+# so a product taken against the wrong tone or node is off by a decibel or more.
+# A common-mode 950 MHz tone on both output and isolator sides and a burst
+# before the window must stay out of the result.
+proc im2_rows {stop step out_sum out_difference xp_sum xp_difference h_sum h_difference} {
+    set positive_low [amplitude_for_dbm -20.0]
+    set positive_high [amplitude_for_dbm -21.0]
+    set negative_low [amplitude_for_dbm -19.5]
+    set negative_high [amplitude_for_dbm -20.5]
+    set output_reference [expr {$positive_high + $negative_high}]
+    set rows {}
+    foreach t [uniform_times $stop $step] {
+        set w [expr {2 * $::pi * 1e6 * $t}]
+        set common [expr {1.6 + 0.01 * cos(950 * $w + 0.7)}]
+        set burst [expr {$t < $stop - 20.5e-9 ? 0.02 * cos(150 * $w) + 0.05 : 0.0}]
+        set outp [expr {$common + $burst + $positive_low * cos(400 * $w + 0.3) + $positive_high * cos(550 * $w + 1.1)
+                        + $output_reference * (10 ** ($out_sum / 20.0) * cos(950 * $w + 2.0)
+                                               + 10 ** ($out_difference / 20.0) * sin(150 * $w + 0.4))}]
+        set outn [expr {$common - $negative_low * cos(400 * $w + 0.3) - $negative_high * cos(550 * $w + 1.1)}]
+        set xp [expr {2.9 + $burst + 0.09 * cos(400 * $w + 0.5) + 0.11 * cos(550 * $w + 0.9)
+                      + 0.09 * (10 ** ($xp_sum / 20.0) * cos(950 * $w + 1.3) + 10 ** ($xp_difference / 20.0) * cos(150 * $w + 2.2))}]
+        set isolator_common [expr {1.58 + 0.02 * cos(950 * $w + 0.1)}]
+        set hp [expr {$isolator_common + 0.2 * cos(400 * $w + 0.5) + 0.15 * cos(550 * $w + 0.9)
+                      + 0.31 * (10 ** ($h_sum / 20.0) * cos(950 * $w + 0.6) + 10 ** ($h_difference / 20.0) * cos(150 * $w + 1.7))}]
+        set hn [expr {$isolator_common - 0.18 * cos(400 * $w + 0.5) - 0.16 * cos(550 * $w + 0.9)}]
+        lappend rows [list $t $outp $outn $xp $hp $hn]
+    }
+    return $rows
+}
+
+set im2_names {time v(outp) v(outn) v(xdut.xcore.xp) v(xdut.hp) v(xdut.hn)}
+write_table im2_sum_larger.dat $im2_names [im2_rows 25e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0]
+write_table im2_difference_larger.dat $im2_names [im2_rows 25e-9 250e-12 -58.0 -52.5 -62.0 -44.0 -61.0 -45.0]
+write_table im2_short.dat $im2_names [im2_rows 2e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0]
+write_table im2_no_xp.dat {time v(outp) v(outn) v(xdut.hp) v(xdut.hn)} \
+    [lmap row [im2_rows 2e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0] {lreplace $row 3 3}]
+
 # photodiode transient
 # 40 mV at 100 MHz over 20 uA gives 2000 Ohm, 66.0206 dBOhm. The second
 # harmonic, the 200 uA average and an early disturbance must not count.

@@ -1,15 +1,27 @@
 source [file join [file dirname [info script]] measure.tcl]
 
+# The tones shift the operating point when they start, and the shift decays
+# through the 3 MHz couplings all through the window. A Hann taper keeps that
+# drift out of the 150 MHz bin, where it moved the untapered product by 5 dB.
+# The taper, 1 - cos over the window, leaves a tone on the window's grid at its
+# own amplitude, and every tone and product lies on that grid.
+proc im2_tapered {time values start stop frequency} {
+    set length [expr {$stop - $start}]
+    set omega [expr {2 * acos(-1) / $length}]
+    set tapered [lmap t $time v $values {expr {$v * (1 - cos($omega * ($t - $start)))}}]
+    return [measure::tone $time $tapered $start $stop $frequency]
+}
+
 # Both products are taken against the smaller tone, so the figure errs towards
 # the worse ratio when the two tones reach a node at unequal levels.
 proc im2_products {time values start stop tone_low tone_high} {
     set tones {}
     foreach frequency [list $tone_low $tone_high] {
-        lappend tones [measure::tone $time $values $start $stop $frequency]
+        lappend tones [im2_tapered $time $values $start $stop $frequency]
     }
     set reference [tcl::mathfunc::min {*}$tones]
-    set sum [measure::tone $time $values $start $stop [expr {$tone_high + $tone_low}]]
-    set difference [measure::tone $time $values $start $stop [expr {$tone_high - $tone_low}]]
+    set sum [im2_tapered $time $values $start $stop [expr {$tone_high + $tone_low}]]
+    set difference [im2_tapered $time $values $start $stop [expr {$tone_high - $tone_low}]]
     return [list [measure::db20 $sum $reference] [measure::db20 $difference $reference]]
 }
 

@@ -53,6 +53,7 @@ proc close_to {tolerance expected actual} {
     return 1
 }
 customMatch hundredth {close_to 0.01}
+customMatch tenth {close_to 0.1}
 
 # known records
 
@@ -61,10 +62,10 @@ test im2_pick-1.1 {the sum product at -47 dBc is the larger one} -body {
     list $status {*}[figures $output im2_dbc sum_dbc difference_dbc] $errors
 } -match hundredth -result {0 -47.0 -47.0 -55.0 {im2_pick.tcl: the larger product is the sum at 950 MHz}}
 
-test im2_pick-1.2 {the difference product at -52.5 dBc is the larger one} -body {
+test im2_pick-1.2 {the difference product at -52.5 dBc is the larger one, under a decaying offset} -body {
     lassign [run_post im2_pick.tcl [case im2_difference_larger.dat]] status output errors
     list $status {*}[figures $output im2_dbc sum_dbc difference_dbc] $errors
-} -match hundredth -result {0 -52.5 -58.0 -52.5 {im2_pick.tcl: the larger product is the difference at 150 MHz}}
+} -match tenth -result {0 -52.5 -58.0 -52.5 {im2_pick.tcl: the larger product is the difference at 150 MHz}}
 
 test im2_pick-1.3 {tone power per tone and side, outp then outn} -body {
     lassign [run_post im2_pick.tcl [case im2_sum_larger.dat]] status output errors
@@ -99,7 +100,7 @@ test im2_pick-1.7 {the record is read from the run folder} -setup {
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
     file delete -force $folder
-} -match hundredth -result {0 -52.5}
+} -match tenth -result {0 -52.5}
 
 # window
 

@@ -80,8 +80,10 @@ write_table im3_backwards.dat {time v(outp) v(outn)} $rows
 # is the 550 MHz one. XP's smaller tone is at 400 MHz and HP less HN's at 550 MHz,
 # so a product taken against the wrong tone or node is off by a decibel or more.
 # A common-mode 950 MHz tone on both output and isolator sides and a burst
-# before the window must stay out of the result.
-proc im2_rows {stop step out_sum out_difference xp_sum xp_difference h_sum h_difference} {
+# before the window must stay out of the result. A 1 mV offset decaying with
+# 45 ns on OUTP, as the couplings recover from the tones' start, moves the
+# difference product by 0.75 dB untapered and by 0.07 dB with the taper.
+proc im2_rows {stop step out_sum out_difference xp_sum xp_difference h_sum h_difference {drift 0.0}} {
     set positive_low [amplitude_for_dbm -20.0]
     set positive_high [amplitude_for_dbm -21.0]
     set negative_low [amplitude_for_dbm -19.5]
@@ -92,7 +94,7 @@ proc im2_rows {stop step out_sum out_difference xp_sum xp_difference h_sum h_dif
         set w [expr {2 * $::pi * 1e6 * $t}]
         set common [expr {1.6 + 0.01 * cos(950 * $w + 0.7)}]
         set burst [expr {$t < $stop - 20.5e-9 ? 0.02 * cos(150 * $w) + 0.05 : 0.0}]
-        set outp [expr {$common + $burst + $positive_low * cos(400 * $w + 0.3) + $positive_high * cos(550 * $w + 1.1)
+        set outp [expr {$common + $burst + $drift * exp(-$t / 45e-9) + $positive_low * cos(400 * $w + 0.3) + $positive_high * cos(550 * $w + 1.1)
                         + $output_reference * (10 ** ($out_sum / 20.0) * cos(950 * $w + 2.0)
                                                + 10 ** ($out_difference / 20.0) * sin(150 * $w + 0.4))}]
         set outn [expr {$common - $negative_low * cos(400 * $w + 0.3) - $negative_high * cos(550 * $w + 1.1)}]
@@ -109,7 +111,7 @@ proc im2_rows {stop step out_sum out_difference xp_sum xp_difference h_sum h_dif
 
 set im2_names {time v(outp) v(outn) v(xdut.xcore.xp) v(xdut.hp) v(xdut.hn)}
 write_table im2_sum_larger.dat $im2_names [im2_rows 25e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0]
-write_table im2_difference_larger.dat $im2_names [im2_rows 25e-9 250e-12 -58.0 -52.5 -62.0 -44.0 -61.0 -45.0]
+write_table im2_difference_larger.dat $im2_names [im2_rows 25e-9 250e-12 -58.0 -52.5 -62.0 -44.0 -61.0 -45.0 1e-3]
 write_table im2_short.dat $im2_names [im2_rows 2e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0]
 write_table im2_no_xp.dat {time v(outp) v(outn) v(xdut.hp) v(xdut.hn)} \
     [lmap row [im2_rows 2e-9 250e-12 -47.0 -55.0 -41.0 -60.0 -42.0 -59.0] {lreplace $row 3 3}]

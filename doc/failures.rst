@@ -182,3 +182,18 @@ Model without the output coupling
 ---------------------------------
 
 The first model carried the follower's coupling high-pass alone and left out the second coupling in front of the output pair, so below the band it rolled off with one coupling pole at the isolator's 1.75 MHz corner, where the transistors' lower band edge is 3.43 MHz at tt. The model's own lower band edge was not measured, before or after. The output stage bench now sweeps from 100 kHz and prints its coupling corner (2.69 MHz at tt), which the model takes as a second high-pass, and a model test at 5 MHz fails without it.
+
+Second-order products of the single-ended RGC
+---------------------------------------------
+
+The IM2 bench (tones at 400 and 550 MHz, -20 dBm per tone per side) reads a sum product of -42.5 dBc at tt and -39.4 dBc at ss_hot, against the row's -50 dBc. The same product stands at -41.1 dBc at XP and -41.6 dBc at HP less HN at tt, so it is made in the RGC and carried unchanged through the followers and the gain and output stages. The far half of the pseudo-differential pair sits on the dummy network and carries no signal, so it cancels no even-order product of the near half. It is not mended yet.
+
+Difference product under the couplings' recovery
+-------------------------------------------------
+
+The first IM2 pick took its bins untapered over one 20 ns window after 20 ns of settling, and read the 150 MHz difference product at -63.9 dBc at tt. With 40 and 60 ns of settling it read -61.9 and -60.8 dBc. The tones shift the operating point as they start, and the shift decays through the 3 MHz couplings across the window, where it leaks into the 150 MHz bin. The pick now tapers the window with 1 - cos, which reads -58.2, -58.4 and -58.5 dBc for the same three records. The sum product, which sets the figure, moved by less than 0.1 dB either way.
+
+Band maximum at the end of a log sweep
+--------------------------------------
+
+The supply rejection bench first took its band maximum with ``meas max`` from 30 MHz to 1 GHz over a log sweep, and read 6.31 dB at tt where the gain at 1 GHz is 6.96 dB. The sweep's point at 1 GHz lands just past the range and is left out. The bench now also takes the gain at each band edge and reports the largest of the three.

@@ -197,3 +197,8 @@ Band maximum at the end of a log sweep
 --------------------------------------
 
 The supply rejection bench first took its band maximum with ``meas max`` from 30 MHz to 1 GHz over a log sweep, and read 6.31 dB at tt where the gain at 1 GHz is 6.96 dB. The sweep's point at 1 GHz lands just past the range and is left out. The bench now also takes the gain at each band edge and reports the largest of the three.
+
+Supply gain at the top of the band
+----------------------------------
+
+The largest gain from a ripple at the VDD pin to the differential output over 30 MHz to 1 GHz is 7.0 dB at tt and 9.9 dB at ss_cold, against the row's -6 dB, and it is largest at 1 GHz at every corner. A run at tt that also probed the inner nets read -3.3 dB at XP less XN, -6.8 dB at HP less HN and 2.7 dB at GP less GN at 1 GHz, so the supply enters the difference between the RGC's signal and dummy halves, and the gain and output stages then carry it as signal. XP alone follows the supply with 11.3 dB of gain there. It is not mended yet.

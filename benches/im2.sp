@@ -30,7 +30,7 @@ let tone1_ua = drive1 * 1e6
 let tone2_ua = drive2 * 1e6
 print tone1_ua tone2_ua
 
-* every tone and product repeats in 20 ns, so 20 ns settle and one 20 ns window
+* 20 ns to settle, then one 20 ns window, the period common to tones and products
 save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.hp) v(xdut.hn)
 tran 5p 40n 0 5p
 linearize

@@ -12,8 +12,9 @@ creference vdd iref 1p
 iphoto vdd pdj dc {iph} ac 0
 xdut inp outp outn iref vdd 0 ganlux
 
-* A 1 V EMF behind 75 Ohm at the load's place is drawn as its Norton twin, a
-* 1/75 A source across the 75 Ohm load, so the load include stays whole.
+* A 1 V EMF behind 75 Ohm in the load's place is drawn as its Norton equivalent,
+* 1/75 A across the 75 Ohm load, so the load include stays whole and the
+* reflection is 2 V(load) - 1.
 iportp 0 loadp dc 0 ac 13.333333m
 iportn 0 loadn dc 0 ac 0
 

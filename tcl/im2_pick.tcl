@@ -1,10 +1,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# The tones shift the operating point when they start, and the shift decays
-# through the 3 MHz couplings all through the window. A Hann taper keeps that
-# drift out of the 150 MHz bin, where it moved the untapered product by 5 dB.
-# The taper, 1 - cos over the window, leaves a tone on the window's grid at its
-# own amplitude, and every tone and product lies on that grid.
+# The tones shift the operating point as they start, and the shift decays
+# through the 3 MHz couplings across the window. A Hann taper (1 - cos, which
+# leaves a tone on the window's grid at its own amplitude) keeps that drift out
+# of the 150 MHz bin, where it moved the untapered product by more than 5 dB.
 proc im2_tapered {time values start stop frequency} {
     set length [expr {$stop - $start}]
     set omega [expr {2 * acos(-1) / $length}]

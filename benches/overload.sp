@@ -3,7 +3,7 @@ ganlux optical overload, light pulses and a fast power-up with light on
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 
 * light pulses of 1 mA and 2 mA above the average, 100 ns each with 0.5 ns edges
 vsupply vdd 0 {vdd}
@@ -20,7 +20,7 @@ ireferenceramp vddramp irefr pwl(0 0 100n {iref})
 rreferenceramp vddramp irefr 1meg
 creferenceramp vddramp irefr 1p
 iphotoramp vpdr pdjr dc {iph}
-cjunctionramp pdjr vpdr 0.5p
+cjunctionramp pdjr vpdr {cjunction}
 djunctionramp pdjr vpdr photodiode
 rseriesramp pdjr inpr 10
 cpadramp inpr 0 0.1p

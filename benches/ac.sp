@@ -21,8 +21,16 @@ meas ac tz100_dbohm find tz at=100e6
 let edge = tz100_dbohm - 3
 meas ac f3db when tz=edge fall=last
 meas ac flow when tz=edge rise=1
-meas ac band_max max tz from=30e6 to=1e9
-meas ac band_min min tz from=30e6 to=1e9
+meas ac inner_max max tz from=30e6 to=1e9
+meas ac inner_min min tz from=30e6 to=1e9
+
+* band edges
+* A log sweep's 1 GHz point can land just past the range of meas max and min,
+* so the values at both band edges are taken as well.
+meas ac tz_30mhz find tz at=30e6
+meas ac tz_1ghz find tz at=1e9
+let band_max = max(inner_max, max(tz_30mhz, tz_1ghz))
+let band_min = min(inner_min, min(tz_30mhz, tz_1ghz))
 
 let f3db_ghz = f3db / 1e9
 let flow_mhz = flow / 1e6

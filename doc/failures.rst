@@ -196,9 +196,13 @@ The first IM2 pick took its bins untapered over one 20 ns window after 20 ns of 
 Band maximum at the end of a log sweep
 --------------------------------------
 
-The supply rejection bench first took its band maximum with ``meas max`` from 30 MHz to 1 GHz over a log sweep, and read 6.31 dB at tt where the gain at 1 GHz is 6.96 dB. The sweep's point at 1 GHz lands just past the range and is left out. The bench now also takes the gain at each band edge and reports the largest of the three.
+The supply rejection bench first took its band maximum with ``meas max`` from 30 MHz to 1 GHz over a log sweep, and read 6.31 dB at tt where the gain at 1 GHz is 6.96 dB. The sweep's point at 1 GHz lands just past the range and is left out. The bench now also takes the gain at each band edge and reports the largest of the three. The whole-circuit small-signal bench had the same fault in its in-band ripple, which read 1.81 dB at ss_hot where the transimpedance at 1 GHz gives 2.39 dB, and it now takes both band edges as well.
 
 Supply gain at the top of the band
 ----------------------------------
 
-The largest gain from a ripple at the VDD pin to the differential output over 30 MHz to 1 GHz is 7.0 dB at tt and 9.9 dB at ss_cold, against the row's -6 dB, and it is largest at 1 GHz at every corner. A run at tt that also probed the inner nets read -3.3 dB at XP less XN, -6.8 dB at HP less HN and 2.7 dB at GP less GN at 1 GHz, so the supply enters the difference between the RGC's signal and dummy halves, and the gain and output stages then carry it as signal. XP alone follows the supply with 11.3 dB of gain there. It is not mended yet.
+The largest gain from a ripple at the VDD pin to the differential output over 30 MHz to 1 GHz is 7.0 dB at tt and 9.9 dB at ss_cold, against the row's -6 dB, and it is largest at 1 GHz at every corner. A run at tt that also probed the inner nets read -3.3 dB at XP less XN, -6.8 dB at HP less HN and 2.7 dB at GP less GN at 1 GHz, so the supply enters the difference between the RGC's signal and dummy halves, and the gain and output stages then carry it as signal. XP alone follows the supply with 11.3 dB of gain there.
+
+Two causes were found in separate decks built from the whole-circuit supply bench. First, XN carried 48.3 fF of wiring where twice XP's 33.9 fF was needed, and its follower and sense tap are the signal half's size, so XN's R1 pole sat above XP's. A cap at XN alone brought the worst corner to -1.0 dB at ss_cold with 60 fF and -3.2 dB with 80 fF, but left ff_cold at +2.3 to +3.8 dB. Second, the photodiode's junction was returned to VDD, so supply ripple entered INP as a current of the junction's admittance and met the full transimpedance. The cap_cmim copy on the dummy half cancels that current only within the cap corner's 10 percent, which alone is about 0 dB at 1 GHz. With the junction scaled by hand to the cap corner the worst corner reached -5.6 dB, which showed the copy's tolerance to be the larger cause.
+
+The photodiode's cathode now goes to a new pin, VPD, fed from VDD through 400 Ohm and held by 16 pF on chip, and the dummy's copy returns to VPD too. XN carries a 40 fF cap_cmim, which with its wiring brings it to the dummy's scale. The drawn core with both changes gave -19.5 dB at tt and -13.0 dB at worst (ff_cold) in ``signoff sim`` runs of the supply bench.

@@ -74,7 +74,7 @@ setplot previous
 let z = onoise_spectrum / inoise_spectrum
 let total_pa = sqrt(mean(inoise_spectrum^2)) * 1e12
 let r1_pa = sqrt(mean((onoise_n.xrgc.xr1p.nr1^2 + onoise_n.xrgc.xr1n.nr1^2) / z^2)) * 1e12
-let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xrip1.nr1^2 + onoise_n.xrgc.xrip2.nr1^2 + onoise_n.xrgc.xrip3.nr1^2 + onoise_n.xrgc.xrip4.nr1^2 + onoise_n.xrgc.xrin1.nr1^2 + onoise_n.xrgc.xrin2.nr1^2 + onoise_n.xrgc.xrin3.nr1^2 + onoise_n.xrgc.xrin4.nr1^2 + onoise_n.xrgc.xrin5.nr1^2 + onoise_n.xrgc.xrin6.nr1^2 + onoise_n.xrgc.xrin7.nr1^2 + onoise_n.xrgc.xrin8.nr1^2) / z^2)) * 1e12
+let inp_sinks_pa = sqrt(mean((onoise_n.xrgc.xrip1.nr1^2 + onoise_n.xrgc.xrip2.nr1^2 + onoise_n.xrgc.xrip3.nr1^2 + onoise_n.xrgc.xrip4.nr1^2 + onoise_n.xrgc.xrip5.nr1^2 + onoise_n.xrgc.xrip6.nr1^2 + onoise_n.xrgc.xrip7.nr1^2 + onoise_n.xrgc.xrin1.nr1^2 + onoise_n.xrgc.xrin2.nr1^2 + onoise_n.xrgc.xrin3.nr1^2 + onoise_n.xrgc.xrin4.nr1^2 + onoise_n.xrgc.xrin5.nr1^2 + onoise_n.xrgc.xrin6.nr1^2 + onoise_n.xrgc.xrin7.nr1^2 + onoise_n.xrgc.xrin8.nr1^2 + onoise_n.xrgc.xrin9.nr1^2 + onoise_n.xrgc.xrin10.nr1^2 + onoise_n.xrgc.xrin11.nr1^2 + onoise_n.xrgc.xrin12.nr1^2 + onoise_n.xrgc.xrin13.nr1^2 + onoise_n.xrgc.xrin14.nr1^2) / z^2)) * 1e12
 let servo_sinks_pa = sqrt(mean((onoise_n.xrgc.xmsp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmsn.nsg13_hv_nmos^2 + onoise_n.xrgc.xrsp.nr1^2 + onoise_n.xrgc.xrsn.nr1^2 + onoise_n.xrgc.xmcp.nsg13_hv_nmos^2 + onoise_n.xrgc.xmcn.nsg13_hv_nmos^2) / z^2)) * 1e12
 let boosters_pa = sqrt(mean((onoise_n.xrgc.xm2p.nsg13_hv_nmos^2 + onoise_n.xrgc.xm2n.nsg13_hv_nmos^2 + onoise_n.xrgc.xmbp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmbn.nsg13_hv_pmos^2 + onoise_n.xrgc.xr2p.nr1^2 + onoise_n.xrgc.xr2n.nr1^2) / z^2)) * 1e12
 let clamps_pa = sqrt(mean((onoise_n.xrgc.xmkp.nsg13_hv_pmos^2 + onoise_n.xrgc.xmkn.nsg13_hv_pmos^2) / z^2)) * 1e12

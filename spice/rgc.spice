@@ -9,19 +9,25 @@ xrsv SERVO svf VSS rppd w=0.5u l=38u               $ 20 kOhm, 16 MHz with 0.5 pF
 xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 
 * signal half
-xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.4 mA, rated length for start-up and overload
+xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.7 to 0.78 mA against second order, rated length for start-up and overload
 xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the RGC transimpedance, 57.8 to 59.5 dBOhm over the corners
-xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10   $ booster, 1 to 1.9 mA, width at the noise optimum against the 0.6 pF photodiode
-xmbp g1p pbf VDD VDD sg13_hv_pmos w=100u l=1u ng=10     $ booster source, 5 PB units, 0.5 mA floor under R2
-* R2 returns to VDD and carries about half the booster current, because per mA it makes half the
-* noise of a PMOS source; the PMOS floor holds the booster current within 2x over the supply range.
-xr2p VDD g1p VSS rppd w=1u l=5.5u                        $ R2 1.5 kOhm, booster gain for 1.2 dB peaking at tt and half the booster current
+* The booster runs short and at 1.4 to 2.1 mA so that its loop still has gain at 950 MHz. A slow
+* booster makes the input inductive, which resonates with the photodiode near the band edge and
+* lets the input capacitance take the second-order product of M1.
+xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ booster, width at the noise optimum against the 0.6 pF photodiode
+xmbp g1p pbf VDD VDD sg13_hv_pmos w=240u l=1u ng=24     $ booster source, 12 PB units, 1.2 mA of the booster current
+* R2 returns to VDD and sets the booster's loop gain. The PMOS source carries most of the current,
+* which holds it within 1.5x over the supply range.
+xr2p VDD g1p VSS rppd w=0.75u l=5.5u                     $ R2 2 kOhm, booster gain for the band edge at ss, 85 C with the 0.65 pF photodiode
 * The kit draws rppd mismatch once for each instance whatever its area, so each INP sink is
-* four 9.3 kOhm units in parallel to halve its mismatch.
-xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 2.34 kOhm in all, 0.4 mA with half the noise of a MOS sink
+* seven 9.3 kOhm units in parallel.
+xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 1.33 kOhm in all, 0.7 mA with half the noise of a MOS sink
 xrip2 INP VSS VSS rppd w=1u l=35.4u
 xrip3 INP VSS VSS rppd w=1u l=35.4u
 xrip4 INP VSS VSS rppd w=1u l=35.4u
+xrip5 INP VSS VSS rppd w=1u l=35.4u
+xrip6 INP VSS VSS rppd w=1u l=35.4u
+xrip7 INP VSS VSS rppd w=1u l=35.4u
 * The clamp conducts only once the booster has pulled g1p near VSS, so it is off and silent in
 * normal operation and takes the excess photocurrent when M1 is cut off.
 xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds INP near 2.1 V at 2 mA of excess light
@@ -36,9 +42,9 @@ xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limit
 * its noise power at the output while the levels and the supply coupling stay matched.
 xm1n XN g1n ind VSS sg13_hv_nmos w=60u l=0.6u ng=12    $ twice xm1p
 xr1n VDD XN VSS rppd w=4u l=6.8u                        $ half of R1, so XN sits at the XP level
-xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20
-xmbn g1n pbf VDD VDD sg13_hv_pmos w=200u l=1u ng=20
-xr2n VDD g1n VSS rppd w=2u l=5.5u
+xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+xmbn g1n pbf VDD VDD sg13_hv_pmos w=480u l=1u ng=48
+xr2n VDD g1n VSS rppd w=1.5u l=5.5u
 xrin1 ind VSS VSS rppd w=1u l=35.4u
 xrin2 ind VSS VSS rppd w=1u l=35.4u
 xrin3 ind VSS VSS rppd w=1u l=35.4u
@@ -47,6 +53,12 @@ xrin5 ind VSS VSS rppd w=1u l=35.4u
 xrin6 ind VSS VSS rppd w=1u l=35.4u
 xrin7 ind VSS VSS rppd w=1u l=35.4u
 xrin8 ind VSS VSS rppd w=1u l=35.4u
+xrin9 ind VSS VSS rppd w=1u l=35.4u
+xrin10 ind VSS VSS rppd w=1u l=35.4u
+xrin11 ind VSS VSS rppd w=1u l=35.4u
+xrin12 ind VSS VSS rppd w=1u l=35.4u
+xrin13 ind VSS VSS rppd w=1u l=35.4u
+xrin14 ind VSS VSS rppd w=1u l=35.4u
 xmkn VSS g1n ind VDD sg13_hv_pmos w=80u l=0.5u ng=8
 
 * replica servo sink at twice the dark floor

@@ -182,3 +182,43 @@ Model without the output coupling
 ---------------------------------
 
 The first model carried the follower's coupling high-pass alone and left out the second coupling in front of the output pair, so below the band it rolled off with one coupling pole at the isolator's 1.75 MHz corner, where the transistors' lower band edge is 3.43 MHz at tt. The model's own lower band edge was not measured, before or after. The output stage bench now sweeps from 100 kHz and prints its coupling corner (2.69 MHz at tt), which the model takes as a second high-pass, and a model test at 5 MHz fails without it.
+
+Second-order product of the RGC
+-------------------------------
+
+With tones at 400 and 550 MHz at -20 dBm per tone per side, the sum product at 950 MHz was -44.0 dBc at tt and -41.0 dBc at ss_hot in the whole circuit (schematic core with the drawn core's wire loads). The RGC block bench traced it to M1: the sum product in M1's channel current was -43.8 dBc of its tones at tt and -40.4 dBc at ss_hot, XP and HP less HN carried the same within 0.8 dB, and neither the follower nor the capacitance at XP added to it. M1's gate-source voltage carries the square of the signal current, and the booster passes that voltage to INP divided by its loop gain, where the input capacitance takes it as current away from M1. At ss_hot the admittance at INP was 6.9 mS at 950 MHz (1.15 pF), the booster's loop gain fell from 7.0 at 100 MHz to 3.7 at 950 MHz, and the input impedance rose from 65 to 150 Ohm, so the input resonated just above the product's frequency. A 0.25 pF junction in place of 0.5 pF lowered the product by 2.1 dB. M1 now runs at 0.7 to 0.78 mA on seven INP sinks, and a booster of 0.45 um length on 12 PB units keeps its loop gain up to the sum frequency, which gives -50.6 dBc at worst (ff_hot).
+
+More M1 current alone
+---------------------
+
+Six INP sinks in place of four raised M1's current by about half and lowered the sum product from -41.0 to -47.4 dBc, but the XP pole of the RGC bench fell from 1.76 to 1.66 GHz, under its 1.7 GHz share, and the noise rose from 12.7 to 13.1 pA/rtHz. A booster source of twice the width brought the XP pole back to 1.70 GHz, so the slow booster loop rather than the lower XP level cost it.
+
+Cascoded booster
+----------------
+
+A cascode on M2 with its gate on a divider at 0.62 of VDD was to take M2's gate-drain capacitance off INP. It also raised the booster's gain through its output resistance, and the RGC peaked by 3.4 dB at ss_hot, its XP pole fell to 1.57 GHz and the sum product rose to -39.8 dBc.
+
+Booster without peaking
+-----------------------
+
+R2 halved to 0.75 kOhm, alone or with a booster source of twice the width, damped the input and gave a sum product of -42.7 and -44.4 dBc at ss_hot, and -55.6 dBc with six INP sinks. The band edge with the layout loads then fell to 0.93 to 0.95 GHz, because the whole chain relies on the RGC's peaking against the XP and GP poles, and R2 of 1 kOhm gave only 1.01 GHz. A booster of twice the width at twice the current gave -41.0 dBc, because its gate capacitance at INP grew as fast as its transconductance.
+
+Eight INP sinks
+---------------
+
+Eight INP sinks put 0.8 mA into M1 and XP at 2.12 V at ss_hot, where the cascode of the follower's sink had no margin left (-0.002 V).
+
+Booster at 0.6 um with R2 of 2 kOhm
+-----------------------------------
+
+Six INP sinks, a booster source of twice the width and R2 of 2 kOhm met the band edge at ss_hot (1.11 GHz, 1.09 GHz with a 0.65 pF junction) and gave -52.0 dBc, but the XP pole was 1.67 GHz. A booster source of three times the width instead left the PMOS 0.03 V from triode at ss_hot and the band edge at 1.03 GHz.
+
+Short booster on six sinks
+--------------------------
+
+At 0.45 um the booster needs less gate voltage, so INP sat lower, the six sinks drew less and M1's current fell, which gave -48.8 dBc at ss_hot. A seventh sink restored M1's current.
+
+R1 split into narrow units
+--------------------------
+
+With M1 at 0.74 mA the dark servo sink current spread to 5.55 uA sigma over 50 samples at tt, so its mean less three sigma was 6.74 uA against the 5 uA row. R1 as four parallel 0.5 um units (eight on the dummy half) widened the spread to 5.69 uA and gave 4.65 uA, because the narrow units match worse, so R1 stays one unit.

@@ -226,4 +226,4 @@ With M1 at 0.74 mA the dark servo sink current spread to 5.55 uA sigma over 50 s
 Toward -58 dBc of second order
 ------------------------------
 
-Nine INP sinks gave a sum product of -56.5 dBc at tt and -54.3 dBc at ff_hot, but at ss, 2.97 V the drop across R1 leaves no margin for the follower's sink cascode, as eight sinks showed. M1 at 40 um lowered its gate-source swing but put the XP pole at 1.63 GHz at ss_hot. A booster of 80 um gave -63.6 dBc at ss_hot and -51.3 dBc at ff_hot, with the band edge at ss_hot down to 1.09 GHz. R2 of 1.5 kOhm with the short booster gave -51.0 dBc at ff_hot, 0.4 dB better than 2 kOhm, for less band at ss_hot. So the design stays at seven sinks, and ff_hot at -50.6 dBc is its worst corner.
+Nine INP sinks gave a sum product of -56.5 dBc at tt and -54.3 dBc at ff_hot, but at ss, 2.97 V the drop across R1 leaves no margin for the follower's sink cascode, as eight sinks showed. M1 at 40 um lowered its gate-source swing but put the XP pole at 1.63 GHz at ss_hot. A booster of 80 um gave -63.6 dBc at ss_hot and -51.3 dBc at ff_hot, with the band edge at ss_hot down to 1.09 GHz. R2 of 1.5 kOhm with the short booster gave -51.0 dBc at ff_hot, 0.4 dB better than 2 kOhm, but a band edge of 1.08 GHz at ss_hot. So the design stays at seven sinks, and ff_hot at -50.6 dBc is its worst corner.

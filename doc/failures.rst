@@ -227,3 +227,8 @@ Toward -58 dBc of second order
 ------------------------------
 
 Nine INP sinks gave a sum product of -56.5 dBc at tt and -54.3 dBc at ff_hot, but at ss, 2.97 V the drop across R1 leaves no margin for the follower's sink cascode, as eight sinks showed. M1 at 40 um lowered its gate-source swing but put the XP pole at 1.63 GHz at ss_hot. A booster of 80 um gave -63.6 dBc at ss_hot and -51.3 dBc at ff_hot, with the band edge at ss_hot down to 1.09 GHz. R2 of 1.5 kOhm with the short booster gave -51.0 dBc at ff_hot, 0.4 dB better than 2 kOhm, but a band edge of 1.08 GHz at ss_hot. So the design stays at seven sinks, and ff_hot at -50.6 dBc is its worst corner.
+
+Dark servo spread with M1 at 0.74 mA
+------------------------------------
+
+The servo corrects any mismatch of R1 between the halves with M1's current, so at 0.74 mA the dark servo sink current spread from 3.00 to 5.55 uA sigma over 50 samples at tt, and its mean less three sigma fell from 13.3 to 6.7 uA against the 5 uA row. R1 as two 1 um units in parallel (four on the dummy half) widened the spread to 7.13 uA, because the kit's rppd mismatch grows as the width falls. R1 at 4 um by 13.6 um narrowed it to 4.58 uA (8.25 uA at three sigma), but it lowered the RGC gain by 0.13 dB to 57.60 dBOhm at ff_cold and the XP pole to 1.71 GHz at ss_hot, and it left ff_hot at -50.4 dBc. R1 stays at 2 um, which keeps those margins.

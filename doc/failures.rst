@@ -186,7 +186,7 @@ The first model carried the follower's coupling high-pass alone and left out the
 Second-order product of the RGC
 -------------------------------
 
-With tones at 400 and 550 MHz at -20 dBm per tone per side, the sum product at 950 MHz was -44.0 dBc at tt and -41.0 dBc at ss_hot in the whole circuit (schematic core with the drawn core's wire loads). The RGC block bench traced it to M1: the sum product in M1's channel current was -43.8 dBc of its tones at tt and -40.4 dBc at ss_hot, XP and HP less HN carried the same within 0.8 dB, and neither the follower nor the capacitance at XP added to it. M1's gate-source voltage carries the square of the signal current, and the booster passes that voltage to INP divided by its loop gain, where the input capacitance takes it as current away from M1. At ss_hot the admittance at INP was 6.9 mS at 950 MHz (1.15 pF), the booster's loop gain fell from 7.0 at 100 MHz to 3.7 at 950 MHz, and the input impedance rose from 65 to 150 Ohm, so the input resonated just above the product's frequency. A 0.25 pF junction in place of 0.5 pF lowered the product by 2.1 dB. M1 now runs at 0.7 to 0.78 mA on seven INP sinks, and a booster of 0.45 um length on 12 PB units keeps its loop gain up to the sum frequency, which gives -50.6 dBc at worst (ff_hot).
+With tones at 400 and 550 MHz at -20 dBm per tone per side, the sum product at 950 MHz was -44.0 dBc at tt and -41.0 dBc at ss_hot in the whole circuit (schematic core with the drawn core's wire loads). The RGC block bench traced it to M1: the sum product in M1's channel current was -43.8 dBc of its tones at tt and -40.4 dBc at ss_hot, XP and HP less HN carried the same within 0.8 dB, and neither the follower nor the capacitance at XP added to it. M1's gate-source voltage carries the square of the signal current, and the booster passes that voltage to INP divided by its loop gain, where the input capacitance takes it as current away from M1. At ss_hot the admittance at INP was 6.9 mS at 950 MHz (1.15 pF), the booster's loop gain fell from 7.0 at 100 MHz to 3.7 at 950 MHz, and the input impedance rose from 65 to 150 Ohm, so the input resonated just above the product's frequency. A 0.25 pF junction in place of 0.5 pF lowered the product by 2.1 dB. M1 now runs at 0.69 to 0.78 mA on seven INP sinks, and a booster of 0.45 um length on 12 PB units keeps its loop gain up to the sum frequency, which gives -50.6 dBc at worst (ff_hot).
 
 More M1 current alone
 ---------------------

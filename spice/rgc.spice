@@ -9,7 +9,7 @@ xrsv SERVO svf VSS rppd w=0.5u l=38u               $ 20 kOhm, 16 MHz with 0.5 pF
 xcsv svf VSS cap_cmim w=18.3u l=18.3u              $ 0.5 pF
 
 * signal half
-xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.7 to 0.78 mA against second order, rated length for start-up and overload
+xm1p XP g1p INP VSS sg13_hv_nmos w=30u l=0.6u ng=6     $ common gate, 0.69 to 0.78 mA against second order, rated length for start-up and overload
 xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the RGC transimpedance, 57.8 to 59.5 dBOhm over the corners
 * The booster runs short and at 1.4 to 2.1 mA so that its loop still has gain at 950 MHz. A slow
 * booster makes the input inductive, which resonates with the photodiode near the band edge and
@@ -19,7 +19,7 @@ xmbp g1p pbf VDD VDD sg13_hv_pmos w=240u l=1u ng=24     $ booster source, 12 PB 
 * R2 returns to VDD and sets the booster's loop gain. The PMOS source carries most of the current,
 * which holds it within 1.5x over the supply range.
 xr2p VDD g1p VSS rppd w=0.75u l=5.5u                     $ R2 2 kOhm, booster gain for the band edge at ss, 85 C with the 0.65 pF photodiode
-* The kit draws rppd mismatch once for each instance whatever its area, so each INP sink is
+* The kit draws rppd mismatch once for each instance, so each INP sink is
 * seven 9.3 kOhm units in parallel.
 xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 1.33 kOhm in all, 0.7 mA with half the noise of a MOS sink
 xrip2 INP VSS VSS rppd w=1u l=35.4u

@@ -186,7 +186,7 @@ The first model carried the follower's coupling high-pass alone and left out the
 Second-order products of the single-ended RGC
 ---------------------------------------------
 
-The IM2 bench (tones at 400 and 550 MHz, -20 dBm per tone per side) reads a sum product of -42.5 dBc at tt and -39.4 dBc at ss_hot, against the row's -50 dBc. The same product stands at -41.1 dBc at XP and -41.6 dBc at HP less HN at tt, so it is made in the RGC and carried unchanged through the followers and the gain and output stages. The far half of the pseudo-differential pair sits on the dummy network and carries no signal, so it cancels no even-order product of the near half. It is not mended yet.
+The IM2 bench (tones at 400 and 550 MHz, -20 dBm per tone per side) reads a sum product of -42.5 dBc at tt and -39.4 dBc at ss_hot, against the row's -50 dBc. The same product stands at -41.1 dBc at XP and -41.6 dBc at HP less HN at tt, so it is made in the RGC and carried unchanged through the followers and the gain and output stages. The far half of the pseudo-differential pair sits on the dummy network and carries no signal, so it cancels no even-order product of the near half. The next entries trace it to M1 and record its mending.
 
 Difference product under the couplings' recovery
 -------------------------------------------------
@@ -206,3 +206,53 @@ The largest gain from a ripple at the VDD pin to the differential output over 30
 Two causes were found in separate decks built from the whole-circuit supply bench. First, XN carried 48.3 fF of wiring where twice XP's 33.9 fF was needed, and its follower and sense tap are the signal half's size, so XN's R1 pole sat above XP's. A cap at XN alone brought the worst corner to -1.0 dB at ss_cold with 60 fF and -3.2 dB with 80 fF, but left ff_cold at +2.3 to +3.8 dB. Second, the photodiode's junction was returned to VDD, so supply ripple entered INP as a current of the junction's admittance and met the full transimpedance. The cap_cmim copy on the dummy half cancels that current only within the cap corner's 10 percent, which alone is about 0 dB at 1 GHz. With the junction scaled by hand to the cap corner the worst corner reached -5.6 dB, which showed the copy's tolerance to be the larger cause.
 
 The photodiode's cathode now goes to a new pin, VPD, fed from VDD through 400 Ohm and held by 16 pF on chip, and the dummy's copy returns to VPD too. XN carries a 40 fF cap_cmim, which with its wiring brings it to the dummy's scale. The drawn core with both changes gave -19.5 dB at tt and -13.0 dB at worst (ff_cold) in ``signoff sim`` runs of the supply bench.
+
+Second-order product of the RGC
+-------------------------------
+
+With tones at 400 and 550 MHz at -20 dBm per tone per side, the sum product at 950 MHz was -44.0 dBc at tt and -41.0 dBc at ss_hot in the whole circuit (schematic core with the drawn core's wire loads). The RGC block bench traced it to M1: the sum product in M1's channel current was -43.8 dBc of its tones at tt and -40.4 dBc at ss_hot, XP and HP less HN carried the same within 0.8 dB, and neither the follower nor the capacitance at XP added to it. M1's gate-source voltage carries the square of the signal current, and the booster passes that voltage to INP divided by its loop gain, where the input capacitance takes it as current away from M1. At ss_hot the admittance at INP was 6.9 mS at 950 MHz (1.15 pF), the booster's loop gain fell from 7.0 at 100 MHz to 3.7 at 950 MHz, and the input impedance rose from 65 to 150 Ohm, so the input resonated just above the product's frequency. A 0.25 pF junction in place of 0.5 pF lowered the product by 2.1 dB. M1 now runs at 0.69 to 0.78 mA on seven INP sinks, and a booster of 0.45 um length on 12 PB units keeps its loop gain up to the sum frequency, which gives -50.6 dBc at worst (ff_hot).
+
+More M1 current alone
+---------------------
+
+Six INP sinks in place of four raised M1's current by about half and lowered the sum product from -41.0 to -47.4 dBc, but the XP pole of the RGC bench fell from 1.76 to 1.66 GHz, under its 1.7 GHz share, and the noise rose from 12.7 to 13.1 pA/rtHz. A booster source of twice the width brought the XP pole back to 1.70 GHz, so the slow booster loop rather than the lower XP level cost it.
+
+Cascoded booster
+----------------
+
+A cascode on M2 with its gate on a divider at 0.62 of VDD was to take M2's gate-drain capacitance off INP. It also raised the booster's gain through its output resistance, and the RGC peaked by 3.4 dB at ss_hot, its XP pole fell to 1.57 GHz and the sum product rose to -39.8 dBc.
+
+Booster without peaking
+-----------------------
+
+R2 halved to 0.75 kOhm, alone or with a booster source of twice the width, damped the input and gave a sum product of -42.7 and -44.4 dBc at ss_hot, and -55.6 dBc with six INP sinks. The band edge with the layout loads then fell to 0.93 to 0.95 GHz, because the whole chain relies on the RGC's peaking against the XP and GP poles, and R2 of 1 kOhm gave only 1.01 GHz. A booster of twice the width at twice the current gave -41.0 dBc, because its gate capacitance at INP grew as fast as its transconductance.
+
+Eight INP sinks
+---------------
+
+Eight INP sinks put 0.8 mA into M1 and XP at 2.12 V at ss_hot, where the cascode of the follower's sink had no margin left (-0.002 V).
+
+Booster at 0.6 um with R2 of 2 kOhm
+-----------------------------------
+
+Six INP sinks, a booster source of twice the width and R2 of 2 kOhm met the band edge at ss_hot (1.11 GHz, 1.09 GHz with a 0.65 pF junction) and gave -52.0 dBc, but the XP pole was 1.67 GHz. A booster source of three times the width instead left the PMOS 0.03 V from triode at ss_hot and the band edge at 1.03 GHz.
+
+Short booster on six sinks
+--------------------------
+
+At 0.45 um the booster needs less gate voltage, so INP sat lower, the six sinks drew less and M1's current fell, which gave -48.8 dBc at ss_hot. A seventh sink restored M1's current.
+
+R1 split into narrow units
+--------------------------
+
+With M1 at 0.74 mA the dark servo sink current spread to 5.55 uA sigma over 50 samples at tt, so its mean less three sigma was 6.74 uA against the 5 uA row. R1 as four parallel 0.5 um units (eight on the dummy half) widened the spread to 5.69 uA and gave 4.65 uA, because the narrow units match worse, so R1 stays one unit.
+
+Toward -58 dBc of second order
+------------------------------
+
+Nine INP sinks gave a sum product of -56.5 dBc at tt and -54.3 dBc at ff_hot, but at ss, 2.97 V the drop across R1 leaves no margin for the follower's sink cascode, as eight sinks showed. M1 at 40 um lowered its gate-source swing but put the XP pole at 1.63 GHz at ss_hot. A booster of 80 um gave -63.6 dBc at ss_hot and -51.3 dBc at ff_hot, with the band edge at ss_hot down to 1.09 GHz. R2 of 1.5 kOhm with the short booster gave -51.0 dBc at ff_hot, 0.4 dB better than 2 kOhm, but a band edge of 1.08 GHz at ss_hot. So the design stays at seven sinks, and ff_hot at -50.6 dBc is its worst corner.
+
+Dark servo spread with M1 at 0.74 mA
+------------------------------------
+
+The servo corrects any mismatch of R1 between the halves with M1's current, so at 0.74 mA the dark servo sink current spread from 3.00 to 5.55 uA sigma over 50 samples at tt, and its mean less three sigma fell from 13.3 to 6.7 uA against the 5 uA row. R1 as two 1 um units in parallel (four on the dummy half) widened the spread to 7.13 uA, because the kit's rppd mismatch grows as the width falls. R1 at 4 um by 13.6 um narrowed it to 4.58 uA (8.25 uA at three sigma), but it lowered the RGC gain by 0.13 dB to 57.60 dBOhm at ff_cold and the XP pole to 1.71 GHz at ss_hot, and it left ff_hot at -50.4 dBc. R1 stays at 2 um, which keeps those margins.

@@ -11,13 +11,16 @@ set devices {
 
     xm1p             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XP g1p INP}
     xr1p             rppd          {w 2 l 6.8}           {VDD XP}
-    xm2p             sg13_hv_nmos  {w 100 l 0.6 ng 10}   {g1p INP VSS}
-    xmbp             sg13_hv_pmos  {w 100 l 1 ng 10}     {g1p pbf VDD}
-    xr2p             rppd          {w 1 l 5.5}           {VDD g1p}
+    xm2p             sg13_hv_nmos  {w 100 l 0.45 ng 10}   {g1p INP VSS}
+    xmbp             sg13_hv_pmos  {w 240 l 1 ng 24}     {g1p pbf VDD}
+    xr2p             rppd          {w 0.75 l 5.5}         {VDD g1p}
     xrip1            rppd          {w 1 l 35.4}          {INP VSS}
     xrip2            rppd          {w 1 l 35.4}          {INP VSS}
     xrip3            rppd          {w 1 l 35.4}          {INP VSS}
     xrip4            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip5            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip6            rppd          {w 1 l 35.4}          {INP VSS}
+    xrip7            rppd          {w 1 l 35.4}          {INP VSS}
     xmkp             sg13_hv_pmos  {w 40 l 0.5 ng 4}     {VSS g1p INP}
     xmsp             sg13_hv_nmos  {w 40 l 1 ng 4}       {INP svf sdp}
     xrsp             rppd          {w 1 l 4.4}           {sdp scp}
@@ -25,9 +28,9 @@ set devices {
 
     xm1n             sg13_hv_nmos  {w 60 l 0.6 ng 12}    {XN g1n ind}
     xr1n             rppd          {w 4 l 6.8}           {VDD XN}
-    xm2n             sg13_hv_nmos  {w 200 l 0.6 ng 20}   {g1n ind VSS}
-    xmbn             sg13_hv_pmos  {w 200 l 1 ng 20}     {g1n pbf VDD}
-    xr2n             rppd          {w 2 l 5.5}           {VDD g1n}
+    xm2n             sg13_hv_nmos  {w 200 l 0.45 ng 20}   {g1n ind VSS}
+    xmbn             sg13_hv_pmos  {w 480 l 1 ng 48}     {g1n pbf VDD}
+    xr2n             rppd          {w 1.5 l 5.5}         {VDD g1n}
     xrin1            rppd          {w 1 l 35.4}          {ind VSS}
     xrin2            rppd          {w 1 l 35.4}          {ind VSS}
     xrin3            rppd          {w 1 l 35.4}          {ind VSS}
@@ -36,6 +39,12 @@ set devices {
     xrin6            rppd          {w 1 l 35.4}          {ind VSS}
     xrin7            rppd          {w 1 l 35.4}          {ind VSS}
     xrin8            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin9            rppd          {w 1 l 35.4}          {ind VSS}
+    xrin10           rppd          {w 1 l 35.4}          {ind VSS}
+    xrin11           rppd          {w 1 l 35.4}          {ind VSS}
+    xrin12           rppd          {w 1 l 35.4}          {ind VSS}
+    xrin13           rppd          {w 1 l 35.4}          {ind VSS}
+    xrin14           rppd          {w 1 l 35.4}          {ind VSS}
     xmkn             sg13_hv_pmos  {w 80 l 0.5 ng 8}     {VSS g1n ind}
     xmsn             sg13_hv_nmos  {w 80 l 1 ng 8}       {ind dark sdn}
     xrsn             rppd          {w 2 l 4.4}           {sdn scn}
@@ -78,7 +87,7 @@ set devices {
 # pieces, the matched groups framed by dummies.
 set pieces {
     xm1p 3 xm1n 6 xr1p 1 xr1n 2 xm2p 5 xm2n 10
-    xmbp 1 xmbn 2 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
+    xmbp 2 xmbn 4 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
     xr2p 1 xr2n 2 xrsp 1 xrsn 2
 }
 
@@ -119,12 +128,12 @@ set boosters_p [framed [unit_pieces xm2p] xm2p]
 set boosters_n [framed [unit_pieces xm2n] xm2n]
 set row [list \
     xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
-    xrip1 xrip2 xrip3 xrip4 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
+    xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
     {*}$boosters_n {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
-    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrpd xrvpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrin9 xrin10 xrin11 xrin12 xrin13 xrin14 xrpd xrvpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel

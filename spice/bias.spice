@@ -39,12 +39,26 @@ xmgnp gn gx VDD VDD sg13_hv_pmos w=40u l=2u ng=4            $ not cascoded, its 
 xmgn1 gn gn gn0 VSS sg13_hv_nmos w=4u l=0.45u ng=1           $ half the density of m1, puts m2 at m1's drain voltage
 xmgn0 gn0 gn0 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1         $ m1 at half its current
 
-* start-up from the reference
-* A reference leg pulls st up while the core is off, and xmsi then draws current from the PMOS
-* diode gx. Once m1 conducts, xmsd takes several times the leg's current and pulls st to VSS.
-xmsk st pm VDD VDD sg13_hv_pmos w=4u l=2u ng=1               $ 10 uA from the reference
+* start-up
+* An always-on long PMOS pulls st up while the core is off, and xmsi then draws current from the
+* PMOS diode gx. Once m1 conducts, xmsd takes many times the pull-up's current and pulls st to VSS.
+* The pull-up takes nothing from the reference, so the core starts with IREF open too.
+xmsk st VSS VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1           $ about 2 uA at any supply, a weak start-up costs little
 xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks the core current
-xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode
+xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode gx
+
+* reference fallback
+* A core leg meets a copy of the reference at excess. While the reference is present its copy
+* takes the whole leg in triode and excess sits near VSS, so the devices on excess are off. With
+* IREF open the leg flows into the diode xmexcess, whose copies feed the PMOS master, the PB line
+* and the OTA tail, so every line that the reference sets runs from the core instead.
+xmcore corep gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 25 uA at tt, a quarter of a core branch
+xmcorec excess gy corep VDD sg13_hv_pmos w=20u l=2u ng=2     $ cascode at the core's drain level
+xmsense excess nr VSS VSS sg13_hv_nmos w=20u l=2u ng=2       $ takes up to twice the reference, the leg is at most 37 uA
+xmexcess excess excess VSS VSS sg13_hv_nmos w=5u l=2u ng=1   $ the leg at the reference density
+xmexcesspm pm excess VSS VSS sg13_hv_nmos w=10u l=2u ng=1    $ 50 uA into the PMOS master at tt
+xmexcesspb PB excess VSS VSS sg13_hv_nmos w=20u l=2u ng=2    $ 100 uA, one PB unit at tt
+xmexcesstail s12 excess VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ 5 uA, the OTA tail at tt
 
 * nb line
 * Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the
@@ -106,7 +120,7 @@ xm7 d5 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1                $ 12 um2, sets the 
 xm8 o1 d5 VSS VSS sg13_hv_nmos w=2u l=6u ng=1
 
 * output stage
-* The pull-up is a copy of the reference and the pull-down is the gain device, so SERVO cannot rise before the reference is up.
+* The pull-up is a copy of the PMOS master and the pull-down is the gain device, so SERVO cannot rise before the master is up.
 xm9 SERVO o1 VSS VSS sg13_hv_nmos w=16u l=6u ng=2           $ eight times m7 at 20 uA, no systematic offset
 xm10 SERVO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA, 0.4 of the master
 xrz SERVO cz VSS rppd w=0.5u l=19u                          $ 10 kOhm near 1/gm of m9, cancels the right-half-plane zero

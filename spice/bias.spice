@@ -126,4 +126,18 @@ xm10 SERVO pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA, 0.4 of the
 xrz SERVO cz VSS rppd w=0.5u l=19u                          $ 10 kOhm near 1/gm of m9, cancels the right-half-plane zero
 xcc cz o1 cap_cmim w=60u l=60u                              $ 5.4 pF Miller capacitor, OTA unity gain near 1.3 MHz
 
+* servo clamp
+* A diode copy of the servo sink at a ninth of its size, with one NI unit as its cap, carries
+* 0.9 of that unit, so sinklevel is the SERVO level at which the sink draws 0.9 of its cap current.
+* The clamp conducts once SERVO rises a diode drop above clampgate, which sits a diode drop below
+* sinklevel, and feeds o1, so the OTA's own output device holds SERVO there and o1 stays at its
+* working level. After a burst the OTA then slews SERVO down from sinklevel instead of from VDD.
+xmfeed sinklevel pm VDD VDD sg13_hv_pmos w=19u l=2u ng=2      $ 48 uA, 0.9 of an NI unit and the clamp diode current
+xmreplica sinklevel sinklevel replicasource VSS sg13_hv_nmos w=4.4u l=1u ng=1   $ a ninth of the servo sink
+xrreplica replicasource replicacap VSS rppd w=1u l=40.9u      $ 10.8 kOhm, nine times the sink's degeneration
+xmreplicacap replicacap NI VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ one NI unit, a ninth of the sink's cap
+xmclampdiode clampgate clampgate sinklevel VDD sg13_hv_pmos w=2u l=1u ng=1   $ same device as the clamp
+xmclampsink clampgate NI VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1   $ about 3 uA, a sixteenth of an NI unit
+xmclamp o1 clampgate SERVO VDD sg13_hv_pmos w=2u l=1u ng=1    $ holds SERVO near sinklevel at the OTA's full 5 uA
+
 .ends bias

@@ -206,3 +206,18 @@ The largest gain from a ripple at the VDD pin to the differential output over 30
 Two causes were found in separate decks built from the whole-circuit supply bench. First, XN carried 48.3 fF of wiring where twice XP's 33.9 fF was needed, and its follower and sense tap are the signal half's size, so XN's R1 pole sat above XP's. A cap at XN alone brought the worst corner to -1.0 dB at ss_cold with 60 fF and -3.2 dB with 80 fF, but left ff_cold at +2.3 to +3.8 dB. Second, the photodiode's junction was returned to VDD, so supply ripple entered INP as a current of the junction's admittance and met the full transimpedance. The cap_cmim copy on the dummy half cancels that current only within the cap corner's 10 percent, which alone is about 0 dB at 1 GHz. With the junction scaled by hand to the cap corner the worst corner reached -5.6 dB, which showed the copy's tolerance to be the larger cause.
 
 The photodiode's cathode now goes to a new pin, VPD, fed from VDD through 400 Ohm and held by 16 pF on chip, and the dummy's copy returns to VPD too. XN carries a 40 fF cap_cmim, which with its wiring brings it to the dummy's scale. The drawn core with both changes gave -19.5 dB at tt and -13.0 dB at worst (ff_cold) in ``signoff sim`` runs of the supply bench.
+
+DC restore with the reference open
+----------------------------------
+
+The OTA tail, the SERVO pull-up, the NI line of the sink caps and the PB line of the dark replica took only reference current, and the core's start-up pulled from the reference too. With IREF open and the supply ramped at 200 uA, the servo sink carried nothing at tt (the reference-open bench read -110 percent) and XP sat 178 mV above XN. A core leg now meets a copy of twice the reference, and only the leg's excess over that copy feeds the PMOS master, the PB line and the OTA tail, so the lines carry the same currents as before while the reference is present. An always-on long PMOS starts the core. With IREF open the sink now lies within -3.6 to +5.0 percent of the photocurrent of a copy with its reference, over the five corners.
+
+Servo windup after a light burst
+--------------------------------
+
+During a 1 mA, 20 us burst on 200 uA the OTA drove SERVO to VDD and o1 to VSS, with the sink held at its cap current. After the light fell the OTA first spent about 1.2 us bringing o1 back to the gate level of its output device through the Miller capacitor, and then slewed SERVO down by 1.4 V, so the output came back within 10 mV after 0.45 us at tt but 2.28 us at ss_cold. A clamp set by a ninth-size replica of the sink now holds SERVO where the sink draws 0.9 of its cap current, by feeding o1, so o1 stays at its working level and SERVO starts its slew from 2.0 to 2.4 V. Recovery now takes 0.36 to 0.54 us over the five corners.
+
+Parameters in control code
+--------------------------
+
+ngspice does not replace ``{iph}`` inside a ``.control`` section, and the line that used it failed with "vector iph is not available". The reference-open bench takes the photocurrent into control code through ``.csparam``.

@@ -256,3 +256,18 @@ Dark servo spread with M1 at 0.74 mA
 ------------------------------------
 
 The servo corrects any mismatch of R1 between the halves with M1's current, so at 0.74 mA the dark servo sink current spread from 3.00 to 5.55 uA sigma over 50 samples at tt, and its mean less three sigma fell from 13.3 to 6.7 uA against the 5 uA row. R1 as two 1 um units in parallel (four on the dummy half) widened the spread to 7.13 uA, because the kit's rppd mismatch grows as the width falls. R1 at 4 um by 13.6 um narrowed it to 4.58 uA (8.25 uA at three sigma), but it lowered the RGC gain by 0.13 dB to 57.60 dBOhm at ff_cold and the XP pole to 1.71 GHz at ss_hot, and it left ff_hot at -50.4 dBc. R1 stays at 2 um, which keeps those margins.
+
+DC restore with the reference open
+----------------------------------
+
+The OTA tail, the SERVO pull-up, the NI line of the sink caps and the PB line of the dark replica took only reference current, and the core's start-up pulled from the reference too. With IREF open and the supply ramped at 200 uA, the servo sink carried nothing at tt (the reference-open bench read -110 percent) and XP sat 178 mV above XN. A core leg now meets a copy of twice the reference, and only the leg's excess over that copy feeds the PMOS master, the PB line and the OTA tail, so the lines carry the same currents as before while the reference is present. An always-on long PMOS starts the core. With IREF open the sink now lies within -3.6 to +5.0 percent of the photocurrent of a copy with its reference, over the five corners.
+
+Servo windup after a light burst
+--------------------------------
+
+During a 1 mA, 20 us burst on 200 uA the OTA drove SERVO to VDD and o1 to VSS, with the sink held at its cap current. After the light fell the OTA first spent about 1.2 us bringing o1 back to the gate level of its output device through the Miller capacitor, and then slewed SERVO down by 1.4 V, so the output came back within 10 mV after 0.45 us at tt but 2.28 us at ss_cold. A clamp set by a ninth-size replica of the sink now holds SERVO where the sink draws 0.9 of its cap current, by feeding o1, so o1 stays at its working level and SERVO starts its slew from 2.0 to 2.4 V. Recovery now takes 0.36 to 0.54 us over the five corners.
+
+Parameters in control code
+--------------------------
+
+ngspice does not replace ``{iph}`` inside a ``.control`` section, and the line that used it failed with "vector iph is not available". The reference-open bench takes the photocurrent into control code through ``.csparam``.

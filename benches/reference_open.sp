@@ -4,7 +4,6 @@ ganlux DC restore with the reference pin open, against a copy with its reference
 .include benches/photodiode.inc
 .include benches/loads.inc
 .param iph=200u iref=50u cjunction=0.5p
-.csparam light={iph}
 
 * IREF is left open, with neither the reference nor its leak
 vsupply vdd 0 pwl(0 0 2u {vdd})
@@ -46,7 +45,9 @@ meas tran xp_reference_v avg xp_less_xn_reference from=19u to=20u
 
 let sink_open_ua = sink_open_a * 1e6
 let sink_reference_ua = sink_reference_a * 1e6
-let sink_error_pct = (sink_open_a - sink_reference_a) / light * 100
+* The error is taken against the copy's own sink, which carries the average photocurrent and the
+* dark floor, so the resistor corner of the degeneration cancels.
+let sink_error_pct = (sink_open_a - sink_reference_a) / sink_reference_a * 100
 let xp_less_xn_open_mv = xp_open_v * 1000
 let xp_less_xn_reference_mv = xp_reference_v * 1000
 print sink_open_ua sink_reference_ua sink_error_pct xp_less_xn_open_mv xp_less_xn_reference_mv

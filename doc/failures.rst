@@ -271,3 +271,9 @@ Parameters in control code
 --------------------------
 
 ngspice does not replace ``{iph}`` inside a ``.control`` section, and the line that used it failed with "vector iph is not available". The reference-open bench takes the photocurrent into control code through ``.csparam``.
+
+Second order of the extracted core at ff_hot
+--------------------------------------------
+
+The retuned RGC gave -50.6 dBc at ff_hot with the drawn core's XP, XN and INP loads added to the schematic, but -49.8 dBc on the redrawn core, whose wider booster source put 108 fF of wiring on M1's gate where the estimate had none. With the extraction's band edge at ss_hot of 1.142 GHz there was room to trade, so three variants were drawn and extracted. R2 of 1.5 kOhm gave -50.3 dBc at ff_hot and 1.113 GHz at ss_hot, a booster source of 15 PB units gave -50.3 dBc and 1.130 GHz, and both together gave -50.8 dBc and 1.102 GHz (1.090 GHz with a 0.65 pF junction). The design takes both, which costs 4.6 mW at tt.
+

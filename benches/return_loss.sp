@@ -25,6 +25,9 @@ op
 ac lin 195 30e6 1e9
 let rl = -db(2 * v(loadp) - 1)
 meas ac rl_outp_db min rl
+set wr_singlescale
+set wr_vecnames
+wrdata return_loss_outp.dat rl
 
 * OUTN driven, OUTP loaded
 alter @iportp[acmag] = 0
@@ -32,6 +35,7 @@ alter @iportn[acmag] = 0.013333333
 ac lin 195 30e6 1e9
 let rl = -db(2 * v(loadn) - 1)
 meas ac rl_outn_db min rl
+wrdata return_loss_outn.dat rl
 
 let rl_db = ac1.rl_outp_db
 if rl_outn_db < ac1.rl_outp_db

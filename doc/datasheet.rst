@@ -11,6 +11,7 @@ A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster
 .. code-block:: text
 
     photodiode   +---------------- core (drawn) ----------------+
+    VPD <--------| R, C   |                                |     |
     INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
                  | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
                  +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN
@@ -36,8 +37,12 @@ The DC levels are from the operating point of the whole circuit with 200 uA of a
      - Connection
    * - INP
      - input
-     - 0.976 V (0.965 to 0.994 V)
-     - Photodiode anode, its cathode at VDD. The servo sinks the average photocurrent here.
+     - 0.975 V (0.941 to 1.016 V)
+     - Photodiode anode. The servo sinks the average photocurrent here.
+   * - VPD
+     - output
+     - 3.220 V (2.883 to 3.557 V)
+     - Photodiode cathode. VDD through 400 Ohm, held by 16 pF on chip, so it sits the photocurrent times 400 Ohm below VDD.
    * - OUTP, OUTN
      - output
      - 2.41 V (2.20 to 2.57 V)
@@ -49,7 +54,7 @@ The DC levels are from the operating point of the whole circuit with 200 uA of a
    * - VDD
      - supply
      - 3.3 V
-     - Supply, 54.1 mA at tt.
+     - Supply, 57.9 mA at tt.
    * - VSS
      - ground
      - 0 V

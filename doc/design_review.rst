@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them.
+The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3.
 
 Findings of the plan review
 ---------------------------
@@ -128,8 +128,8 @@ The answers to C1 to C5 changed the bias architecture and the RGC, so the change
    * - F1
      - The servo winds up during an overload, since XP rises when M1 is cut off and the OTA drives SERVO up. After a long pulse the sink stays at its cap current and the OTA's slew of about 0.9 V/us sets a recovery of microseconds.
      - moderate
-     - None yet. The sink's cap device bounds its current at 370 to 440 uA, and no row of the specification covers overload recovery. Limiting SERVO or holding it while M1 is off is the direction.
-     - Overload bench records the residual output error 300 ns after each pulse (about 20 mV at ff_cold). Not held by a row.
+     - Answered by E5, a replica clamp on SERVO near the sink's cap level.
+     - Row burst_recovery at every corner. The overload bench still records the residual output error 300 ns after each pulse.
    * - F2
      - The tail currents fall lowest at fast devices, cold and high resistors with the reference 10 percent low, and IM3 had not been run there at the low supply.
      - moderate
@@ -152,3 +152,80 @@ The answers to C1 to C5 changed the bias architecture and the RGC, so the change
      - None needed.
 
 Found to hold by the same review: the headroom of every stack over 73 combinations of process, resistor corner, temperature and reference at 2.97 V, the constant-gm core's release of its start-up, the clamp's off state in normal operation and its hold of INP below 2.5 V at 3 mA, the noise of the resistor sinks, the OTA's offset, and the power with the reference 10 percent high. Not checked by it: the servo loop margin, the transient start-up of the real core, supply and substrate rejection of the dummy at twice the scale near 1 GHz (there is no supply rejection row), and mismatch between the halves.
+
+Findings of the review of the drawn and modelled design
+-------------------------------------------------------
+
+The landing with the drawn core, the model and the datasheet was reviewed by a clean-clone run of the sign-off, by reading the netlists, the layout script, the extraction and the documents, and by simulating the whole circuit with the extracted core in separate decks. The figures of the fix column are from ``signoff sim`` runs of the finished design on the extracted core, and the rows named hold them at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss, 85 C, 2.97 V with wcs passives f3db was 1.064 GHz with the 0.5 pF junction and about 1.01 GHz with 0.7 pF, where a CATV PIN photodiode can have 0.65 pF. The drawn core added 34 fF at XP and 71 fF at INP.
+     - serious
+     - The RGC was retuned for second order (E2) with the band as a constraint: a short booster on 15 PB units keeps its loop gain to the band edge, and R2 of 1.5 kOhm holds the peaking. The core was redrawn. f3db at ss_hot is 1.10 GHz with 0.5 pF and 1.09 GHz with 0.65 pF. The in-band ripple at ss_hot stays above the 1 dB stretch row.
+     - Rows tz100_photodiode, f3db_photodiode and rgc_peaking_photodiode at 0.4 and 0.65 pF, row f3db, stretch row ripple_stretch.
+   * - E2
+     - The sum product of tones at 400 and 550 MHz reached -42.3 dBc at tt and -39.2 dBc at ss_hot, made in the single-ended RGC, which the dummy half cannot cancel.
+     - serious
+     - Traced by the RGC block bench (benches/rgc_im2.sp) to M1, whose gate-source voltage carries the square of the signal and reaches INP through the booster, where the input capacitance takes it as current. M1 now runs at 0.72 to 0.81 mA on seven INP sinks and the booster at 1.8 to 2.6 mA. The worst corner is ff_hot at -50.8 dBc. The -58 dBc goal is open in signoff/pending, and the model has no even-order term yet.
+     - Row im2 and its goal at every corner, im2_level, the RGC block bench.
+   * - E3
+     - XN carried 48.3 fF where twice XP's 33.9 fF was needed, and the photodiode's junction, returned to VDD, turned supply ripple into an input current that the cap_cmim copy cancels only within the cap corner. The supply reached the differential output at +7.0 dB at 1 GHz at tt and +9.9 dB at ss_cold.
+     - moderate
+     - A new pin VPD for the photodiode's cathode, fed from VDD through 400 Ohm and 16 pF on chip, with the dummy's copy returned there too, and a 40 fF cap_cmim at XN. The worst supply gain over the band is -11.2 dB (ff_cold). The change was reviewed again (G1 to G3).
+     - Row supply_rejection at every corner, stretch row supply_rejection_photodiode, the datasheet's supply curve.
+   * - E4
+     - With IREF open the constant-gm core started by itself, the tails ran in triode and the servo sank nothing, while the transimpedance still looked in specification.
+     - moderate
+     - The constant-gm core has a start-up of its own. A core leg meets a copy of twice the reference, and with IREF open it feeds the PMOS master, the PB line and the OTA tail, so DC restore keeps working. With the reference present the fallback is off and the lines are unchanged.
+     - Row reference_open at every corner, bias rows.
+   * - E5
+     - After a 1 mA, 20 us burst SERVO sat at 3.35 V, and the output came back within 10 mV after 2.36 us at ss_cold.
+     - moderate
+     - A replica of the servo sink at a ninth of its size sets the SERVO level of 0.9 of the sink's cap current, and a PMOS clamp into the OTA holds SERVO there. Recovery is at most 0.6 us.
+     - Row burst_recovery at every corner, servo_margin and servo_crossover.
+   * - E6
+     - The output match was not measured.
+     - moderate
+     - Measured. The return loss is at least 12.7 dB over 30 MHz to 1 GHz at every corner, with no design change.
+     - Row return_loss at every corner.
+
+Review of the photodiode bias change
+------------------------------------
+
+The VPD pin and the XN load changed the plan, so the change was written as plan text and reviewed by one reviewer who had no part in it and saw only the specification and that text. The reviewer worked by hand and with small decks of its own, without the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The filter takes the supply off the photodiode, but supply ripple still reaches INP through the booster's R2 and the PMOS devices' wells, divided by the booster's loop gain, and the input capacitance then turns it into current. The photodiode's own spread (0.4 to 0.65 pF against a copy at 0.45 to 0.55 pF per half over the cap corners) leaves that current uncancelled. The reviewer's linear model reached +1.9 dB with 0.65 pF at bcs.
+     - serious
+     - Confirmed on the extracted core, where the worst is -4.2 dB at ff_hot with 0.65 pF against -11.2 dB with the nominal junction. Decks with each VDD connection of the core moved to a quiet source showed no single dominant path (R1 alone -8.8 dB, the rest alone -5.6 dB). A filtered rail for R1 and R2 would need about 50 pF and was not built. The in-band rejection against the photodiode's tolerance is stated in the datasheet.
+     - Stretch row supply_rejection_photodiode, printed at every corner.
+   * - G2
+     - If a 2 mA pulse cuts M1 off, INP could charge past VPD, forward-bias the photodiode and put more than 3.63 V across the booster.
+     - serious
+     - None needed. The PMOS clamp from INP, gated by M1's gate, holds INP near 2.1 V, below VPD at every corner, which the reviewer's plan text did not show. The largest watched device voltage is 2.87 V.
+     - Row overload_stress at every corner.
+   * - G3
+     - A photodiode model that is only a current source drives VPD negative at power-up with light, and INP then has no DC path.
+     - moderate
+     - None needed. The benches' photodiode has its junction diode to VPD, which carries the photocurrent at power-up.
+     - Rows startup and overload_stress, which power up with light.
+
+Found to hold by the same review: the drop across the filter (72 to 88 mV at 200 uA, 0.8 to 1.0 V at 2.2 mA), the filter corner (20 to 31 MHz), the current density of the filter resistor, the plate sizes under the kit's MIM area limit, the noise of the 400 Ohm (at most 0.08 pA/rtHz) and the recovery of VPD after a burst. Not checked by it: the match of XN's pole to XP's after extraction, IM3, the servo margin and start-up on transistors.

@@ -277,3 +277,18 @@ Second order of the extracted core at ff_hot
 
 The retuned RGC gave -50.6 dBc at ff_hot with the drawn core's XP, XN and INP loads added to the schematic, but -49.8 dBc on the redrawn core, whose wider booster source put 108 fF of wiring on M1's gate where the estimate had none. With the extraction's band edge at ss_hot of 1.142 GHz there was room to trade, so three variants were drawn and extracted. R2 of 1.5 kOhm gave -50.3 dBc at ff_hot and 1.113 GHz at ss_hot, a booster source of 15 PB units gave -50.3 dBc and 1.130 GHz, and both together gave -50.8 dBc and 1.102 GHz (1.090 GHz with a 0.65 pF junction). The design takes both, which costs 4.6 mW at tt.
 
+In-band ripple at ss_hot
+------------------------
+
+The retuned and redrawn core met the band targets of 1.1 GHz with the 0.5 pF junction and 1.05 GHz with 0.65 pF at every corner (1.102 and 1.090 GHz at ss_hot), but the in-band ripple at ss_hot stayed near 2 dB against the 1 dB stretch row, once the ripple bench took the transimpedance at 1 GHz itself. The ripple is the roll-off toward the band edge, and R2 of 1.5 kOhm, taken for the second-order product at ff_hot, peaks the RGC less. A flatter response needs the XP or GP pole higher, which was not attempted.
+
+Goal on a bench figure
+----------------------
+
+The second-order goal first named the bench figure (im2.im2_dbc), and the sign-off reported that the run measured no such figure. A goal takes the figures of the run, where a row's worst value is named after the row (spec.im2).
+
+Second order at the fast hot crossing
+-------------------------------------
+
+The crossings run gave -49.79 dBc at ff, 85 C, 2.97 V, with bcs and with wcs passives, where INP sits lowest and the resistor sinks give M1 the least current. A booster source of 18 PB units gave -50.47 dBc there and -51.1 dBc at ff_hot, but f3db at ss_hot fell to 1.080 GHz, under the 1.1 GHz target, and the power rose by another 4.6 mW. The design keeps 15 units, and the case is kept as the row im2_fast_low_supply, open in signoff/pending.
+

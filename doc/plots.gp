@@ -1,6 +1,6 @@
 if (!exists("tables")) tables = "build/plots"
 if (!exists("pictures")) pictures = "doc"
-if (!exists("plots")) plots = "transimpedance noise_density two_tone servo_loop supply_rejection"
+if (!exists("plots")) plots = "transimpedance noise_density two_tone servo_loop supply_rejection return_loss"
 
 wanted(name) = strstrt(" ".plots." ", " ".name." ") > 0
 table(name) = tables."/".name.".dat"
@@ -125,14 +125,16 @@ if (wanted("servo_loop")) {
 
 if (wanted("supply_rejection")) {
     set output pictures."/supply_rejection.png"
-    set title "Differential output per volt of supply ripple, tt, extracted core"
+    set title "Differential output per volt of supply ripple, extracted core"
     set logscale x
     set xrange [1e5:10e9]
     set ylabel "Supply to differential output (dB)"
-    unset key
+    set key bottom right
     set object 1 rect from band_low, graph 0 to band_high, graph 1 behind fillcolor rgb "#eaf0f8" fillstyle solid noborder
     set label 1 "30 MHz to 1 GHz band" at sqrt(band_low * band_high), graph 0.06 center
-    plot table("supply_rejection_tt") using 1:2 with lines lt 1
+    plot table("supply_rejection_tt") using 1:2 with lines lt 1 title "tt", \
+         table("supply_rejection_ss_cold") using 1:2 with lines lt 2 title "ss_cold", \
+         table("supply_rejection_ff_cold") using 1:2 with lines lt 3 title "ff_cold"
     unset object 1
     unset label
     unset logscale x
@@ -141,3 +143,20 @@ if (wanted("supply_rejection")) {
 }
 
 set output
+
+if (wanted("return_loss")) {
+    set output pictures."/return_loss.png"
+    set title "Output return loss into 75 Ohm, extracted core"
+    set xrange [30e6:1e9]
+    set logscale x
+    set ylabel "Return loss (dB)"
+    set key top right
+    plot table("return_loss_tt") using 1:2 with lines lt 1 title "OUTP, tt", \
+         table("return_loss_tt") using 1:3 with lines lt 2 title "OUTN, tt", \
+         table("return_loss_ff_cold") using 1:2 with lines lt 3 title "OUTP, ff_cold", \
+         table("return_loss_ff_cold") using 1:3 with lines lt 4 title "OUTN, ff_cold", \
+         12 with lines lt 0 title "row limit"
+    unset logscale x
+    unset title
+    set autoscale
+}

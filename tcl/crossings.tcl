@@ -9,7 +9,8 @@ set crossings {
     ff_cold_wcs    ff 3.63 -40 wcs "fast devices, cold, high supply, high resistors"
     ff_cold_low_wcs_reference_low ff 2.97 -40 wcs "fast devices, cold, low supply, high resistors, reference 45 uA"
 }
-set benches {rgc isolator gain output bias bias_startup ac noise im3 im2 psrr return_loss}
+# the longest benches first, so that the queue does not end on them
+set benches {im3 im2 noise ac psrr return_loss rgc isolator gain output bias bias_startup}
 
 # configuration with the crossing corners
 file mkdir build/crossings
@@ -27,6 +28,20 @@ foreach {name process vdd temp passives about} $crossings {
 }
 close $channel
 
+# stretch rows, which gate nothing
+set stretch {}
+foreach path {signoff/ganlux.toml signoff/ganlux.limits.toml} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\n\[" \x02] $block] \x02] 0]
+        if {[regexp -line {^name = "([^"]+)"} $block -> row] && [regexp -line {^stretch = true} $block]} {
+            lappend stretch $row
+        }
+    }
+}
+
 # open rows
 set open {}
 set channel [open signoff/pending r]
@@ -40,7 +55,7 @@ close $channel
 # signoff sim exits non-zero on a missed row, so only a run that never reached
 # its closing line counts as failed here
 proc collect {name bench text} {
-    global log open failures result
+    global log open stretch failures result
     puts $log "== $bench at $name\n$text"
     set result($name,$bench) {}
     if {![regexp -line {^Not a sign-off\.} $text]} {
@@ -52,7 +67,7 @@ proc collect {name bench text} {
         if {[regexp {^row (\S+), (met|missed)( on [^:]*)?: (.*)$} $line -> row verdict where value]} {
             set found 1
             set status $verdict
-            if {$verdict eq "missed" && [string match *stretch* $row]} {
+            if {$verdict eq "missed" && $row in $stretch} {
                 set status "missed (stretch)"
             } elseif {$verdict eq "missed" && $row in $open} {
                 set status "missed (open in signoff/pending)"
@@ -72,7 +87,7 @@ proc collect {name bench text} {
 # with the reference 10 percent low runs the stages and the whole circuit only.
 proc benches_at {name} {
     if {[string match *reference_low $name]} {
-        return {gain output ac noise im3 im2 psrr return_loss}
+        return {im3 im2 noise ac psrr return_loss gain output}
     }
     return $::benches
 }
@@ -86,8 +101,12 @@ set failures {}
 set queue {}
 foreach {name process vdd temp passives about} $crossings {
     set run($name) [benches_at $name]
-    foreach bench $run($name) {
-        lappend queue $name $bench
+}
+foreach bench $benches {
+    foreach {name process vdd temp passives about} $crossings {
+        if {$bench in $run($name)} {
+            lappend queue $name $bench
+        }
     }
 }
 

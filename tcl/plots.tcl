@@ -21,8 +21,12 @@ set runs {
     servo_loop       servo tt      {iph 2e-4}   servo_loop_200ua
     servo_loop       servo tt      {iph 0}      servo_loop_dark
     supply_rejection psrr  tt      {}           supply_rejection_tt
+    supply_rejection psrr  ss_cold {}           supply_rejection_ss_cold
+    supply_rejection psrr  ff_cold {}           supply_rejection_ff_cold
+    return_loss      return_loss tt      {}     return_loss_tt
+    return_loss      return_loss ff_cold {}     return_loss_ff_cold
 }
-set plots {transimpedance noise_density two_tone servo_loop supply_rejection}
+set plots {transimpedance noise_density two_tone servo_loop supply_rejection return_loss}
 
 if {[llength $argv]} {
     foreach plot $argv {
@@ -106,7 +110,18 @@ proc psrr_table {folder path} {
         [list [measure::axis $table] [measure::column $table supply_gain_db]]
 }
 
-array set converter {ac ac_table noise noise_table im3 two_tone_table servo servo_table psrr psrr_table}
+proc return_loss_table {folder path} {
+    set outp [measure::read_table [file join $folder return_loss_outp.dat]]
+    set outn [measure::read_table [file join $folder return_loss_outn.dat]]
+    set frequency [measure::axis $outp]
+    if {$frequency ne [measure::axis $outn]} {
+        measure::fail "[dict get $outn path]: frequencies differ from [dict get $outp path]"
+    }
+    write_table $path {frequency_hz outp_db outn_db} \
+        [list $frequency [measure::column $outp rl] [measure::column $outn rl]]
+}
+
+array set converter {ac ac_table noise noise_table im3 two_tone_table servo servo_table psrr psrr_table return_loss return_loss_table}
 
 # one run
 # signoff sim exits non-zero on a missed row, so the run counts as failed only
@@ -155,7 +170,7 @@ proc finish {job text} {
 # queue, and two queues run side by side with one core each.
 set parallel 2
 set queues {}
-foreach bench {im3 ac noise servo psrr} {
+foreach bench {im3 ac noise servo psrr return_loss} {
     set queue {}
     foreach {plot run_bench corner parameters table} $runs {
         if {$run_bench eq $bench && $plot in $plots} {

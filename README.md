@@ -1,9 +1,10 @@
 # ganlux
 
-ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet, and a PMOS clamp holds the input below 2.2 V under optical overload. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from the 50 uA reference, so the stage gains track their load resistors over process and temperature, sets the gate levels behind both couplings from replicas, and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. The RGC and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
+ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. The photodiode's cathode is bonded to VPD, which the core feeds from VDD through an RC filter, so supply ripple does not enter INP through the photodiode's junction. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet, and a PMOS clamp holds the input below 2.2 V under optical overload. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from the 50 uA reference, so the stage gains track their load resistors over process and temperature, sets the gate levels behind both couplings from replicas, and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. The servo keeps working with IREF open, because the constant-gm core then takes over the reference's lines, and a replica clamp on SERVO keeps it from winding up under a light burst. The RGC and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
 
 ```
  photodiode   +---------------- core (drawn) ----------------+
+ VPD <--------| R, C   |                                |     |
  INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
               | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
               +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN

@@ -91,7 +91,9 @@ ganlux runs from one supply of 2.97 to 3.63 V and draws 178.6 mW at tt. The bias
      - 75 Ohm and 0.5 pF, AC coupled
      - as stated
 
-Optical overload of 1 and 2 mA pulses is survived with every watched device below 3.63 V. The servo winds up during such a pulse and recovers afterwards, which the overload bench records without a row.
+The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 400 Ohm and holds with 16 pF, and the on-chip copy of the photodiode returns to VPD as well. The filter's corner near 25 MHz keeps supply ripple in the band off the photodiode's junction, which would otherwise reach INP as a current that only the copy's tolerance cancels. VPD sits the photocurrent times 400 Ohm below VDD, 80 mV at 200 uA.
+
+Optical overload of 1 and 2 mA pulses is survived with every watched device below 3.63 V. During a longer burst a replica clamp holds SERVO near the level at which the servo sink reaches its cap current, so the servo does not wind up, and the output is back within 10 mV of its level within 1 us of the burst's end (row burst_recovery). With IREF open, the constant-gm core starts by itself and takes over the lines that the reference feeds, so DC restore keeps working (row reference_open). No other row runs without the reference, so the part is specified with the reference present only.
 
 Electrical characteristics
 --------------------------
@@ -206,11 +208,11 @@ The core (RGC with its dummy half and both followers) is drawn by layout/core.tc
 What is not covered
 -------------------
 
-- The photodiode's own capacitance spread. The on-chip copy follows the photodiode only at its nominal 0.5 pF, and no row runs another value.
+- Supply rejection over the photodiode's spread. The rows with a 0.4 and a 0.65 pF junction hold the transimpedance, the band edge and the RGC peaking, but the supply rejection with 0.65 pF is a stretch row that misses, because the on-chip copy stays at the nominal junction.
 - Bond wires and the package. No inductance is extracted or modelled, so the input and output networks are those of the testbenches.
 - The gain stage, the output stage and the bias block are not drawn, so their wiring is estimated.
-- Supply rejection has no limit, and the ripple above the band is recorded only.
-- Composite second order. The model carries no even-order term, so the multi-carrier record cannot give the transistors' second-order beats.
-- The servo's recovery after optical overload has no row, and M1 is cut off during an overload pulse.
+- Supply ripple above 1 GHz is recorded only.
+- Composite second order. The transistors' second order is held for one pair of tones by the row im2, but the model carries no even-order term, so the multi-carrier record cannot give the second-order beats. The row im2_fast_low_supply and the -58 dBc goal of the row im2 are open in signoff/pending.
+- M1 is cut off during an overload pulse. The servo's recovery after a light burst is held by the row burst_recovery, and the recovery after a 100 ns overload pulse is recorded by the overload bench only.
 - Noise in transient runs. ngspice devices are silent in transient, so every noise figure comes from .noise.
 - The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.

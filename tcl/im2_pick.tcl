@@ -43,12 +43,7 @@ proc im2_figures {
     # window of whole periods
     set sum [expr {$tone_high + $tone_low}]
     set difference [expr {$tone_high - $tone_low}]
-    foreach frequency [list $tone_low $tone_high $sum $difference] {
-        set periods [expr {$window * $frequency}]
-        if {abs($periods - round($periods)) > 1e-6} {
-            measure::fail "window [format %.6g $window] s holds no whole number of periods at [format %.6g $frequency] Hz"
-        }
-    }
+    measure::require_whole_periods $window [list $tone_low $tone_high $sum $difference]
     set stop [lindex $time end]
     set start [measure::window_start $table $time $window]
     measure::require_sampling $table $time $start $sum 4
@@ -63,11 +58,7 @@ proc im2_figures {
 
     # tone power at each side
     set figures [list im2_dbc $im2 sum_dbc $sum_dbc difference_dbc $difference_dbc]
-    foreach side [list $outp $outn] {
-        foreach frequency [list $tone_low $tone_high] {
-            lappend figures pout_dbm [measure::dbm [measure::tone $time $side $start $stop $frequency] $load]
-        }
-    }
+    lappend figures {*}[measure::side_powers $time [list $outp $outn] $start $stop [list $tone_low $tone_high] $load]
 
     # products along the chain
     lassign [im2_products $time $xp $start $stop $tone_low $tone_high] xp_sum xp_difference

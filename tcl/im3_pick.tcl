@@ -16,12 +16,7 @@ proc im3_figures {
     set outn [measure::column $table v(outn)]
 
     # window of whole periods
-    foreach frequency [list $tone_low $tone_high $product_low $product_high] {
-        set periods [expr {$window * $frequency}]
-        if {abs($periods - round($periods)) > 1e-6} {
-            measure::fail "window [format %.6g $window] s holds no whole number of periods at [format %.6g $frequency] Hz"
-        }
-    }
+    measure::require_whole_periods $window [list $tone_low $tone_high $product_low $product_high]
     set stop [lindex $time end]
     set start [measure::window_start $table $time $window]
     measure::require_sampling $table $time $start $product_high 4
@@ -37,12 +32,7 @@ proc im3_figures {
     lassign [measure::worst $products] worse_label im3
 
     # tone power at each side
-    set figures [list im3_dbc $im3]
-    foreach side [list $outp $outn] {
-        foreach frequency [list $tone_low $tone_high] {
-            lappend figures pout_dbm [measure::dbm [measure::tone $time $side $start $stop $frequency] $load]
-        }
-    }
+    set figures [list im3_dbc $im3 {*}[measure::side_powers $time [list $outp $outn] $start $stop [list $tone_low $tone_high] $load]]
 
     return [list $table $figures $worse_label]
 }

@@ -151,6 +151,26 @@ proc measure::uniform_step {table axis tolerance} {
     return $step
 }
 
+proc measure::require_whole_periods {window frequencies} {
+    foreach frequency $frequencies {
+        set periods [expr {$window * $frequency}]
+        if {abs($periods - round($periods)) > 1e-6} {
+            measure::fail "window [format %.6g $window] s holds no whole number of periods at [format %.6g $frequency] Hz"
+        }
+    }
+}
+
+# power of each tone at each output side, as a list of pout_dbm figures
+proc measure::side_powers {time sides start stop tones load} {
+    set figures {}
+    foreach side $sides {
+        foreach frequency $tones {
+            lappend figures pout_dbm [measure::dbm [measure::tone $time $side $start $stop $frequency] $load]
+        }
+    }
+    return $figures
+}
+
 proc measure::window_start {table axis length} {
     set span [expr {[lindex $axis end] - [lindex $axis 0]}]
     if {$span < $length * (1 - 1e-9)} {

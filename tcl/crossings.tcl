@@ -94,7 +94,9 @@ proc benches_at {name} {
 
 # every bench at every crossing
 # Each run has its own folder, so the runs of all crossings share one queue of
-# as many parallel runs as the machine has cores.
+# as many parallel runs as the machine has cores. Each run simulates its
+# conditions one after another (-j 1), because three im3 simulations to a core
+# ran past signoff's 30 minute time-out.
 set parallel [exec nproc]
 set log [open build/crossings/run.log w]
 set failures {}
@@ -114,7 +116,7 @@ proc start {name bench} {
     global configuration running
     set folder build/crossings/$name/$bench
     file delete -force $folder
-    set channel [open "|signoff sim $configuration $bench --corner $name --out $folder 2>@1" r]
+    set channel [open "|signoff sim -j 1 $configuration $bench --corner $name --out $folder 2>@1" r]
     fconfigure $channel -blocking 0
     set running($channel) [list $name $bench {}]
     fileevent $channel readable [list drain $channel]

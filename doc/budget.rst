@@ -8,7 +8,7 @@ Gain is the 100 MHz transimpedance or voltage gain of the block with its real lo
 Shares
 ------
 
-The measured range is the least and greatest value of the block bench over the five locked corners, from the block benches of ``signoff run signoff/ganlux.toml`` (schematic blocks). The crossings are recorded in the crossings record.
+The measured range is the least and greatest value of the block bench over the five locked corners, from the block benches of ``signoff run signoff/ganlux.toml`` (schematic blocks) in the CI run that the readme names. The crossings are recorded in the crossings record.
 
 .. list-table::
    :header-rows: 1
@@ -25,42 +25,42 @@ The measured range is the least and greatest value of the block bench over the f
      - gain, dBOhm
      - 59
      - 57.5
-     - 57.77 to 59.50
+     - 57.73 to 59.48
      - rgc_gain
      - R1 is the one absolute resistor left in the gain, so it follows the rppd corner (bcs at the fast corners). A larger R1 would cost the XP pole.
    * - RGC
      - noise, pA/rtHz
      - 10
      - 12
-     - 8.45 to 11.63
+     - 8.63 to 11.05
      - rgc_noise
-     - Both halves count, and the boosters' noise against the 0.6 pF photodiode sets a floor. The rest of the chain takes less than its plan share, so the whole stays inside 13.5.
+     - Both halves count, and the boosters' noise against the 0.6 pF photodiode sets a floor. The faster booster that the second order needs lowered it. The rest of the chain takes less than its plan share, so the whole stays inside 13.5.
    * - RGC
      - XP pole, GHz
      - 2.0
      - 1.7
-     - 1.76 to 2.20
+     - 1.76 to 2.36
      - rgc_xp_pole
      - The follower gate and M1's drain load XP with about 100 fF. The RGC's input peaking buys back the band edge.
    * - Isolator
      - gain, dB
      - -2.5
      - -2.6
-     - -2.31 to -2.24
+     - -2.36 to -2.28
      - isolator_gain
      - At ss, 85 C, 2.97 V with bcs passives the follower loses 2.51 dB.
    * - Isolator
      - noise, pA/rtHz
      - 1.5
      - 1.5
-     - 0.48 to 0.61
+     - 0.49 to 0.62
      - isolator_noise
      -
    * - Isolator
      - HP pole, GHz
      - 3.0
      - 2.3
-     - 2.41 to 2.81
+     - 2.35 to 2.83
      - isolator_pole
      - The gain pair's cascodes at the pair's width load HP more than the plan assumed.
    * - Gain stage
@@ -106,15 +106,17 @@ The measured range is the least and greatest value of the block bench over the f
      - output_pole
      -
 
+The second-order product has no share. It arises in the single-ended RGC alone, where M1's gate-source voltage carries the square of the signal current and the input capacitance turns it into current, and the later stages are differential and carry it unchanged, so the row im2 holds the whole circuit to it and the RGC block bench (benches/rgc_im2.sp) shows where it arises.
+
 The shares with no bench of their own stay as planned: IM3 of -76 dBc for the RGC, -74 dBc for the isolators and -70 dBc for the gain stage, 0.5 pA/rtHz of noise for the output stage and 1 pA/rtHz for the bias block.
 
 Sums
 ----
 
-The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm of the specification and the design target of 67 dBOhm. The extracted core changes the transimpedance by less than 0.05 dB (70.18 dBOhm on the schematic and 70.17 dBOhm extracted at ff_hot), so the layout allowance is 0.1 dB.
+The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm of the specification and the design target of 67 dBOhm. The whole circuit with the extracted core reads 70.12 dBOhm at worst (ff_hot), and the layout allowance of 0.1 dB stays.
 
-The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The extracted core measured 11.5 pA/rtHz at ss_hot where the schematic gives 12.2, because the extracted response peaks more near the band edge, so no layout allowance is taken.
+The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The whole circuit with the extracted core measured 11.06 pA/rtHz at worst (ff_hot), so no layout allowance is taken.
 
 The IM3 shares add in amplitude to -54.3 dBc against -50 dBc and the design target of -52 dBc.
 
-The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit reaches 1.20 GHz on the schematic and 1.06 GHz with the extracted core, so the layout allowance is 11 percent of the band edge.
+The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit with the extracted core reaches 1.102 GHz, and 1.090 GHz with a 0.65 pF photodiode.

@@ -63,7 +63,7 @@ The DC levels are from the operating point of the whole circuit with 200 uA of a
 Supply, reference and operating conditions
 ------------------------------------------
 
-ganlux runs from one supply of 2.97 to 3.63 V and draws 178.6 mW at tt. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current, so a reference error of 10 percent either way moves the transimpedance by less than 0.3 dB. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
+ganlux runs from one supply of 2.97 to 3.63 V and draws 190.9 mW at tt. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current, so a reference error of 10 percent either way moves the transimpedance by less than 0.3 dB. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ ganlux runs from one supply of 2.97 to 3.63 V and draws 178.6 mW at tt. The bias
      - 0 to 200 uA
      - 200 uA, and 0 for the servo and start-up rows
    * - Photodiode
-     - 0.5 pF junction, 0.1 pF pad, 10 Ohm series
-     - as stated
+     - 0.4 to 0.65 pF junction, 0.1 pF pad, 10 Ohm series, cathode at VPD
+     - 0.5 pF, and 0.4 and 0.65 pF in the photodiode rows
    * - Load at each output
      - 75 Ohm and 0.5 pF, AC coupled
      - as stated
@@ -199,7 +199,7 @@ Supply ripple reaches the differential output at -45 dB at 1 MHz and -17.8 dB at
 Layout
 ------
 
-The core (RGC with its dummy half and both followers) is drawn by layout/core.tcl in Magic, with the two halves mirrored about the centre line. It covers 115 053 um2. Its own configuration passes the kit's DRC, an LVS match in Netgen and its transimpedance row at three corners, and the extraction (capacitance only) is simulated in every whole-circuit row. The gain stage, the output stage and the bias block are not drawn and are simulated as schematics with estimated wire loads.
+The core (RGC with its dummy half and both followers) is drawn by layout/core.tcl in Magic, with the two halves mirrored about the centre line. It carries the VPD filter (400 Ohm and two 8 pF plates) and the 40 fF load at XN beside the coupling capacitors. It covers 147 880 um2. Its own configuration passes the kit's DRC, an LVS match in Netgen and its transimpedance row at three corners, and the extraction (capacitance only) is simulated in every whole-circuit row. The gain stage, the output stage and the bias block are not drawn and are simulated as schematics with estimated wire loads.
 
 .. figure:: core_layout.png
 

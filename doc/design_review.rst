@@ -215,12 +215,12 @@ The VPD pin and the XN load changed the plan, so the change was written as plan 
    * - G1
      - The filter takes the supply off the photodiode, but supply ripple still reaches INP through the booster's R2 and the PMOS devices' wells, divided by the booster's loop gain, and the input capacitance then turns it into current. The photodiode's own spread (0.4 to 0.65 pF against a copy at 0.45 to 0.55 pF per half over the cap corners) leaves that current uncancelled. The reviewer's linear model reached +1.9 dB with 0.65 pF at bcs.
      - serious
-     - Confirmed on the extracted core, where the worst is -4.2 dB at ff_hot with 0.65 pF against -11.2 dB with the nominal junction. Decks with each VDD connection of the core moved to a quiet source showed no single dominant path (R1 alone -8.8 dB, the rest alone -5.6 dB). A filtered rail for R1 and R2 would need about 50 pF and was not built. The in-band rejection against the photodiode's tolerance is stated in the datasheet.
+     - Confirmed on the extracted core, where the worst is -4.4 dB at ff_hot with 0.65 pF against -11.2 dB with the nominal junction. Decks with each VDD connection of the core moved to a quiet source showed no single dominant path (R1 alone -8.8 dB, the rest alone -5.6 dB). A filtered rail for R1 and R2 would need about 50 pF and was not built. The in-band rejection against the photodiode's tolerance is stated in the datasheet.
      - Stretch row supply_rejection_photodiode, printed at every corner.
    * - G2
      - If a 2 mA pulse cuts M1 off, INP could charge past VPD, forward-bias the photodiode and put more than 3.63 V across the booster.
      - serious
-     - None needed. The PMOS clamp from INP, gated by M1's gate, holds INP near 2.1 V, below VPD at every corner, which the reviewer's plan text did not show. The largest watched device voltage is 2.87 V.
+     - None needed. The PMOS clamp from INP, gated by M1's gate, holds INP near 2.1 V, below VPD at every corner, which the reviewer's plan text did not show. The largest watched device voltage is 2.82 V.
      - Row overload_stress at every corner.
    * - G3
      - A photodiode model that is only a current source drives VPD negative at power-up with light, and INP then has no DC path.

@@ -192,9 +192,15 @@ Above its crossover the loop gain falls steadily, below -35 dB at 10 MHz and bel
 
 .. figure:: supply_rejection.png
 
-   Differential output per volt of supply ripple at tt.
+   Differential output per volt of supply ripple at tt, ss_cold and ff_cold, extracted core.
 
-Supply ripple reaches the differential output at -45 dB at 1 MHz and -17.8 dB at 100 MHz. Above the band it is amplified, +7.0 dB at 1 GHz and about +8 dB from 1.3 to 1.6 GHz, so the supply must be decoupled on chip and on the board at those frequencies. Referred to the input, the rejection at 100 MHz is 89.3 dBOhm. No row of the specification holds it.
+At tt supply ripple reaches the differential output at -44.5 dB at 1 MHz, -18.7 dB at 100 MHz and -16.7 dB at most within the band, and the worst corner over the band is ff_cold at -11.2 dB, which the row supply_rejection holds. Above the band the gain stays below -10.9 dB at tt, its largest near 1.6 GHz. Referred to the input, the rejection at 100 MHz is 90.2 dBOhm. The on-chip copy of the photodiode stays at the nominal junction, so the rejection depends on the photodiode's tolerance. At tt the largest gain in the band is -14.3 dB with a 0.4 pF junction and -6.0 dB with 0.65 pF, and over the corners it reaches -4.4 dB (ff_hot, 0.65 pF), which the stretch row supply_rejection_photodiode prints. At 100 MHz the gain stays at -15.6 dB or below over the spread at tt.
+
+.. figure:: return_loss.png
+
+   Return loss of each output into 75 Ohm at tt and ff_cold, extracted core.
+
+Each output's return loss, seen from a 75 Ohm port in the load's place through the coupling and the 0.5 pF on the pin, is least at 1 GHz, where the pin capacitance and the output pair's drain capacitance shunt the 75 Ohm back-termination. The row return_loss holds it to 12 dB over 30 MHz to 1 GHz.
 
 Layout
 ------

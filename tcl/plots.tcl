@@ -7,6 +7,7 @@ set limits signoff/ganlux.limits.toml
 set tables build/plots
 set pictures doc
 set reference 50e-6
+set junction 0.5e-12
 
 # plot, bench, corner, parameters and table of each run
 set runs {
@@ -44,8 +45,8 @@ if {[auto_execok gnuplot] eq ""} {
 }
 
 # supply of each corner
-# Each run holds the supply and the reference at the corner's own values, so
-# that rows held at another supply or reference add no runs.
+# Each run holds the supply, the reference and the photodiode junction at the
+# corner's own values, so that rows held at other values add no runs.
 proc corner_supplies {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -128,7 +129,7 @@ array set converter {ac ac_table noise noise_table im3 two_tone_table servo serv
 # when it never reached its closing line or the bench printed no figures.
 proc command_of {bench corner parameters} {
     set command [list signoff sim -j 1 $::configuration $bench --corner $corner \
-        --at iref=$::reference --at vdd=[dict get $::supplies $corner]]
+        --at iref=$::reference --at cjunction=$::junction --at vdd=[dict get $::supplies $corner]]
     foreach {name value} $parameters {
         lappend command --at $name=$value
     }

@@ -108,7 +108,7 @@ The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC
 
 The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the two coupling corners from the isolator and output stage benches, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
 
-The figures are from the CI run on commit 71302ea. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
+The figures are from the CI run on commit e54535c. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -121,40 +121,40 @@ The figures are from the CI run on commit 71302ea. The model's are printed by th
      - Model IM3 (dBc)
      - Transistors IM3 (dBc)
    * - tt
-     - 71.53
-     - 71.52
-     - 1.289
-     - 1.274
+     - 71.50
+     - 71.49
+     - 1.297
+     - 1.297
      - -63.7
-     - -62.0
+     - -62.2
    * - ss_cold
-     - 72.80
-     - 72.79
-     - 1.231
-     - 1.221
+     - 72.78
+     - 72.77
+     - 1.193
+     - 1.193
      - -60.2
-     - -58.5
+     - -58.6
    * - ss_hot
-     - 71.42
-     - 71.42
-     - 1.065
-     - 1.064
+     - 71.35
+     - 71.34
+     - 1.106
+     - 1.102
      - -65.2
-     - -62.7
+     - -63.2
    * - ff_cold
-     - 71.23
-     - 71.23
-     - 1.457
-     - 1.457
+     - 71.19
+     - 71.19
+     - 1.395
+     - 1.398
      - -61.2
-     - -59.6
+     - -59.7
    * - ff_hot
-     - 70.17
-     - 70.17
-     - 1.343
-     - 1.322
-     - -67.6
-     - -65.4
+     - 70.13
+     - 70.12
+     - 1.393
+     - 1.385
+     - -67.5
+     - -65.9
 
 A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record.
 

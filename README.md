@@ -16,33 +16,49 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 71302ea with an empty HOME and nothing beside it, SIGNOFF PASS with signoff/pending empty). With no lock beside that clone, signoff reported its lock check as not applicable there. The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit e54535c beside a copy of the shared folder, with an empty HOME), which compared the lock and ended SIGNOFF OPEN, with the two items that it did not meet listed in signoff/pending. The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| tz100, transimpedance at 100 MHz, 200 uA | at least 66 dBOhm | 70.17 dBOhm | ff_hot | extracted core |
-| f3db, upper -3 dB frequency | at least 1.0 GHz | 1.064 GHz | ss_hot | extracted core |
-| im3, tones at 500 and 510 MHz, -20 dBm per tone per side | at most -50 dBc | -58.5 dBc | ss_cold | extracted core |
-| noise, input-referred, rms over 30 MHz to 1 GHz | at most 15 pA/rtHz | 11.50 pA/rtHz | ss_hot | extracted core |
-| offset, differential output, 3 sigma of 50 samples | at most 40 mV | 13.3 mV | tt | extracted core |
-| power | at most 200 mW | 178.6 mW | tt only | extracted core |
-| function, transimpedance from the whole-circuit transient | at least 66 dBOhm | 70.15 dBOhm | ff_hot | extracted core |
+| tz100, transimpedance at 100 MHz, 200 uA | at least 66 dBOhm | 70.12 dBOhm | ff_hot | extracted core |
+| f3db, upper -3 dB frequency | at least 1.0 GHz | 1.102 GHz | ss_hot | extracted core |
+| im3, tones at 500 and 510 MHz, -20 dBm per tone per side | at most -50 dBc | -58.6 dBc | ss_cold | extracted core |
+| noise, input-referred, rms over 30 MHz to 1 GHz | at most 15 pA/rtHz | 11.06 pA/rtHz | ff_hot | extracted core |
+| offset, differential output, 3 sigma of 50 samples | at most 40 mV | 14.9 mV | tt | extracted core |
+| power | at most 200 mW | 190.9 mW | tt only | extracted core |
+| function, transimpedance from the whole-circuit transient | at least 66 dBOhm | 70.10 dBOhm | ff_hot | extracted core |
 | servo_margin, phase margin dark and at 200 uA | at least 60 deg | 80.5 deg | ff_cold, 200 uA | extracted core |
-| rgc_peaking | at most 2 dB | 1.30 dB | ss_cold | schematic |
-| startup, settling after the supply ramp | at most 20 us | 4.31 us | ss_hot, dark | extracted core |
-| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.008 dB | tt | real-number model against the whole circuit, extracted core |
-| im3_stretch (stretch) | at most -58 dBc | -58.5 dBc | ss_cold | extracted core |
-| ripple_stretch (stretch) | at most 1 dB | 1.81 dB, missed | ss_hot | extracted core |
+| rgc_peaking | at most 2 dB | 0.93 dB | ff_hot | schematic |
+| startup, settling after the supply ramp | at most 20 us | 4.28 us | ss_hot, dark | extracted core |
+| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.009 dB | ss_hot | real-number model against the whole circuit, extracted core |
+| im3_stretch (stretch) | at most -58 dBc | -58.6 dBc | ss_cold | extracted core |
+| ripple_stretch (stretch) | at most 1 dB | 1.99 dB, missed | ss_hot | extracted core |
 
-The real-number model, fitted at each corner by the model bench of the same run, reads 70.17 to 72.80 dBOhm at 100 MHz, an upper band edge of 1.065 GHz (ss_hot) to 1.457 GHz (ff_cold) against the transistors' 1.064 to 1.457 GHz, and an IM3 of the output stage alone of -60.2 dBc at worst (ss_cold). The datasheet (doc/datasheet.rst) gives them by corner. The multi-carrier record, doc/carriers.rst, runs the model at tt with 158 carriers and reads a composite triple beat of -34.7 dBc at worst. It gates nothing.
+The project's own rows for a CATV receiver, in the same run:
 
-The project's own rows in the same run hold the reference at 45 and 55 uA (tz100 at least 69.95 dBOhm, f3db at least 1.057 GHz, IM3 at most -57.6 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.73 dBOhm, f3db 1.231 GHz, noise 11.30 pA/rtHz, IM3 -64.0 dBc), the overload stress (2.74 V at most across any watched device), the servo in the dark under mismatch (sink at least 14.9 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending lists the rows not met yet, and it is empty.
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| tz100_photodiode, junction 0.4 and 0.65 pF | at least 66 dBOhm | 70.05 dBOhm | ff_hot, 0.65 pF | extracted core |
+| f3db_photodiode, junction 0.4 and 0.65 pF | at least 1.0 GHz | 1.090 GHz | ss_hot, 0.65 pF | extracted core |
+| rgc_peaking_photodiode, junction 0.4 and 0.65 pF | at most 2 dB | 1.10 dB | tt, 0.65 pF | schematic |
+| im2, larger of the 950 and 150 MHz products of tones at 400 and 550 MHz | at most -50 dBc | -50.8 dBc | ff_hot | extracted core |
+| im2 goal | at most -58 dBc | -50.8 dBc, open | ff_hot | extracted core |
+| im2_fast_low_supply, ff_hot at 2.97 V | at most -50 dBc | -49.79 dBc, open | ff_hot, 2.97 V | extracted core |
+| supply_rejection, VDD to the differential output over 30 MHz to 1 GHz | at most -6 dB | -11.2 dB | ff_cold | extracted core |
+| supply_rejection_photodiode (stretch), junction 0.4 and 0.65 pF | at most -6 dB | -4.4 dB, missed | ff_hot, 0.65 pF | extracted core |
+| return_loss, each output into 75 Ohm over 30 MHz to 1 GHz | at least 12 dB | 12.73 dB | ff_cold | extracted core |
+| reference_open, servo sink with IREF open against the reference present | within 10 percent | +4.9 percent | ff_hot | extracted core |
+| burst_recovery, 1 mA for 20 us on 200 uA, back within 10 mV | at most 1 us | 0.585 us | ss_hot | extracted core |
+
+The real-number model, fitted at each corner by the model bench of the same run, reads 70.13 to 72.78 dBOhm at 100 MHz, an upper band edge of 1.106 GHz (ss_hot) to 1.395 GHz (ff_cold) against the transistors' 1.102 to 1.398 GHz, and an IM3 of the output stage alone of -60.2 dBc at worst (ss_cold). The datasheet (doc/datasheet.rst) gives them by corner. The multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing. The model has no even-order term, so it gives no composite second order.
+
+The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 69.90 dBOhm, f3db at least 1.084 GHz, IM3 at most -57.7 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.67 dBOhm, f3db 1.322 GHz, noise 11.25 pA/rtHz, IM3 -64.6 dBc), the overload stress (2.82 V at most across any watched device), the servo in the dark under mismatch (sink at least 11.0 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the second order at the fast hot crossing at 2.97 V, each with its best figure and its tries.
 
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, Icarus Verilog for the real-number model, gnuplot for the curves, Magic, Netgen, KLayout with its Python module (found through `PYTHON_EXE`), and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the main bench (the small-signal transimpedance) at typical:
+Run the main bench (the small-signal transimpedance) at typical, which builds the core's layout first:
 
     make bench
 
@@ -50,11 +66,11 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
     make test
 
-`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 35 minutes) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (43 minutes of wall time and 224 core-minutes on 8 cores for the record in the tree) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 
-The longest bench is the two-tone IM3 transient on the extracted core, which took 307 s of one core at ss_cold in a `signoff sim` run of that bench alone, slightly over the 5 minutes that the plan allows (see doc/failures.rst). The CI run named above took 13 minutes 41 seconds of wall time on 8 cores.
+The longest bench is the two-tone IM3 transient on the extracted core, which took 9 minutes 57 seconds of wall time at ss_cold in the CI run named above, while the last two runs of the crossings shared its cores, against the 5 minutes of one core that the plan allows (see doc/failures.rst). That CI run took 23 minutes 57 seconds of wall time on 8 cores and 157.5 core-minutes of CPU time (user and system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time`), so a 2-core machine needs about 80 minutes of its 120. The crossings and the curves were run beside it, which slowed it.
 
 ## Layout of the repository
 

@@ -292,3 +292,8 @@ Second order at the fast hot crossing
 
 The crossings run gave -49.79 dBc at ff, 85 C, 2.97 V, with bcs and with wcs passives, where INP sits lowest and the resistor sinks give M1 the least current. A booster source of 18 PB units gave -50.47 dBc there and -51.1 dBc at ff_hot, but f3db at ss_hot fell to 1.080 GHz, under the 1.1 GHz target, and the power rose by another 4.6 mW. The design keeps 15 units, and the case is kept as the row im2_fast_low_supply, open in signoff/pending.
 
+IM3 runs past the time-out
+--------------------------
+
+The first crossings run of the final circuit let each ``signoff sim`` simulate its conditions side by side, so eight queued benches held up to 24 simulations, and a CI run shared the machine. The IM3 runs at ss_cold_bcs, ff_cold_wcs and ff_cold_low_wcs_reference_low, and the CI run's IM3 at ss_cold, passed signoff's 30 minute time-out and gave no value. The crossings now pass ``-j 1``, so the queue never holds more simulations than cores, and the crossings, the curves and CI are run one after another or with a few cores to spare. The same CI alone, and the crossings alone, gave every value.
+

@@ -295,5 +295,5 @@ The crossings run gave -49.79 dBc at ff, 85 C, 2.97 V, with bcs and with wcs pas
 IM3 runs past the time-out
 --------------------------
 
-The first crossings run of the final circuit let each ``signoff sim`` simulate its conditions side by side, so eight queued benches held up to 24 simulations, and a CI run shared the machine. The IM3 runs at ss_cold_bcs, ff_cold_wcs and ff_cold_low_wcs_reference_low, and the CI run's IM3 at ss_cold, passed signoff's 30 minute time-out and gave no value. The crossings now pass ``-j 1``, so the queue never holds more simulations than cores, and the crossings, the curves and CI are run one after another or with a few cores to spare. The same CI alone, and the crossings alone, gave every value.
+The first crossings run of the final circuit let each ``signoff sim`` simulate its conditions side by side, so eight queued benches held up to 24 simulations, and a CI run shared the machine. The IM3 runs at ss_cold_bcs, ff_cold_wcs and ff_cold_low_wcs_reference_low, and the CI run's IM3 at ss_cold, passed signoff's 30 minute time-out and gave no value. The crossings now pass ``-j 1``, so the queue never holds more simulations than cores, and the crossings, the curves and CI are run one after another or with a few cores to spare. The crossings run that followed the change and a second CI run, which shared the machine with the last two crossings runs and then with the curves, gave every value.
 

@@ -170,7 +170,7 @@ Each block's bench is held to its share of the whole by a row of its own. The sh
 Typical curves
 --------------
 
-The curves were made by ``make plots`` from the clean tree of commit c684882. Each is from ``signoff sim`` runs of one bench at the corners named in its caption.
+The curves were made by ``make plots`` from the tree of commit b66f059, and the return loss curve was redrawn by gnuplot from the same run's tables once its axis labels were mended in doc/plots.gp. Each is from ``signoff sim`` runs of one bench at the corners named in its caption.
 
 .. figure:: transimpedance.png
 
@@ -194,7 +194,7 @@ Above its crossover the loop gain falls steadily, below -35 dB at 10 MHz and bel
 
    Differential output per volt of supply ripple at tt, ss_cold and ff_cold, extracted core.
 
-At tt supply ripple reaches the differential output at -44.5 dB at 1 MHz, -18.7 dB at 100 MHz and -16.7 dB at most within the band, and the worst corner over the band is ff_cold at -11.2 dB, which the row supply_rejection holds. Above the band the gain stays below -10.9 dB at tt, its largest near 1.6 GHz. Referred to the input, the rejection at 100 MHz is 90.2 dBOhm. The on-chip copy of the photodiode stays at the nominal junction, so the rejection depends on the photodiode's tolerance. At tt the largest gain in the band is -14.3 dB with a 0.4 pF junction and -6.0 dB with 0.65 pF, and over the corners it reaches -4.4 dB (ff_hot, 0.65 pF), which the stretch row supply_rejection_photodiode prints. At 100 MHz the gain stays at -15.6 dB or below over the spread at tt.
+At tt supply ripple reaches the differential output at -44.5 dB at 1 MHz, -18.7 dB at 100 MHz and -16.7 dB at most within the band, and the worst corner over the band is ff_cold at -11.2 dB, which the row supply_rejection holds. Above the band it peaks at -10.9 dB near 1.6 GHz at tt and at -5.8 dB near 1.7 GHz at ff_cold, so the supply still needs decoupling there. Referred to the input, the rejection at 100 MHz is 90.2 dBOhm. The on-chip copy of the photodiode stays at the nominal junction, so the rejection depends on the photodiode's tolerance. At tt the largest gain in the band is -14.3 dB with a 0.4 pF junction and -6.0 dB with 0.65 pF, and over the corners it reaches -4.4 dB (ff_hot, 0.65 pF), which the stretch row supply_rejection_photodiode prints. At 100 MHz the gain stays at -15.6 dB or below over the spread at tt.
 
 .. figure:: return_loss.png
 

@@ -149,13 +149,16 @@ if (wanted("return_loss")) {
     set title "Output return loss into 75 Ohm, extracted core"
     set xrange [30e6:1e9]
     set logscale x
+    set xtics ("30 MHz" 30e6, "100 MHz" 1e8, "300 MHz" 3e8, "1 GHz" 1e9)
+    set yrange [10:30]
     set ylabel "Return loss (dB)"
-    set key top right
+    set key bottom left
     plot table("return_loss_tt") using 1:2 with lines lt 1 title "OUTP, tt", \
          table("return_loss_tt") using 1:3 with lines lt 2 title "OUTN, tt", \
          table("return_loss_ff_cold") using 1:2 with lines lt 3 title "OUTP, ff_cold", \
          table("return_loss_ff_cold") using 1:3 with lines lt 4 title "OUTN, ff_cold", \
          12 with lines lt 0 title "row limit"
+    set xtics autofreq
     unset logscale x
     unset title
     set autoscale

@@ -1,17 +1,17 @@
 ganlux RGC second-order products, tones at 400 and 550 MHz at -20 dBm per tone per side
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u
+.param iph=200u iref=50u cjunction=0.5p
 .param tone1=25u tone2=25u
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vdd pdj dc {iph} ac 1
-itone1 vdd pdj dc 0 sin(0 {tone1} 400meg)
-itone2 vdd pdj dc 0 sin(0 {tone2} 550meg)
-xrgc inp xp xn sensep sensen servo ni pb vdd 0 rgc
+iphoto vpd pdj dc {iph} ac 1
+itone1 vpd pdj dc 0 sin(0 {tone1} 400meg)
+itone2 vpd pdj dc 0 sin(0 {tone2} 550meg)
+xrgc inp xp xn sensep sensen servo ni pb vpd vdd 0 rgc
 xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
 xgain hp hn gp gn nb vcas vdd 0 gain

@@ -143,11 +143,11 @@ set caps {
 
 # channel tracks, bottom up; the rails are wider
 set tracks {
-    XP XN INP ind g1p g1n srcp srcn sinkp sinkn VSS
+    XP XN ind INP g1p g1n srcp srcn sinkp sinkn VSS
     nif pbf svf sdp scp sdn scn dark sdd scd pdn VPD
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
-set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3}
+set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3 ind 1.0}
 
 # the nets that set the bandwidth and the noise keep a wider space above them
 set spaced {XP XN INP ind g1p g1n HP HN}
@@ -298,11 +298,12 @@ proc wire_resistor {kind nets boxes} {
     }
 }
 
-proc wire_cap {nets bbox} {
+# a cap left of the centre line lands mirrored, so that its partner's wires match
+proc wire_cap {nets bbox {side 1}} {
     lassign $bbox x1 y1 x2 y2
     lassign $nets top bottom
     set cx [expr {($x1 + $x2) / 2.0}]
-    set quarter [expr {($x2 - $x1) / 4.0}]
+    set quarter [expr {$side * ($x2 - $x1) / 4.0}]
     land $bottom [expr {$cx - $quarter}] $y1 metal5
     land $top [expr {$cx + $quarter}] [expr {$y1 + 1.5}] metal6
 }
@@ -344,6 +345,8 @@ foreach {name kind size nets} $devices {
 set x 0.0
 set serial 0
 set extblock {}
+set axis_low 1e9
+set axis_high -1e9
 foreach entry $row {
     if {[string match dummy:* $entry]} {
         lassign [dict get $sized [string range $entry 6 end]] kind size nets lengths
@@ -359,6 +362,10 @@ foreach entry $row {
         set bbox [place $name $kind $size $x 0.0]
         set bbox [move_cell $name $x [expr {[lindex $bbox 1] - [lindex $bbox 3]}]]
         lappend boxes $bbox
+        if {$entry in $m1 || $entry in $r1} {
+            set axis_low [expr {min($axis_low, [lindex $bbox 0])}]
+            set axis_high [expr {max($axis_high, [lindex $bbox 2])}]
+        }
         if {$kind eq "rppd"} { lappend extblock $bbox }
         set x [expr {[lindex $bbox 2] + $gap + ($kind in {rppd rsil} ? 1.2 : 0.0)}]
         if {$kind eq "sg13_hv_pmos"} { set x [expr {$x + 1.0}] }
@@ -383,20 +390,30 @@ foreach net $tracks {
 }
 set channel_top $level
 
-# capacitor row above the channel, centred on the device row
-set span 0.0
-foreach entry $caps {
-    lassign [dict get $sized $entry] kind size nets
-    set span [expr {$span + [dict get $size w] + 1.2 + 2 * $gap}]
-}
-set x [expr {($row_width - $span) / 2.0}]
+# capacitor row above the channel
+# The two coupling caps meet on the centre line of the M1 and R1 groups, so that
+# the HP and HN wires and the follower source wires come out alike.
+set x 0.0
 set y [expr {$channel_top + 6.0}]
+set placed {}
 foreach entry $caps {
     lassign [dict get $sized $entry] kind size nets
     set name [string map {. _} $entry]_[incr serial]
     set bbox [place $name $kind $size $x $y]
-    wire_cap $nets $bbox
+    lappend placed $entry $name $bbox
     set x [expr {[lindex $bbox 2] + 2 * $gap}]
+}
+foreach {entry name bbox} $placed {
+    if {$entry eq "xisolatorn.xcc"} { set right_edge [lindex $bbox 2] }
+    if {$entry eq "xisolatorp.xcc"} { set left_edge [lindex $bbox 0] }
+}
+set shift [expr {($axis_low + $axis_high) / 2.0 - ($right_edge + $left_edge) / 2.0}]
+set side -1
+foreach {entry name bbox} $placed {
+    lassign [dict get $sized $entry] kind size nets
+    set bbox [move_cell $name [expr {[lindex $bbox 0] + $shift}] [lindex $bbox 1]]
+    wire_cap $nets $bbox $side
+    if {$entry eq "xisolatorn.xcc"} { set side 1 }
 }
 
 # stubs and tracks

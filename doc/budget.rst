@@ -120,3 +120,55 @@ The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design ta
 The IM3 shares add in amplitude to -54.3 dBc against -50 dBc and the design target of -52 dBc.
 
 The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit with the extracted core reaches 1.102 GHz, and 1.090 GHz with a 0.65 pF photodiode.
+
+Time step of the two-tone benches
+---------------------------------
+
+The two-tone transients were the largest part of CI's CPU time at a 5 ps step. Each bench was run at its worst corner with the step from 2.5 to 160 ps by ``signoff sim`` on the extracted core of commit 6f05895, with the step passed in as a parameter in a scratch copy of the deck. The CPU time is that of all the runs of one ``signoff sim`` (three for im3 at ss_cold, two for im2 at ff_hot), taken while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Step
+     - im3 at ss_cold, dBc
+     - CPU, s
+     - im2 at ff_hot, dBc
+     - CPU, s
+   * - 2.5 ps
+     - -58.591
+     - 3288
+     - -50.821
+     - 368
+   * - 5 ps
+     - -58.601
+     - 1731
+     - -50.818
+     - 193
+   * - 10 ps
+     - -58.623
+     - 946
+     - -50.809
+     - 105
+   * - 20 ps
+     - -58.612
+     - 525
+     - -50.788
+     - 75
+   * - 40 ps
+     - -58.602
+     - 321
+     - -50.734
+     - 64
+   * - 80 ps
+     - -58.683
+     - 212
+     - -50.716
+     - 43
+   * - 160 ps
+     - -59.335
+     - 138
+     - -52.136
+     - 35
+
+Both benches now run at 80 ps, the longest step whose figure lies within 0.3 dB of the 2.5 ps run. The tone power at each side reads 0.11 dB lower at 80 ps than at 2.5 ps for im3 and 0.14 dB lower for im2, which keeps the level rows inside their window, because the linear interpolation onto the step's grid loses a little of each tone.

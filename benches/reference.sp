@@ -15,11 +15,17 @@ meas tran supply_a avg i(vsupply) from=19u to=20u
 meas tran supply_v find v(vdd) at=19.9u
 let power_mw = -supply_a * supply_v * 1e3
 
-* last sample outside 1 percent of the final value
+* first sample after the last one outside 1 percent of the final value
+* A record that ends outside the band gives its own length, which fails the row.
 let outside = abs(v(vref) - vref_v) gt 0.01 * vref_v
 let index = vector(length(time))
+let final_index = length(time) - 1
 let last = vecmax(outside * index)
-let vref_start_us = time[last + 1] * 1e6
+if last < final_index
+  let vref_start_us = time[last + 1] * 1e6
+else
+  let vref_start_us = time[final_index] * 1e6
+end
 print vref_v vref_start_us start_final_v power_mw
 .endc
 .end

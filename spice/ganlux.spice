@@ -4,6 +4,7 @@ xcore INP VPD HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS core
 xgain HP HN GP GN NB VCAS VDD VSS gain
 xoutput GP GN OUTP OUTN NB VBO VDD VSS output
 xbias IREF SENSEP SENSEN SERVO NB NI PB VCAS VBG VBO VDD VSS bias
+xreference VREF VDD VSS reference
 
 * estimated wire loads between blocks
 xwhp HP VSS cparasitic c=20f

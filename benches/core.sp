@@ -9,7 +9,7 @@ ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 1
-xcore inp vpd hp hn sensep sensen servo ni nb pb vbg vdd 0 core
+xcore inp vpd vdd hp hn sensep sensen servo ni nb pb vbg vdd 0 core
 xgain hp hn gp gn nb vcas vdd 0 gain
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 

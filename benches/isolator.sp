@@ -8,7 +8,7 @@ ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph}
-xrgc inp xp xn sensep sensen servo ni pb vpd vdd 0 rgc
+xrgc inp xp xn sensep sensen servo ni pb vpd vdd vdd 0 rgc
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 
 * the follower is driven from XP through its own test source

@@ -12,7 +12,7 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+1m} 120n {iph+1m} 120.5n {iph}
 + 420n {iph} 420.5n {iph+2m} 520n {iph+2m} 520.5n {iph})
-xdut inp vpd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref vdd 0 ganlux
 
 * a second copy powered up in 100 ns with the average light already on
 vsupplyramp vddramp 0 pwl(0 0 100n {vdd})
@@ -30,7 +30,7 @@ rloadpramp loadpr 0 75
 cpinnramp outnr 0 0.5p
 cblocknramp outnr loadnr 100n
 rloadnramp loadnr 0 75
-xdutramp inpr vpdr outpr outnr irefr vddramp 0 ganlux
+xdutramp inpr vpdr vddramp outpr outnr irefr vddramp 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened

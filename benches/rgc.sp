@@ -8,7 +8,7 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 1
 iprobe 0 xp dc 0 ac 0
-xrgc inp xp xn sensep sensen servo ni pb vpd vdd 0 rgc
+xrgc inp xp xn sensep sensen servo ni pb vpd vdd vdd 0 rgc
 xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias

@@ -11,7 +11,7 @@ creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 1
 itone1 vpd pdj dc 0 sin(0 {tone1} 400meg)
 itone2 vpd pdj dc 0 sin(0 {tone2} 550meg)
-xrgc inp xp xn sensep sensen servo ni pb vpd vdd 0 rgc
+xrgc inp xp xn sensep sensen servo ni pb vpd vdd vdd 0 rgc
 xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
 xgain hp hn gp gn nb vcas vdd 0 gain

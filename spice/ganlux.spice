@@ -1,6 +1,6 @@
-.subckt ganlux INP VPD OUTP OUTN IREF VDD VSS
+.subckt ganlux INP VPD IMON OUTP OUTN IREF VDD VSS
 
-xcore INP VPD HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS core
+xcore INP VPD IMON HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS core
 xgain HP HN GP GN NB VCAS VDD VSS gain
 xoutput GP GN OUTP OUTN NB VBO VDD VSS output
 xbias IREF SENSEP SENSEN SERVO NB NI PB VCAS VBG VBO VDD VSS bias

@@ -1,4 +1,4 @@
-.subckt rgc INP XP XN SENSEP SENSEN SERVO NI PB VPD VDD VSS
+.subckt rgc INP XP XN SENSEP SENSEN SERVO NI PB VPD IMON VDD VSS
 
 * bias line filters
 xrni NI nif VSS rppd w=0.5u l=96u                  $ 50 kOhm, with 2 pF a 1.6 MHz pole
@@ -36,6 +36,48 @@ xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds 
 xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
 xrsp sdp scp VSS rppd w=1u l=4.4u                        $ 1.2 kOhm degeneration keeps gm within 2x over light
 xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limits the sink to 370 to 440 uA with SERVO at the rail
+
+* photocurrent monitor
+* IMON sinks a tenth of the servo sink less a tenth of the dark floor, which leaves a tenth of the
+* average photocurrent. Both copies sit on the gates of the sinks that they copy, and cascodes on
+* vmb hold their drains near INP, where the sinks' own drains sit.
+xmmp imp svf msp VSS sg13_hv_nmos w=4u l=1u ng=1        $ a tenth of xmsp
+xrmpu1 msp rmp1 VSS rppd w=1u l=4.4u                     $ ten xrsp units in series, each drawn alike
+xrmpu2 rmp1 rmp2 VSS rppd w=1u l=4.4u
+xrmpu3 rmp2 rmp3 VSS rppd w=1u l=4.4u
+xrmpu4 rmp3 rmp4 VSS rppd w=1u l=4.4u
+xrmpu5 rmp4 rmp5 VSS rppd w=1u l=4.4u
+xrmpu6 rmp5 rmp6 VSS rppd w=1u l=4.4u
+xrmpu7 rmp6 rmp7 VSS rppd w=1u l=4.4u
+xrmpu8 rmp7 rmp8 VSS rppd w=1u l=4.4u
+xrmpu9 rmp8 rmp9 VSS rppd w=1u l=4.4u
+xrmpu10 rmp9 mcp VSS rppd w=1u l=4.4u
+xmmcp mcp nif VSS VSS sg13_hv_nmos w=3.6u l=2u ng=1     $ a tenth of xmcp
+xmmcas IMON vmb imp VSS sg13_hv_nmos w=4u l=1u ng=1     $ pin cascode, IMON holds from 0.83 V to VDD at tt
+
+* dark floor copy
+* The servo sink carries 1.9 uA more than half the replica sink at every corner, because xm1p
+* carries 2.2 uA more than half of xm1n, so the dark copy is made wide enough to take it out too.
+xmmd imd dark mdd VSS sg13_hv_nmos w=4.9u l=1u ng=1     $ a tenth of half xmsn, widened for the excess, 2.4 uA at tt
+xrmdu1 mdd rmd1 VSS rppd w=1u l=4.4u                     $ as xrmpu1
+xrmdu2 rmd1 rmd2 VSS rppd w=1u l=4.4u
+xrmdu3 rmd2 rmd3 VSS rppd w=1u l=4.4u
+xrmdu4 rmd3 rmd4 VSS rppd w=1u l=4.4u
+xrmdu5 rmd4 rmd5 VSS rppd w=1u l=4.4u
+xrmdu6 rmd5 rmd6 VSS rppd w=1u l=4.4u
+xrmdu7 rmd6 rmd7 VSS rppd w=1u l=4.4u
+xrmdu8 rmd7 rmd8 VSS rppd w=1u l=4.4u
+xrmdu9 rmd8 rmd9 VSS rppd w=1u l=4.4u
+xrmdu10 rmd9 mcd VSS rppd w=1u l=4.4u
+xmmcd mcd nif VSS VSS sg13_hv_nmos w=3.6u l=2u ng=1     $ a tenth of half xmcn
+xmmdc pmd vmb imd VSS sg13_hv_nmos w=1u l=1u ng=1       $ cascode near the pin cascode's density
+xmmpd pmd pmd VDD VDD sg13_hv_pmos w=2u l=20u ng=1      $ long, in strong inversion, copies within 0.1 percent
+xmmpo imp pmd VDD VDD sg13_hv_pmos w=2u l=20u ng=1      $ returns the dark copy to the copy's drain
+
+* cascode gate level
+xmmb vmb pbf VDD VDD sg13_hv_pmos w=1u l=1u ng=1        $ 5 uA, a twentieth of a PB unit
+xmmbc vmb vmb vmr VSS sg13_hv_nmos w=2u l=1u ng=1       $ the pin cascode's density at mid light
+xmmbr vmr vmr VSS VSS sg13_hv_nmos w=0.25u l=0.45u ng=1 $ near the booster's density, so vmr follows INP within 70 mV
 
 * dummy half
 * Every device of the dummy half and its photodiode copy is twice the signal half, which halves

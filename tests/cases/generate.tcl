@@ -198,6 +198,36 @@ write_table settle_ramp.dat {time v(b) v(ramp)} [startup_rows {b ramp} 0 0.5e-6]
 write_table settle_short.dat {time v(a) v(b)} [lrange [startup_rows {a b}] 0 9]
 write_table settle_time_only.dat {time} [lmap row [startup_rows {} 0 1e-6] {lrange $row 0 0}]
 
+# monitor sweeps
+# Each entry of errors is a photocurrent in uA and the error of ten times the
+# monitor against it, in uA. The other sweep points are exact.
+proc imon_rows {errors {currents {}}} {
+    if {[llength $currents] == 0} {
+        for {set current 20} {$current <= 200} {incr current 20} {
+            lappend currents $current
+        }
+    }
+    set rows {}
+    foreach current $currents {
+        set error [expr {[dict exists $errors $current] ? [dict get $errors $current] : 0.0}]
+        set photocurrent [expr {$current * 1e-6}]
+        lappend rows [list $photocurrent $photocurrent [expr {($current + $error) * 1e-7}]]
+    }
+    return $rows
+}
+
+write_table imon_known.dat {i-sweep photocurrent monitor} [imon_rows {20 1.0 40 -3.0 60 2.5 100 2.0 140 8.4 200 -8.0}]
+write_table imon_exact.dat {i-sweep photocurrent monitor} [imon_rows {}]
+write_table imon_negative_first.dat {i-sweep photocurrent monitor} [imon_rows {40 -4.0 80 4.5 120 8.4 180 -13.5}]
+write_table imon_positive_first.dat {i-sweep photocurrent monitor} [imon_rows {40 4.0 80 -4.5 120 -8.4 180 13.5}]
+write_table imon_columns.dat {i-sweep monitor photocurrent} [lmap row [imon_rows {40 -3.0 140 8.4}] {
+    lassign $row sweep photocurrent monitor
+    list $sweep $monitor $photocurrent
+}]
+write_table imon_no_monitor.dat {i-sweep photocurrent} [lmap row [imon_rows {}] {lrange $row 0 1}]
+write_table imon_short_sweep.dat {i-sweep photocurrent monitor} [imon_rows {} {20 40 60 80 100 120 140}]
+write_table imon_sparse.dat {i-sweep photocurrent monitor} [imon_rows {} {20 60 200}]
+
 # malformed files shared by every measurement
 write_text empty.dat ""
 write_text blank.dat "\n   \n\n"

@@ -4,13 +4,19 @@ ganlux bandgap reference start-up from a slow and a fast supply ramp
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrampend rampend 0 {ramp}
 xdut vref vdd 0 reference
+
+* replica detector gate of the gain control as the load
 xload 0 vref 0 0 sg13_hv_nmos w=10u l=1u ng=1
 
 .control
 save vref xdut.st rampend
+
+* The control block cannot read a parameter, so an operating point gives the ramp's length.
 op
 let start = v(rampend)
 let stop = start + 25e-6
+
+* The largest step follows the ramp, which holds the 1 ms ramp to about ten thousand steps.
 let largest = start / 1e4 + 10e-9
 tran 10n $&stop $&start $&largest uic
 
@@ -24,5 +30,9 @@ setscale since_ramp
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat reference_out start_gate
+
+* level at the end, the bandgap has not stayed off
+let vref_final_v = reference_out[length(reference_out) - 1]
+print vref_final_v
 .endc
 .end

@@ -53,7 +53,7 @@ xrmpu8 rmp7 rmp8 VSS rppd w=1u l=4.4u
 xrmpu9 rmp8 rmp9 VSS rppd w=1u l=4.4u
 xrmpu10 rmp9 mcp VSS rppd w=1u l=4.4u
 xmmcp mcp nif VSS VSS sg13_hv_nmos w=3.6u l=2u ng=1     $ a tenth of xmcp
-xmmcas IMON vmb imp VSS sg13_hv_nmos w=4u l=1u ng=1     $ pin cascode, IMON holds from 0.83 V to VDD at tt
+xmmcas IMON vmb imp VSS sg13_hv_nmos w=4u l=1u ng=1     $ pin cascode, IMON holds within 1 percent from 1.1 V to VDD
 
 * dark floor copy
 * The servo sink carries 1.9 uA more than half the replica sink at every corner, because xm1p

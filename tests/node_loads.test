@@ -12,6 +12,17 @@ proc run_loads {args} {
     return [list $status [string trim $output]]
 }
 
+# a copy of the known netlist with one card changed, in the test's own folder
+proc variant {name from to} {
+    set channel [open [file join $::cases node_loads.spice]]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "node_loads.spice holds no \"$from\""
+    }
+    return [makeFile [string map [list $from $to] $text] $name]
+}
+
 proc figure {output name} {
     foreach line [split $output \n] {
         if {[regexp {^(\S+) = (\S+)$} $line -> found value] && $found eq $name} {
@@ -48,22 +59,26 @@ test node_loads-2.1 {a missing netlist fails} -body {
 } -result {1 1}
 
 test node_loads-2.2 {a net with no card fails} -body {
-    lassign [run_loads [file join $cases node_loads_no_hn.spice]] status output
+    lassign [run_loads [variant no_hn.spice "Cw6 HN VDD 25e-15\n" ""]] status output
     list $status [string match "*net HN carries no capacitance*" $output]
 } -result {1 1}
 
 test node_loads-2.3 {a garbled value fails} -body {
-    lassign [run_loads [file join $cases node_loads_garbled.spice]] status output
+    lassign [run_loads [variant garbled.spice "HN VDD 25e-15" "HN VDD x7"]] status output
     list $status [string match "*x7*" $output]
 } -result {1 1}
 
 test node_loads-2.4 {a card without its value fails} -body {
-    lassign [run_loads [file join $cases node_loads_short_card.spice]] status output
+    lassign [run_loads [variant short_card.spice "Cw5 HP VSS 20e-15" "Cw5 HP 20e-15"]] status output
     list $status [string match "*needs a name, two nets and a value*" $output]
 } -result {1 1}
 
 test node_loads-2.5 {a schematic netlist with no capacitance fails} -body {
-    lassign [run_loads [file join $cases node_loads_schematic.spice]] status output
+    set channel [open [file join $cases node_loads.spice]]
+    set text [read $channel]
+    close $channel
+    set schematic [join [lsearch -all -inline -not -regexp [split $text \n] {^[cC]}] \n]
+    lassign [run_loads [makeFile $schematic schematic.spice]] status output
     list $status [string match "*no extracted netlist*" $output]
 } -result {1 1}
 

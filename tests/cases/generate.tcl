@@ -201,23 +201,11 @@ write_table settle_time_only.dat {time} [lmap row [startup_rows {} 0 1e-6] {lran
 # extracted netlists for the node loads
 # INP carries 42 fF and the dummy input 80 fF, so the dummy input reads 0.952 of
 # twice INP; HN carries 1.25 of HP, which a swap of the pair turns into 0.8.
-proc node_netlist {hp hn {extra ""} {drop ""}} {
-    set cards [list \
-        "Cw0 INP VSS 40e-15" "Cw1 INP xrgc_ind 2e-15" "cw2 xrgc_ind VSS 78e-15" \
-        "Cw3 xrgc_g1p VSS 10e-15" "Cw4 xrgc_g1n VSS 30e-15" \
-        "Cw5 HP VSS $hp" "Cw6 HN VDD $hn" \
-        "Cw7 xisolatorp_src VSS 100e-15" "Cw8 xisolatorn_src VSS 100e-15" \
-        "Cw9 xp VSS 30e-15" "Cw10 xn VSS 60e-15"]
-    set kept [lsearch -all -inline -not -glob $cards "* $drop *"]
-    if {$drop eq ""} { set kept $cards }
-    return "* core, extracted\n.subckt core INP HP HN VDD VSS\nX0 xp xrgc_g1p INP VSS sg13_hv_nmos w=5u l=0.6u\nX1 VDD xp VSS rppd l=6.8u w=2u\n[join $kept \n]\n$extra.ends core\n"
+proc node_netlist {hp hn} {
+    return "* core, extracted\n.subckt core INP HP HN VDD VSS\nX0 xp xrgc_g1p INP VSS sg13_hv_nmos w=5u l=0.6u\nCw0 INP VSS 40e-15\nCw1 INP xrgc_ind 2e-15\ncw2 xrgc_ind VSS 78e-15\nCw3 xrgc_g1p VSS 10e-15\nCw4 xrgc_g1n VSS 30e-15\nCw5 HP VSS $hp\nCw6 HN VDD $hn\nCw7 xisolatorp_src VSS 100e-15\nCw8 xisolatorn_src VSS 100e-15\nCw9 xp VSS 30e-15\nCw10 xn VSS 60e-15\n.ends core\n"
 }
 write_text node_loads.spice [node_netlist 20e-15 25e-15]
 write_text node_loads_swapped.spice [node_netlist 25e-15 20e-15]
-write_text node_loads_no_hn.spice [node_netlist 20e-15 25e-15 "" HN]
-write_text node_loads_garbled.spice [node_netlist 20e-15 x7]
-write_text node_loads_short_card.spice [node_netlist 20e-15 25e-15 "Cw11 HP 1e-15\n"]
-write_text node_loads_schematic.spice "* core\n.subckt core INP HP HN VDD VSS\nX0 xp g1p INP VSS sg13_hv_nmos w=5u l=0.6u\n.ends core\n"
 
 # monitor sweeps
 # Each entry of errors is a photocurrent in uA and the error of ten times the

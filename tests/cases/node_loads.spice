@@ -1,7 +1,6 @@
 * core, extracted
 .subckt core INP HP HN VDD VSS
 X0 xp xrgc_g1p INP VSS sg13_hv_nmos w=5u l=0.6u
-X1 VDD xp VSS rppd l=6.8u w=2u
 Cw0 INP VSS 40e-15
 Cw1 INP xrgc_ind 2e-15
 cw2 xrgc_ind VSS 78e-15

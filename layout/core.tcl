@@ -26,6 +26,20 @@ set devices {
     xrsp             rppd          {w 1 l 4.4}           {sdp scp}
     xmcp             sg13_hv_nmos  {w 36 l 2 ng 6}       {scp nif VSS}
 
+    xmmp             sg13_hv_nmos  {w 4 l 1 ng 1}        {imp svf msp}
+    xrmp             rppd          {w 1 l 44}            {msp mcp}
+    xmmcp            sg13_hv_nmos  {w 3.6 l 2 ng 1}      {mcp nif VSS}
+    xmmcas           sg13_hv_nmos  {w 4 l 1 ng 1}        {IMON vmb imp}
+    xmmd             sg13_hv_nmos  {w 4.9 l 1 ng 1}      {imd dark mdd}
+    xrmd             rppd          {w 1 l 44}            {mdd mcd}
+    xmmcd            sg13_hv_nmos  {w 3.6 l 2 ng 1}      {mcd nif VSS}
+    xmmdc            sg13_hv_nmos  {w 2 l 2 ng 1}        {pmd vmb imd}
+    xmmpd            sg13_hv_pmos  {w 2 l 20 ng 1}       {pmd pmd VDD}
+    xmmpo            sg13_hv_pmos  {w 2 l 20 ng 1}       {imp pmd VDD}
+    xmmb             sg13_hv_pmos  {w 16 l 2 ng 4}        {vmb pbf VDD}
+    xmmbc            sg13_hv_nmos  {w 16 l 1 ng 4}        {vmb vmb vmr}
+    xmmbr            sg13_hv_nmos  {w 2 l 0.45 ng 1}  {vmr vmr VSS}
+
     xm1n             sg13_hv_nmos  {w 60 l 0.6 ng 12}    {XN g1n ind}
     xr1n             rppd          {w 4 l 6.8}           {VDD XN}
     xm2n             sg13_hv_nmos  {w 200 l 0.45 ng 20}   {g1n ind VSS}
@@ -97,6 +111,11 @@ set pieces {
 # the fraction of each such piece's length and the total then misses the schematic.
 set fold_length 13.0
 
+# The monitor's degenerations are ten units of the servo sink's resistor in
+# series, each with its own heads. They are drawn as ten pieces with the same
+# total body and heads, whole microns but the last, as the comparison needs.
+set series_units {xrmp 10 xrmd 10}
+
 # Device row, left to right. M1 and R1 are each a group of units in the order
 # n p n repeated and framed by dummies, so that both halves of a group share
 # one centroid. R1 sits on the XP side of M1. Each booster sits whole on the
@@ -127,7 +146,9 @@ set r1 [framed [centroid xr1p xr1n [dict get $pieces xr1p]] xr1p]
 set boosters_p [framed [unit_pieces xm2p] xm2p]
 set boosters_n [framed [unit_pieces xm2n] xm2n]
 set row [list \
-    xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
+    xrni xrsv xisolatorn.xms xisolatorn.xmsc \
+    xmmbr xmmbc xmmb xmmpd xmmpo xmmcd xrmd xmmd xmmdc xmmcas xmmp xrmp xmmcp \
+    {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
     xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
@@ -145,6 +166,7 @@ set caps {
 set tracks {
     XP XN ind INP g1p g1n srcp srcn sinkp sinkn VSS
     nif pbf svf sdp scp sdn scn dark sdd scd pdn VPD
+    imp msp mcp imd mdd mcd pmd vmb vmr IMON
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
 set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3 ind 1.0}
@@ -152,7 +174,7 @@ set wide {VDD 2.0 VSS 2.0 XP 0.3 XN 0.3 ind 1.0}
 # the nets that set the bandwidth and the noise keep a wider space above them
 set spaced {XP XN INP ind g1p g1n HP HN}
 set spaced_pitch 2.4
-set ports {INP VPD HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
+set ports {INP VPD IMON HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS}
 
 set gap 2.0
 set track_pitch 1.2
@@ -223,9 +245,11 @@ proc wire_mos {kind size nets bbox} {
     }
 
     # Drain bar in the upper half, source bar in the lower half. The bars stop
-    # 0.7 um short of the gate pads, which cuts the gate to drain wiring capacitance.
-    set top [expr {$cy + $strip - 0.6}]
-    set bottom [expr {$cy - $strip + 0.6}]
+    # 0.7 um short of the gate pads, which cuts the gate to drain wiring capacitance,
+    # or less on a narrow finger, where the bar must still hold a via.
+    set inset [expr {min(0.6, $finger / 2.0 - 0.64)}]
+    set top [expr {$cy + $strip - $inset}]
+    set bottom [expr {$cy - $strip + $inset}]
     rect metal2 [expr {$left - 0.1}] [expr {$cy + 0.15}] [expr {$right + 0.1}] $top
     rect metal2 [expr {$left - 0.1}] $bottom [expr {$right + 0.1}] [expr {$cy - 0.15}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -242,6 +266,12 @@ proc wire_mos {kind size nets bbox} {
     set ys [expr {($bottom + $cy - 0.15) / 2.0}]
     set yg [expr {$cy + $finger / 2.0 + 0.22}]
     set xg [expr {($left + $right) / 2.0}]
+
+    # a single short finger has no room for the gate stub between the others
+    if {$xg - $left < 0.51} {
+        set xg [expr {$left - 0.6}]
+        rect metal2 [expr {$xg - 0.25}] [expr {$yg - 0.145}] $left [expr {$yg + 0.145}]
+    }
     via via2 $left $yd
     land $drain $left $yd metal3
     via via2 $xg $yg
@@ -280,8 +310,9 @@ proc wire_resistor {kind nets boxes} {
     for {set i 0} {$i < $last} {incr i} {
         lassign [lindex $ends $i] xa ta ba
         lassign [lindex $ends [expr {$i + 1}]] xb tb bb
-        set y [expr {$i % 2 ? $ta : $ba}]
-        rect metal2 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+        set ya [expr {$i % 2 ? $ta : $ba}]
+        set yb [expr {$i % 2 ? $tb : $bb}]
+        rect metal2 [expr {$xa - 0.25}] [expr {min($ya, $yb) - 0.25}] [expr {$xb + 0.25}] [expr {max($ya, $yb) + 0.25}]
     }
 
     lassign [lindex $ends $last] cx yt yb x2
@@ -337,6 +368,12 @@ foreach {name kind size nets} $devices {
             set length [expr {$length - $piece}]
         }
         lappend lengths [expr {round($length * 1000) / 1000.0}]
+        if {[dict exists $series_units $name]} {
+            set units [dict get $series_units $name]
+            set whole [expr {int([dict get $size l] / $units)}]
+            set lengths [lrepeat [expr {$units - 1}] $whole]
+            lappend lengths [expr {round(([dict get $size l] - $whole * ($units - 1)) * 1000) / 1000.0}]
+        }
     }
     dict set sized $name [list $kind $each $nets $lengths]
 }

@@ -70,14 +70,14 @@ xrmdu8 rmd7 rmd8 VSS rppd w=1u l=4.4u
 xrmdu9 rmd8 rmd9 VSS rppd w=1u l=4.4u
 xrmdu10 rmd9 mcd VSS rppd w=1u l=4.4u
 xmmcd mcd nif VSS VSS sg13_hv_nmos w=3.6u l=2u ng=1     $ a tenth of half xmcn
-xmmdc pmd vmb imd VSS sg13_hv_nmos w=1u l=1u ng=1       $ cascode near the pin cascode's density
+xmmdc pmd vmb imd VSS sg13_hv_nmos w=2u l=2u ng=1       $ cascode near the pin cascode's density, 2 um fingers for the drawn rows
 xmmpd pmd pmd VDD VDD sg13_hv_pmos w=2u l=20u ng=1      $ long, in strong inversion, copies within 0.1 percent
 xmmpo imp pmd VDD VDD sg13_hv_pmos w=2u l=20u ng=1      $ returns the dark copy to the copy's drain
 
 * cascode gate level
-xmmb vmb pbf VDD VDD sg13_hv_pmos w=1u l=1u ng=1        $ 5 uA, a twentieth of a PB unit
-xmmbc vmb vmb vmr VSS sg13_hv_nmos w=2u l=1u ng=1       $ the pin cascode's density at mid light
-xmmbr vmr vmr VSS VSS sg13_hv_nmos w=0.25u l=0.45u ng=1 $ near the booster's density, so vmr follows INP within 70 mV
+xmmb vmb pbf VDD VDD sg13_hv_pmos w=16u l=2u ng=4       $ 40 uA, so that the level diodes keep their densities at fingers the drawn rows allow
+xmmbc vmb vmb vmr VSS sg13_hv_nmos w=16u l=1u ng=4      $ the pin cascode's density at mid light
+xmmbr vmr vmr VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ near the booster's density, so vmr follows INP within 70 mV
 
 * dummy half
 * Every device of the dummy half and its photodiode copy is twice the signal half, which halves

@@ -35,7 +35,7 @@ xdutramp inpr vpdr outpr outnr irefr vddramp 0 ganlux
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened
 * names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
-save inp outp outn vdd xdut.xcore.xp xdut.xcore.xrgc_g1p xdut.xcore.xrgc_sdp xdut.xcore.xrgc_svf
+save inp vpd outp outn vdd xdut.xcore.xp xdut.xcore.xrgc_g1p xdut.xcore.xrgc_sdp xdut.xcore.xrgc_svf
 + inpr vddramp xdutramp.xcore.xp xdutramp.xcore.xrgc_g1p xdutramp.xcore.xrgc_sdp xdutramp.xcore.xrgc_svf
 tran 0.5n 820n
 
@@ -53,8 +53,8 @@ let m2_gs_ramp = abs(v(inpr))
 let servo_ds_ramp = abs(v(inpr) - v(xdutramp.xcore.xrgc_sdp))
 let servo_gs_ramp = abs(v(xdutramp.xcore.xrgc_svf) - v(xdutramp.xcore.xrgc_sdp))
 
-* The clamp's pairs are M1's gate-source and M2's gate-source, and the INP sink sees INP. Pairs that
-* span VDD to VSS, such as M1's gate-drain while g1p sits at VSS, are bounded by the supply itself.
+* The clamp's sense device sees M1's gate-source pair, and its sink and the INP sinks see INP. Pairs
+* that span VDD to VSS, such as M1's gate-drain while g1p sits at VSS, are bounded by the supply itself.
 let device_vmax_v = 0
 foreach pair m1_ds m1_gs m2_ds m2_gs servo_ds servo_gs m1_ds_ramp m1_gs_ramp m2_ds_ramp m2_gs_ramp servo_ds_ramp servo_gs_ramp
   meas tran peak max $pair
@@ -65,6 +65,13 @@ end
 meas tran inp_max_v max v(inp)
 meas tran inp_ramp_max_v max v(inpr)
 print device_vmax_v inp_max_v inp_ramp_max_v
+
+* photodiode reverse bias through both pulses
+let photodiode_bias = v(vpd) - v(inp)
+meas tran bias_first min photodiode_bias from=20n to=120.5n
+meas tran bias_second min photodiode_bias from=420n to=520.5n
+let photodiode_bias_v = min(bias_first, bias_second)
+print photodiode_bias_v
 
 * recovery of the differential output to within 10 mV of its settled value, a record only
 let output_difference = v(outp) - v(outn)

@@ -1,5 +1,5 @@
 # device sizes and nets, named as in spice/rgc.spice and spice/isolator.spice
-# MOS: w is the total width, nets are drain gate source (bodies go to the rails).
+# MOS: w is the total width, nets are drain gate source and, where it is not the rail, body.
 # Resistors: nets are the two ends. Capacitors: top plate first.
 set devices {
     xrni             rppd          {w 0.5 l 96}          {NI nif}
@@ -21,7 +21,9 @@ set devices {
     xrip5            rppd          {w 1 l 35.4}          {INP VSS}
     xrip6            rppd          {w 1 l 35.4}          {INP VSS}
     xrip7            rppd          {w 1 l 35.4}          {INP VSS}
-    xmkp             sg13_hv_pmos  {w 40 l 0.5 ng 4}     {VSS g1p INP}
+    xmkp             sg13_hv_pmos  {w 8 l 0.4 ng 2}      {kgp g1p INP INP}
+    xrkp             rppd          {w 0.5 l 96}          {kgp VSS}
+    xmksp            sg13_hv_nmos  {w 40 l 0.45 ng 4}    {INP kgp VSS}
     xmsp             sg13_hv_nmos  {w 40 l 1 ng 4}       {INP svf sdp}
     xrsp             rppd          {w 1 l 4.4}           {sdp scp}
     xmcp             sg13_hv_nmos  {w 36 l 2 ng 6}       {scp nif VSS}
@@ -45,7 +47,9 @@ set devices {
     xrin12           rppd          {w 1 l 35.4}          {ind VSS}
     xrin13           rppd          {w 1 l 35.4}          {ind VSS}
     xrin14           rppd          {w 1 l 35.4}          {ind VSS}
-    xmkn             sg13_hv_pmos  {w 80 l 0.5 ng 8}     {VSS g1n ind}
+    xmkn             sg13_hv_pmos  {w 16 l 0.4 ng 4}     {kgn g1n ind ind}
+    xrkn             rppd          {w 1.0 l 96}          {kgn VSS}
+    xmksn            sg13_hv_nmos  {w 80 l 0.45 ng 8}    {ind kgn VSS}
     xmsn             sg13_hv_nmos  {w 80 l 1 ng 8}       {ind dark sdn}
     xrsn             rppd          {w 2 l 4.4}           {sdn scn}
     xmcn             sg13_hv_nmos  {w 72 l 2 ng 12}      {scn nif VSS}
@@ -61,8 +65,11 @@ set devices {
     xcpad            cap_cmim      {w 11.6 l 11.6}       {ind VSS}
 
     xrvpd            rppd          {w 4 l 5.9}           {VDD VPD}
+    xrvpd2           rppd          {w 4 l 5.9}           {VDD VPD}
     xcvpd1           cap_cmim      {w 73 l 73}           {VPD VSS}
     xcvpd2           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcvpd3           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcvpd4           cap_cmim      {w 73 l 73}           {VPD VSS}
     xcxn             cap_cmim      {w 5 l 5}             {XN VSS}
 
     xrtp             rppd          {w 0.5 l 38}          {XP SENSEP}
@@ -87,8 +94,8 @@ set devices {
 # pieces, the matched groups framed by dummies.
 set pieces {
     xm1p 3 xm1n 6 xr1p 1 xr1n 2 xm2p 5 xm2n 10
-    xmbp 2 xmbn 4 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
-    xr2p 1 xr2n 2 xrsp 1 xrsn 2
+    xmbp 2 xmbn 4 xmkp 1 xmkn 2 xmksp 1 xmksn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
+    xr2p 1 xr2n 2 xrkp 1 xrkn 2 xrsp 1 xrsn 2
 }
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
@@ -128,22 +135,22 @@ set boosters_p [framed [unit_pieces xm2p] xm2p]
 set boosters_n [framed [unit_pieces xm2n] xm2n]
 set row [list \
     xrni xrsv xisolatorn.xms xisolatorn.xmsc {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
-    xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
+    xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}[unit_pieces xrkp] {*}[unit_pieces xmksp] {*}$boosters_p \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
-    {*}$boosters_n {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
-    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrin9 xrin10 xrin11 xrin12 xrin13 xrin14 xrpd xrvpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
+    {*}$boosters_n {*}[unit_pieces xmksn] {*}[unit_pieces xrkn] {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrin9 xrin10 xrin11 xrin12 xrin13 xrin14 xrpd xrvpd xrvpd2 {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel
 set caps {
-    xcni xcsv xcxn xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcvpd1 xcvpd2 xcdk xcpb
+    xcni xcsv xcxn xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcvpd1 xcvpd2 xcvpd3 xcvpd4 xcdk xcpb
 }
 
 # channel tracks, bottom up; the rails are wider
 set tracks {
-    XP XN INP ind g1p g1n srcp srcn sinkp sinkn VSS
+    XP XN INP ind g1p g1n kgp kgn srcp srcn sinkp sinkn VSS
     nif pbf svf sdp scp sdn scn dark sdd scd pdn VPD
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
 }
@@ -206,7 +213,8 @@ proc move_cell {name x y} {
 
 proc wire_mos {kind size nets bbox} {
     lassign $bbox x1 y1 x2 y2
-    lassign $nets drain gate source
+    lassign $nets drain gate source body
+    if {$body eq ""} { set body [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] }
     set nf [dict get $size ng]
     set finger [expr {[dict get $size w] / $nf}]
     set pitch [expr {[dict get $size l] + 0.38}]
@@ -256,7 +264,7 @@ proc wire_mos {kind size nets bbox} {
     via via1 $xb [expr {$ring + 0.41}]
     rect metal2 [expr {$xb - 0.25}] [expr {$ring + 0.16}] [expr {$xb + 0.25}] [expr {$ring + 0.66}]
     via via2 $xb [expr {$ring + 0.41}]
-    land [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] $xb [expr {$ring + 0.41}] metal3
+    land $body $xb [expr {$ring + 0.41}] metal3
 }
 
 # a resistor drawn as series pieces side by side, joined alternately at the

@@ -28,9 +28,13 @@ xrip4 INP VSS VSS rppd w=1u l=35.4u
 xrip5 INP VSS VSS rppd w=1u l=35.4u
 xrip6 INP VSS VSS rppd w=1u l=35.4u
 xrip7 INP VSS VSS rppd w=1u l=35.4u
-* The clamp conducts only once the booster has pulled g1p near VSS, so it is off and silent in
-* normal operation and takes the excess photocurrent when M1 is cut off.
-xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds INP near 2.1 V at 2 mA of excess light
+* The clamp senses only once the booster has pulled g1p near VSS, so it is off and silent in
+* normal operation and sinks the excess photocurrent when M1 is cut off. The sense device sits in
+* a well of its own on INP and drives only the sink's gate, so the level carries neither body
+* effect nor the overdrive of the sink current, and INP stays near 1.25 V at 2.2 mA of light.
+xmkp kgp g1p INP INP sg13_hv_pmos w=8u l=0.4u ng=2      $ clamp sense, short and narrow, its gate area couples g1p to INP
+xrkp kgp VSS VSS rppd w=0.5u l=96u                     $ 25 kOhm holds the sink off and releases it within a few ns
+xmksp INP kgp VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4   $ clamp sink, 1.2 mA with its gate below INP
 
 * servo sink, degenerated and capped
 xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
@@ -59,7 +63,9 @@ xrin11 ind VSS VSS rppd w=1u l=35.4u
 xrin12 ind VSS VSS rppd w=1u l=35.4u
 xrin13 ind VSS VSS rppd w=1u l=35.4u
 xrin14 ind VSS VSS rppd w=1u l=35.4u
-xmkn VSS g1n ind VDD sg13_hv_pmos w=80u l=0.5u ng=8
+xmkn kgn g1n ind ind sg13_hv_pmos w=16u l=0.4u ng=4
+xrkn kgn VSS VSS rppd w=1u l=96u
+xmksn ind kgn VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 
 * replica servo sink at twice the dark floor
 xmsn ind dark sdn VSS sg13_hv_nmos w=80u l=1u ng=8
@@ -82,9 +88,12 @@ xcpad ind VSS cap_cmim w=11.6u l=11.6u                  $ 0.2 pF, twice the pad
 * The photodiode's cathode is bonded to VPD, not to VDD. Its junction would otherwise carry supply
 * ripple into INP as a current, which the cap_cmim copy on the dummy half cancels only within
 * the cap corner's 10 percent, so the filter keeps the ripple off both halves above 25 MHz.
-xrvpd VDD VPD VSS rppd w=4u l=5.9u                       $ 400 Ohm, 0.9 V drop at 2.2 mA of overload light, 4.8 mA rating
-xcvpd1 VPD VSS cap_cmim w=73u l=73u                      $ 8 pF, with xcvpd2 a 25 MHz corner
+xrvpd VDD VPD VSS rppd w=4u l=5.9u                       $ 400 Ohm, with xrvpd2 200 Ohm and 0.44 V of droop at 2.2 mA of overload light
+xrvpd2 VDD VPD VSS rppd w=4u l=5.9u
+xcvpd1 VPD VSS cap_cmim w=73u l=73u                      $ 8 pF, four of them with 200 Ohm a 25 MHz corner
 xcvpd2 VPD VSS cap_cmim w=73u l=73u
+xcvpd3 VPD VSS cap_cmim w=73u l=73u
+xcvpd4 VPD VSS cap_cmim w=73u l=73u
 
 * xn load
 * XN must carry twice XP's capacitance, as half of R1 does, so that supply ripple through R1 leaves

@@ -11,9 +11,9 @@ set devices {
 
     xm1p             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XP g1p INP}
     xr1p             rppd          {w 2 l 6.8}           {VDD XP}
-    xm2p             sg13_hv_nmos  {w 100 l 0.45 ng 10}   {g1p INP VSS}
+    xm2p             sg13_hv_nmos  {w 80 l 0.45 ng 10}    {g1p INP VSS}
     xmbp             sg13_hv_pmos  {w 300 l 1 ng 30}     {g1p pbf VDD}
-    xr2p             rppd          {w 1 l 5.5}            {VDD g1p}
+    xr2p             rppd          {w 1 l 6.3}            {VDD g1p}
     xrip1            rppd          {w 1 l 35.4}          {INP VSS}
     xrip2            rppd          {w 1 l 35.4}          {INP VSS}
     xrip3            rppd          {w 1 l 35.4}          {INP VSS}
@@ -30,9 +30,9 @@ set devices {
 
     xm1n             sg13_hv_nmos  {w 60 l 0.6 ng 12}    {XN g1n ind}
     xr1n             rppd          {w 4 l 6.8}           {VDD XN}
-    xm2n             sg13_hv_nmos  {w 200 l 0.45 ng 20}   {g1n ind VSS}
+    xm2n             sg13_hv_nmos  {w 160 l 0.45 ng 20}   {g1n ind VSS}
     xmbn             sg13_hv_pmos  {w 600 l 1 ng 60}     {g1n pbf VDD}
-    xr2n             rppd          {w 2 l 5.5}           {VDD g1n}
+    xr2n             rppd          {w 2 l 6.3}           {VDD g1n}
     xrin1            rppd          {w 1 l 35.4}          {ind VSS}
     xrin2            rppd          {w 1 l 35.4}          {ind VSS}
     xrin3            rppd          {w 1 l 35.4}          {ind VSS}

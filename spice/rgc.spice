@@ -14,11 +14,11 @@ xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the 
 * The booster runs short and at 1.8 to 2.6 mA so that its loop still has gain at 950 MHz. A slow
 * booster makes the input inductive, which resonates with the photodiode near the band edge and
 * lets the input capacitance take the second-order product of M1.
-xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ booster, width at the noise optimum against the 0.6 pF photodiode
+xm2p g1p INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=10   $ booster, narrower than the noise optimum for less INP capacitance and more M1 current at ff, 85 C, 2.97 V
 xmbp g1p pbf VDD VDD sg13_hv_pmos w=300u l=1u ng=30     $ booster source, 15 PB units, 1.5 mA of the booster current
 * R2 returns to VDD and sets the booster's loop gain. The PMOS source carries most of the current,
 * which holds it within 1.5x over the supply range.
-xr2p VDD g1p VSS rppd w=1u l=5.5u                     $ R2 1.5 kOhm, less peaking for a lower sum product at ff_hot, band edge still 1.09 GHz at ss, 85 C with 0.65 pF
+xr2p VDD g1p VSS rppd w=1u l=6.3u                     $ R2 1.7 kOhm, peaking enough for a band edge of 1.03 GHz at ss, 85 C with the reference high
 * The kit draws rppd mismatch once for each instance, so each INP sink is
 * seven 9.3 kOhm units in parallel.
 xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 1.33 kOhm in all, 0.7 mA with half the noise of a MOS sink
@@ -46,9 +46,9 @@ xmcp scp nif VSS VSS sg13_hv_nmos w=36u l=2u ng=6       $ cap, 9 NI units, limit
 * its noise power at the output while the levels and the supply coupling stay matched.
 xm1n XN g1n ind VSS sg13_hv_nmos w=60u l=0.6u ng=12    $ twice xm1p
 xr1n VDD XN VSS rppd w=4u l=6.8u                        $ half of R1, so XN sits at the XP level
-xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+xm2n g1n ind VSS VSS sg13_hv_nmos w=160u l=0.45u ng=20
 xmbn g1n pbf VDD VDD sg13_hv_pmos w=600u l=1u ng=60
-xr2n VDD g1n VSS rppd w=2u l=5.5u
+xr2n VDD g1n VSS rppd w=2u l=6.3u
 xrin1 ind VSS VSS rppd w=1u l=35.4u
 xrin2 ind VSS VSS rppd w=1u l=35.4u
 xrin3 ind VSS VSS rppd w=1u l=35.4u

@@ -48,7 +48,7 @@ set devices {
     xrin13           rppd          {w 1 l 35.4}          {ind VSS}
     xrin14           rppd          {w 1 l 35.4}          {ind VSS}
     xmkn             sg13_hv_pmos  {w 16 l 0.4 ng 4}     {kgn g1n ind ind}
-    xrkn             rppd          {w 1.0 l 96}          {kgn VSS}
+    xrkn             rppd          {w 1 l 96}            {kgn VSS}
     xmksn            sg13_hv_nmos  {w 80 l 0.45 ng 8}    {ind kgn VSS}
     xmsn             sg13_hv_nmos  {w 80 l 1 ng 8}       {ind dark sdn}
     xrsn             rppd          {w 2 l 4.4}           {sdn scn}
@@ -189,7 +189,7 @@ proc place {name kind size x y} {
     switch $kind {
         sg13_hv_nmos - sg13_hv_pmos {
             set nf [dict get $size ng]
-            magic::gencell sg13g2::$kind $name w [expr {[dict get $size w] / $nf}] \
+            magic::gencell sg13g2::$kind $name w [expr {double([dict get $size w]) / $nf}] \
                 l [dict get $size l] nf $nf guard 1 viasrc 0 viadrn 0
         }
         rppd - rsil {
@@ -216,7 +216,7 @@ proc wire_mos {kind size nets bbox} {
     lassign $nets drain gate source body
     if {$body eq ""} { set body [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] }
     set nf [dict get $size ng]
-    set finger [expr {[dict get $size w] / $nf}]
+    set finger [expr {double([dict get $size w]) / $nf}]
     set pitch [expr {[dict get $size l] + 0.38}]
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -327,10 +327,11 @@ foreach {name kind size nets} $devices {
         error "$name: $count pieces do not share [dict get $size ng] fingers"
     }
     set each $size
-    foreach key {w ng} {
-        if {[dict exists $size $key]} {
-            dict set each $key [expr {[dict get $size $key] / $count}]
-        }
+    # Widths are divided as reals, because Tcl divides integers to an integer and
+    # would draw a 1 um resistor in two pieces as two of no width.
+    dict set each w [expr {double([dict get $size w]) / $count}]
+    if {[dict exists $size ng]} {
+        dict set each ng [expr {[dict get $size ng] / $count}]
     }
     set lengths {}
     if {$kind in {rppd rsil}} {

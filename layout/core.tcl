@@ -1,5 +1,5 @@
 # device sizes and nets, named as in spice/rgc.spice and spice/isolator.spice
-# MOS: w is the total width, nets are drain gate source (bodies go to the rails).
+# MOS: w is the total width, nets are drain gate source and, where it is not the rail, body.
 # Resistors: nets are the two ends. Capacitors: top plate first.
 set devices {
     xrni             rppd          {w 0.5 l 96}          {NI nif}
@@ -11,9 +11,9 @@ set devices {
 
     xm1p             sg13_hv_nmos  {w 30 l 0.6 ng 6}     {XP g1p INP}
     xr1p             rppd          {w 2 l 6.8}           {VDD XP}
-    xm2p             sg13_hv_nmos  {w 100 l 0.45 ng 10}   {g1p INP VSS}
+    xm2p             sg13_hv_nmos  {w 80 l 0.45 ng 10}    {g1p INP VSS}
     xmbp             sg13_hv_pmos  {w 300 l 1 ng 30}     {g1p pbf VDD}
-    xr2p             rppd          {w 1 l 5.5}            {VDD g1p}
+    xr2p             rppd          {w 1 l 6.3}            {VDD g1p}
     xrip1            rppd          {w 1 l 35.4}          {INP VSS}
     xrip2            rppd          {w 1 l 35.4}          {INP VSS}
     xrip3            rppd          {w 1 l 35.4}          {INP VSS}
@@ -21,7 +21,9 @@ set devices {
     xrip5            rppd          {w 1 l 35.4}          {INP VSS}
     xrip6            rppd          {w 1 l 35.4}          {INP VSS}
     xrip7            rppd          {w 1 l 35.4}          {INP VSS}
-    xmkp             sg13_hv_pmos  {w 40 l 0.5 ng 4}     {VSS g1p INP}
+    xmkp             sg13_hv_pmos  {w 8 l 0.4 ng 2}      {kgp g1p INP INP}
+    xrkp             rppd          {w 0.5 l 96}          {kgp VSS}
+    xmksp            sg13_hv_nmos  {w 40 l 0.45 ng 4}    {INP kgp VSS}
     xmsp             sg13_hv_nmos  {w 40 l 1 ng 4}       {INP svf sdp}
     xrsp             rppd          {w 1 l 4.4}           {sdp scp}
     xmcp             sg13_hv_nmos  {w 36 l 2 ng 6}       {scp nif VSS}
@@ -42,9 +44,9 @@ set devices {
 
     xm1n             sg13_hv_nmos  {w 60 l 0.6 ng 12}    {XN g1n ind}
     xr1n             rppd          {w 4 l 6.8}           {VDD XN}
-    xm2n             sg13_hv_nmos  {w 200 l 0.45 ng 20}   {g1n ind VSS}
+    xm2n             sg13_hv_nmos  {w 160 l 0.45 ng 20}   {g1n ind VSS}
     xmbn             sg13_hv_pmos  {w 600 l 1 ng 60}     {g1n pbf VDD}
-    xr2n             rppd          {w 2 l 5.5}           {VDD g1n}
+    xr2n             rppd          {w 2 l 6.3}           {VDD g1n}
     xrin1            rppd          {w 1 l 35.4}          {ind VSS}
     xrin2            rppd          {w 1 l 35.4}          {ind VSS}
     xrin3            rppd          {w 1 l 35.4}          {ind VSS}
@@ -59,7 +61,9 @@ set devices {
     xrin12           rppd          {w 1 l 35.4}          {ind VSS}
     xrin13           rppd          {w 1 l 35.4}          {ind VSS}
     xrin14           rppd          {w 1 l 35.4}          {ind VSS}
-    xmkn             sg13_hv_pmos  {w 80 l 0.5 ng 8}     {VSS g1n ind}
+    xmkn             sg13_hv_pmos  {w 16 l 0.4 ng 4}     {kgn g1n ind ind}
+    xrkn             rppd          {w 1 l 96}            {kgn VSS}
+    xmksn            sg13_hv_nmos  {w 80 l 0.45 ng 8}    {ind kgn VSS}
     xmsn             sg13_hv_nmos  {w 80 l 1 ng 8}       {ind dark sdn}
     xrsn             rppd          {w 2 l 4.4}           {sdn scn}
     xmcn             sg13_hv_nmos  {w 72 l 2 ng 12}      {scn nif VSS}
@@ -75,8 +79,11 @@ set devices {
     xcpad            cap_cmim      {w 11.6 l 11.6}       {ind VSS}
 
     xrvpd            rppd          {w 4 l 5.9}           {VDD VPD}
+    xrvpd2           rppd          {w 4 l 5.9}           {VDD VPD}
     xcvpd1           cap_cmim      {w 73 l 73}           {VPD VSS}
     xcvpd2           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcvpd3           cap_cmim      {w 73 l 73}           {VPD VSS}
+    xcvpd4           cap_cmim      {w 73 l 73}           {VPD VSS}
     xcxn             cap_cmim      {w 5 l 5}             {XN VSS}
 
     xrtp             rppd          {w 0.5 l 38}          {XP SENSEP}
@@ -101,8 +108,8 @@ set devices {
 # pieces, the matched groups framed by dummies.
 set pieces {
     xm1p 3 xm1n 6 xr1p 1 xr1n 2 xm2p 5 xm2n 10
-    xmbp 2 xmbn 4 xmkp 1 xmkn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
-    xr2p 1 xr2n 2 xrsp 1 xrsn 2
+    xmbp 2 xmbn 4 xmkp 1 xmkn 2 xmksp 1 xmksn 2 xmsp 1 xmsn 2 xmcp 1 xmcn 2
+    xr2p 1 xr2n 2 xrkp 1 xrkn 2 xrsp 1 xrsn 2
 }
 
 # Resistors longer than this are drawn as series pieces in a serpentine, which
@@ -149,22 +156,22 @@ set row [list \
     xrni xrsv xisolatorn.xms xisolatorn.xmsc \
     xmmbr xmmbc xmmb xmmpd xmmpo xmmcd xrmd xmmd xmmdc xmmcas xmmp xrmp xmmcp \
     {*}[unit_pieces xmcp] xrsp {*}[unit_pieces xmsp] \
-    xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}$boosters_p \
+    xrip1 xrip2 xrip3 xrip4 xrip5 xrip6 xrip7 {*}[unit_pieces xmbp] xr2p {*}[unit_pieces xmkp] {*}[unit_pieces xrkp] {*}[unit_pieces xmksp] {*}$boosters_p \
     xisolatorn.xrb xisolatorn.xmf xrtn \
     {*}$m1 {*}$r1 \
     xrtp xisolatorp.xmf xisolatorp.xrb \
-    {*}$boosters_n {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
-    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrin9 xrin10 xrin11 xrin12 xrin13 xrin14 xrpd xrvpd {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
+    {*}$boosters_n {*}[unit_pieces xmksn] {*}[unit_pieces xrkn] {*}[unit_pieces xmkn] {*}[unit_pieces xr2n] {*}[unit_pieces xmbn] \
+    xrin1 xrin2 xrin3 xrin4 xrin5 xrin6 xrin7 xrin8 xrin9 xrin10 xrin11 xrin12 xrin13 xrin14 xrpd xrvpd xrvpd2 {*}[unit_pieces xmsn] {*}[unit_pieces xrsn] {*}[unit_pieces xmcn] \
     xisolatorp.xmsc xisolatorp.xms xmdd xrdd xmcd xmdk xrpb]
 
 # capacitor row above the wiring channel
 set caps {
-    xcni xcsv xcxn xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcvpd1 xcvpd2 xcdk xcpb
+    xcni xcsv xcxn xctn xisolatorn.xcc xisolatorp.xcc xctp xcpad xcpd xcvpd1 xcvpd2 xcvpd3 xcvpd4 xcdk xcpb
 }
 
 # channel tracks, bottom up; the rails are wider
 set tracks {
-    XP XN ind INP g1p g1n srcp srcn sinkp sinkn VSS
+    XP XN ind INP g1p g1n kgp kgn srcp srcn sinkp sinkn VSS
     nif pbf svf sdp scp sdn scn dark sdd scd pdn VPD
     imp msp mcp imd mdd mcd pmd vmb vmr IMON
     SENSEP SENSEN SERVO NI PB NB VBG HP HN VDD
@@ -204,7 +211,7 @@ proc place {name kind size x y} {
     switch $kind {
         sg13_hv_nmos - sg13_hv_pmos {
             set nf [dict get $size ng]
-            magic::gencell sg13g2::$kind $name w [expr {[dict get $size w] / $nf}] \
+            magic::gencell sg13g2::$kind $name w [expr {double([dict get $size w]) / $nf}] \
                 l [dict get $size l] nf $nf guard 1 viasrc 0 viadrn 0
         }
         rppd - rsil {
@@ -228,9 +235,10 @@ proc move_cell {name x y} {
 
 proc wire_mos {kind size nets bbox} {
     lassign $bbox x1 y1 x2 y2
-    lassign $nets drain gate source
+    lassign $nets drain gate source body
+    if {$body eq ""} { set body [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] }
     set nf [dict get $size ng]
-    set finger [expr {[dict get $size w] / $nf}]
+    set finger [expr {double([dict get $size w]) / $nf}]
     set pitch [expr {[dict get $size l] + 0.38}]
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -286,7 +294,7 @@ proc wire_mos {kind size nets bbox} {
     via via1 $xb [expr {$ring + 0.41}]
     rect metal2 [expr {$xb - 0.25}] [expr {$ring + 0.16}] [expr {$xb + 0.25}] [expr {$ring + 0.66}]
     via via2 $xb [expr {$ring + 0.41}]
-    land [expr {$kind eq "sg13_hv_pmos" ? "VDD" : "VSS"}] $xb [expr {$ring + 0.41}] metal3
+    land $body $xb [expr {$ring + 0.41}] metal3
 }
 
 # a resistor drawn as series pieces side by side, joined alternately at the
@@ -351,10 +359,11 @@ foreach {name kind size nets} $devices {
         error "$name: $count pieces do not share [dict get $size ng] fingers"
     }
     set each $size
-    foreach key {w ng} {
-        if {[dict exists $size $key]} {
-            dict set each $key [expr {[dict get $size $key] / $count}]
-        }
+    # Widths are divided as reals, because Tcl divides integers to an integer and
+    # would draw a 1 um resistor in two pieces as two of no width.
+    dict set each w [expr {double([dict get $size w]) / $count}]
+    if {[dict exists $size ng]} {
+        dict set each ng [expr {[dict get $size ng] / $count}]
     }
     set lengths {}
     if {$kind in {rppd rsil}} {

@@ -14,11 +14,11 @@ xr1p VDD XP VSS rppd w=2u l=6.8u                        $ R1 0.92 kOhm sets the 
 * The booster runs short and at 1.8 to 2.6 mA so that its loop still has gain at 950 MHz. A slow
 * booster makes the input inductive, which resonates with the photodiode near the band edge and
 * lets the input capacitance take the second-order product of M1.
-xm2p g1p INP VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ booster, width at the noise optimum against the 0.6 pF photodiode
+xm2p g1p INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=10   $ booster, narrower than the noise optimum for less INP capacitance and more M1 current at ff, 85 C, 2.97 V
 xmbp g1p pbf VDD VDD sg13_hv_pmos w=300u l=1u ng=30     $ booster source, 15 PB units, 1.5 mA of the booster current
 * R2 returns to VDD and sets the booster's loop gain. The PMOS source carries most of the current,
 * which holds it within 1.5x over the supply range.
-xr2p VDD g1p VSS rppd w=1u l=5.5u                     $ R2 1.5 kOhm, less peaking for a lower sum product at ff_hot, band edge still 1.09 GHz at ss, 85 C with 0.65 pF
+xr2p VDD g1p VSS rppd w=1u l=6.3u                     $ R2 1.7 kOhm, peaking enough for a band edge of 1.03 GHz at ss, 85 C with the reference high
 * The kit draws rppd mismatch once for each instance, so each INP sink is
 * seven 9.3 kOhm units in parallel.
 xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 1.33 kOhm in all, 0.7 mA with half the noise of a MOS sink
@@ -28,9 +28,13 @@ xrip4 INP VSS VSS rppd w=1u l=35.4u
 xrip5 INP VSS VSS rppd w=1u l=35.4u
 xrip6 INP VSS VSS rppd w=1u l=35.4u
 xrip7 INP VSS VSS rppd w=1u l=35.4u
-* The clamp conducts only once the booster has pulled g1p near VSS, so it is off and silent in
-* normal operation and takes the excess photocurrent when M1 is cut off.
-xmkp VSS g1p INP VDD sg13_hv_pmos w=40u l=0.5u ng=4     $ overload clamp, holds INP near 2.1 V at 2 mA of excess light
+* The clamp senses only once the booster has pulled g1p near VSS, so it is off and silent in
+* normal operation and sinks the excess photocurrent when M1 is cut off. The sense device sits in
+* a well of its own on INP and drives only the sink's gate, so the level carries neither body
+* effect nor the overdrive of the sink current, and INP stays near 1.25 V at 2.2 mA of light.
+xmkp kgp g1p INP INP sg13_hv_pmos w=8u l=0.4u ng=2      $ clamp sense, short and narrow, its gate area couples g1p to INP
+xrkp kgp VSS VSS rppd w=0.5u l=96u                     $ 25 kOhm holds the sink off and releases it within a few ns
+xmksp INP kgp VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4   $ clamp sink, 1.2 mA with its gate below INP
 
 * servo sink, degenerated and capped
 xmsp INP svf sdp VSS sg13_hv_nmos w=40u l=1u ng=4        $ servo sink, 20 uA dark to 220 uA full light, wide for a low Vdsat
@@ -84,9 +88,9 @@ xmmbr vmr vmr VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1    $ near the booster's den
 * its noise power at the output while the levels and the supply coupling stay matched.
 xm1n XN g1n ind VSS sg13_hv_nmos w=60u l=0.6u ng=12    $ twice xm1p
 xr1n VDD XN VSS rppd w=4u l=6.8u                        $ half of R1, so XN sits at the XP level
-xm2n g1n ind VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+xm2n g1n ind VSS VSS sg13_hv_nmos w=160u l=0.45u ng=20
 xmbn g1n pbf VDD VDD sg13_hv_pmos w=600u l=1u ng=60
-xr2n VDD g1n VSS rppd w=2u l=5.5u
+xr2n VDD g1n VSS rppd w=2u l=6.3u
 xrin1 ind VSS VSS rppd w=1u l=35.4u
 xrin2 ind VSS VSS rppd w=1u l=35.4u
 xrin3 ind VSS VSS rppd w=1u l=35.4u
@@ -101,7 +105,9 @@ xrin11 ind VSS VSS rppd w=1u l=35.4u
 xrin12 ind VSS VSS rppd w=1u l=35.4u
 xrin13 ind VSS VSS rppd w=1u l=35.4u
 xrin14 ind VSS VSS rppd w=1u l=35.4u
-xmkn VSS g1n ind VDD sg13_hv_pmos w=80u l=0.5u ng=8
+xmkn kgn g1n ind ind sg13_hv_pmos w=16u l=0.4u ng=4
+xrkn kgn VSS VSS rppd w=1u l=96u
+xmksn ind kgn VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 
 * replica servo sink at twice the dark floor
 xmsn ind dark sdn VSS sg13_hv_nmos w=80u l=1u ng=8
@@ -124,9 +130,12 @@ xcpad ind VSS cap_cmim w=11.6u l=11.6u                  $ 0.2 pF, twice the pad
 * The photodiode's cathode is bonded to VPD, not to VDD. Its junction would otherwise carry supply
 * ripple into INP as a current, which the cap_cmim copy on the dummy half cancels only within
 * the cap corner's 10 percent, so the filter keeps the ripple off both halves above 25 MHz.
-xrvpd VDD VPD VSS rppd w=4u l=5.9u                       $ 400 Ohm, 0.9 V drop at 2.2 mA of overload light, 4.8 mA rating
-xcvpd1 VPD VSS cap_cmim w=73u l=73u                      $ 8 pF, with xcvpd2 a 25 MHz corner
+xrvpd VDD VPD VSS rppd w=4u l=5.9u                       $ 400 Ohm, with xrvpd2 200 Ohm and 0.44 V of droop at 2.2 mA of overload light
+xrvpd2 VDD VPD VSS rppd w=4u l=5.9u
+xcvpd1 VPD VSS cap_cmim w=73u l=73u                      $ 8 pF, four of them with 200 Ohm a 25 MHz corner
 xcvpd2 VPD VSS cap_cmim w=73u l=73u
+xcvpd3 VPD VSS cap_cmim w=73u l=73u
+xcvpd4 VPD VSS cap_cmim w=73u l=73u
 
 * xn load
 * XN must carry twice XP's capacitance, as half of R1 does, so that supply ripple through R1 leaves

@@ -90,6 +90,8 @@ let core_gm_r = @n.xbias.xmg1.nsg13_hv_nmos[gm] * v(xbias.g2s) / @n.xbias.xmg2.n
 let reference_ua = @n.xbias.xmnpm.nsg13_hv_nmos[ids] * 1e6
 let nb_error_pct = (nb_unit_ua / (0.6 * core_ua + 0.8 * reference_ua) - 1) * 100
 let start_v = v(xbias.st)
+* fallback flat share in uA of reference
+let flat_share_ua = 2 * @n.xbias.xmflatcopy.nsg13_hv_pmos[ids] * 1e6
 let follower_sink_error_pct = (nb_follower_unit_ua / nb_unit_ua - 1) * 100
 let gain_tail_margin_v = @n.xgt.nsg13_hv_nmos[vds] - @n.xgt.nsg13_hv_nmos[vdss]
 let output_tail_margin_v = @n.xot.nsg13_hv_nmos[vds] - @n.xot.nsg13_hv_nmos[vdss]
@@ -105,7 +107,7 @@ let gain_pair_margin_v = @n.xgpp.nsg13_hv_nmos[vds] - @n.xgpp.nsg13_hv_nmos[vdss
 let cascode_margin_v = @n.xgcp.nsg13_hv_nmos[vds] - @n.xgcp.nsg13_hv_nmos[vdss]
 let servo_v = v(servo)
 let power_mw = -i(vsupply) * v(vdd) * 1e3
-print core_ua core_gm_r nb_error_pct start_v
+print core_ua core_gm_r nb_error_pct start_v flat_share_ua
 print nb_unit_ua nb_follower_unit_ua follower_sink_error_pct ni_unit_ua pb_unit_ua
 print vbg_v vbo_v vcas_v gain_tail_v output_tail_v gain_tail_margin_v output_tail_margin_v gain_drain_v gain_pair_margin_v cascode_margin_v
 print servo_v power_mw

@@ -48,17 +48,31 @@ xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks
 xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode gx
 
 * reference fallback
-* A core leg meets a copy of the reference at excess. While the reference is present its copy
-* takes the whole leg in triode and excess sits near VSS, so the devices on excess are off. With
-* IREF open the leg flows into the diode xmexcess, whose copies feed the PMOS master, the PB line
-* and the OTA tail, so every line that the reference sets runs from the core instead.
-xmcore corep gx VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 25 uA at tt, a quarter of a core branch
-xmcorec excess gy corep VDD sg13_hv_pmos w=20u l=2u ng=2     $ cascode at the core's drain level
-xmsense excess nr VSS VSS sg13_hv_nmos w=20u l=2u ng=2       $ takes up to twice the reference, the leg is at most 37 uA
+* Every line that the reference sets runs at the larger of its reference share and a flat share,
+* so a weak reference degrades no line more than an open one. The flat share is the Vgs of a wide
+* diode near threshold across rppd. The threshold is high where the resistor is high, so the share
+* stays at 35 to 40 uA of reference over the corners, below the reference's low tolerance, where a
+* constant-gm leg would move by a factor of 2.3.
+* A copy of half the reference meets the flat leg at excess. While the reference is above the flat
+* share that copy holds the leg in triode and excess near VSS, so the devices on excess are off.
+* Below it the leg's excess over the copy flows into the diode xmexcess, whose copies add to the
+* PMOS master, the PB line and the OTA tail what each lacks of its flat share.
+xmflatleg flatlegp gx VDD VDD sg13_hv_pmos w=8u l=2u ng=1        $ 10 uA at tt from the core
+xmflatlegc flattop gy flatlegp VDD sg13_hv_pmos w=8u l=2u ng=1   $ cascode at the core's drain level
+xmflatupper flattop flattop flatmid VSS sg13_hv_nmos w=8u l=2u ng=1   $ the density of xmflat, cancels its Vgs
+xmflatlower flatmid flatmid VSS VSS sg13_hv_nmos w=40u l=2u ng=4      $ wide, near threshold, so the core current barely moves it
+xmflat flaty flattop flatsource VSS sg13_hv_nmos w=16u l=2u ng=2   $ xmflatupper's density
+xrflat flatsource VSS VSS rppd w=1u l=140u                     $ 36 kOhm carries the level
+xrflatcas flatx flaty VSS rppd w=0.5u l=25u                         $ 13 kOhm, the cascode gate sits one drop below the diode
+xmflatp flata flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1        $ diode of the flat leg
+xmflatpc flatx flaty flata VDD sg13_hv_pmos w=8u l=2u ng=1       $ as xmflatcopyc
+xmflatcopy flatcopyp flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1   $ the flat leg, 18.7 uA at tt
+xmflatcopyc excess flaty flatcopyp VDD sg13_hv_pmos w=8u l=2u ng=1   $ cascode, the leg copies the flat current within 1%
+xmsense excess nr VSS VSS sg13_hv_nmos w=5u l=2u ng=1        $ half the reference, as the excess copies scale
 xmexcess excess excess VSS VSS sg13_hv_nmos w=5u l=2u ng=1   $ the leg at the reference density
-xmexcesspm pm excess VSS VSS sg13_hv_nmos w=10u l=2u ng=1    $ 50 uA into the PMOS master at tt
-xmexcesspb PB excess VSS VSS sg13_hv_nmos w=20u l=2u ng=2    $ 100 uA, one PB unit at tt
-xmexcesstail s12 excess VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ 5 uA, the OTA tail at tt
+xmexcesspm pm excess VSS VSS sg13_hv_nmos w=10u l=2u ng=1    $ twice the excess into the PMOS master
+xmexcesspb PB excess VSS VSS sg13_hv_nmos w=20u l=2u ng=2    $ four times, the PB unit
+xmexcesstail s12 excess VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ a fifth, the OTA tail
 
 * nb line
 * Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the

@@ -1,0 +1,59 @@
+ganlux DC restore with a weak reference, against a copy with its 50 uA reference, after a supply ramp
+.include spice/core.spice
+.include spice/ganlux.spice
+.include benches/photodiode.inc
+.include benches/loads.inc
+.param iph=200u iref=50u iweak=10u cjunction=0.5p
+
+vsupply vdd 0 pwl(0 0 2u {vdd})
+iphoto vpd pdj dc {iph}
+xdut inp vpd outp outn iref vdd 0 ganlux
+
+* the weak reference, which ramps with the supply
+ireference vdd iref pwl(0 0 2u {iweak})
+rreference vdd iref 1meg
+creference vdd iref 1p
+
+* the copy with its reference, which ramps with the supply
+ireferencecopy vdd irefc pwl(0 0 2u {iref})
+rreferencecopy vdd irefc 1meg
+creferencecopy vdd irefc 1p
+iphotocopy vpdc pdjc dc {iph}
+cjunctioncopy pdjc vpdc {cjunction}
+djunctioncopy pdjc vpdc photodiode
+rseriescopy pdjc inpc 10
+cpadcopy inpc 0 0.1p
+cpinpcopy outpc 0 0.5p
+cblockpcopy outpc loadpc 100n
+rloadpcopy loadpc 0 75
+cpinncopy outnc 0 0.5p
+cblockncopy outnc loadnc 100n
+rloadncopy loadnc 0 75
+xdutcopy inpc vpdc outpc outnc irefc vdd 0 ganlux
+
+.control
+* The core runs from the extraction of its layout, so the probes use its flattened inner names.
+save xdut.xcore.xrgc_sdp xdut.xcore.xrgc_scp xdut.xcore.xp xdut.xcore.xn
++ xdutcopy.xcore.xrgc_sdp xdutcopy.xcore.xrgc_scp xdutcopy.xcore.xp xdutcopy.xcore.xn
+tran 10n 20u uic
+
+* servo sinks from the drop across their 1.2 kOhm degeneration, over the last microsecond
+let sink_weak = (v(xdut.xcore.xrgc_sdp) - v(xdut.xcore.xrgc_scp)) / 1.2e3
+let sink_reference = (v(xdutcopy.xcore.xrgc_sdp) - v(xdutcopy.xcore.xrgc_scp)) / 1.2e3
+let xp_less_xn_weak = v(xdut.xcore.xp) - v(xdut.xcore.xn)
+let xp_less_xn_reference = v(xdutcopy.xcore.xp) - v(xdutcopy.xcore.xn)
+meas tran sink_weak_a avg sink_weak from=19u to=20u
+meas tran sink_reference_a avg sink_reference from=19u to=20u
+meas tran xp_weak_v avg xp_less_xn_weak from=19u to=20u
+meas tran xp_reference_v avg xp_less_xn_reference from=19u to=20u
+
+let sink_weak_ua = sink_weak_a * 1e6
+let sink_reference_ua = sink_reference_a * 1e6
+* The error is taken against the copy's own sink, which carries the average photocurrent and the
+* dark floor, so the resistor corner of the degeneration cancels.
+let sink_error_pct = (sink_weak_a - sink_reference_a) / sink_reference_a * 100
+let xp_less_xn_weak_mv = xp_weak_v * 1000
+let xp_less_xn_reference_mv = xp_reference_v * 1000
+print sink_weak_ua sink_reference_ua sink_error_pct xp_less_xn_weak_mv xp_less_xn_reference_mv
+.endc
+.end

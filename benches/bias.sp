@@ -11,10 +11,10 @@ xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 * supply for the loads
 vload vl 0 {vdd}
 
-* nb loads, the 20 mA gain tail, the 24 mA output tail and two 2 mA follower sinks
+* nb loads, the 19 mA gain tail, the 24.8 mA output tail and two 2 mA follower sinks
 vtail dtail 0 0.6
-xtailg dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
-xtailo dtail nb 0 0 sg13_hv_nmos w=2400u l=0.5u ng=240
+xtailg dtail nb 0 0 sg13_hv_nmos w=1900u l=0.5u ng=190
+xtailo dtail nb 0 0 sg13_hv_nmos w=2480u l=0.5u ng=248
 vfollower dfollower 0 1.5
 xsinkcascodep dfollower vbg sinkp 0 sg13_hv_nmos w=80u l=0.45u ng=8
 xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
@@ -42,25 +42,25 @@ xniunit dniunit ni 0 0 sg13_hv_nmos w=4u l=2u ng=1
 vpbunit dpbunit 0 2.0
 xpbunit dpbunit pb vl vl sg13_hv_pmos w=20u l=1u ng=2
 
-* gain pair at 1/40 scale, one finger a side with its cascode, 80 Ohm loads scaled to 3.2 kOhm
+* gain pair on 5 of its 190 tail units, one finger a side with its cascode, 80 Ohm loads scaled to 3.04 kOhm
 xgrp ggp vbg 0 rppd w=0.5u l=12.6u
 xgrn ggn vbg 0 rppd w=0.5u l=12.6u
-xgpp gdp ggp gtail 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xgpn gdn ggn gtail 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xgcp gop vcas gdp 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xgcn gon vcas gdn 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xglp vl gop 0 rppd w=0.5u l=6.1u
-xgln vl gon 0 rppd w=0.5u l=6.1u
+xgpp gdp ggp gtail 0 sg13_hv_nmos w={400u*5/190} l=0.45u ng=1
+xgpn gdn ggn gtail 0 sg13_hv_nmos w={400u*5/190} l=0.45u ng=1
+xgcp gop vcas gdp 0 sg13_hv_nmos w={400u*5/190} l=0.45u ng=1
+xgcn gon vcas gdn 0 sg13_hv_nmos w={400u*5/190} l=0.45u ng=1
+xglp vl gop 0 rppd w=0.5u l=5.8u
+xgln vl gon 0 rppd w=0.5u l=5.8u
 vgtail gtail gtailsink 0
 xgt gtailsink nb 0 0 sg13_hv_nmos w=50u l=0.5u ng=5
 
-* output pair at 1/40 scale, 75 Ohm back-terminations scaled to 3 kOhm
+* output pair on 6 of its 248 tail units, 75 Ohm back-terminations scaled to 3.1 kOhm
 xorp ogp vbo 0 rppd w=0.5u l=12.6u
 xorn ogn vbo 0 rppd w=0.5u l=12.6u
-xopp odp ogp otail 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xopn odn ogn otail 0 sg13_hv_nmos w=10u l=0.45u ng=1
-xolp vl odp 0 rppd w=0.5u l=5.7u
-xoln vl odn 0 rppd w=0.5u l=5.7u
+xopp odp ogp otail 0 sg13_hv_nmos w={400u*6/248} l=0.45u ng=1
+xopn odn ogn otail 0 sg13_hv_nmos w={400u*6/248} l=0.45u ng=1
+xolp vl odp 0 rppd w=0.5u l=5.9u
+xoln vl odn 0 rppd w=0.5u l=5.9u
 xot otail nb 0 0 sg13_hv_nmos w=60u l=0.5u ng=6
 
 * servo load, the RGC gate filter and a degenerated sink that closes the loop at DC
@@ -87,8 +87,8 @@ let nb_unit_ua = i(vgtail) / 5 * 1e6
 let nb_follower_unit_ua = -i(vfollowerunit) * 1e6
 let core_ua = @n.xbias.xmg1.nsg13_hv_nmos[ids] * 1e6
 let core_gm_r = @n.xbias.xmg1.nsg13_hv_nmos[gm] * v(xbias.g2s) / @n.xbias.xmg2.nsg13_hv_nmos[ids]
-let reference_ua = @n.xbias.xmnpm.nsg13_hv_nmos[ids] * 1e6
-let nb_error_pct = (nb_unit_ua / (0.6 * core_ua + 0.8 * reference_ua) - 1) * 100
+let flat_ua = @n.xbias.xmflatp.nsg13_hv_pmos[ids] * 1e6
+let nb_error_pct = (nb_unit_ua / (0.6 * core_ua + 2 * flat_ua) - 1) * 100
 let start_v = v(xbias.st)
 * fallback flat share in uA of reference
 let flat_share_ua = 2 * @n.xbias.xmflatcopy.nsg13_hv_pmos[ids] * 1e6
@@ -107,7 +107,7 @@ let gain_pair_margin_v = @n.xgpp.nsg13_hv_nmos[vds] - @n.xgpp.nsg13_hv_nmos[vdss
 let cascode_margin_v = @n.xgcp.nsg13_hv_nmos[vds] - @n.xgcp.nsg13_hv_nmos[vdss]
 let servo_v = v(servo)
 let power_mw = -i(vsupply) * v(vdd) * 1e3
-print core_ua core_gm_r nb_error_pct start_v flat_share_ua
+print core_ua flat_ua core_gm_r nb_error_pct start_v flat_share_ua
 print nb_unit_ua nb_follower_unit_ua follower_sink_error_pct ni_unit_ua pb_unit_ua
 print vbg_v vbo_v vcas_v gain_tail_v output_tail_v gain_tail_margin_v output_tail_margin_v gain_drain_v gain_pair_margin_v cascode_margin_v
 print servo_v power_mw

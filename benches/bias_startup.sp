@@ -9,8 +9,8 @@ xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 
 * line loads, two tails and two follower sinks on NB, one finger's share on VBG, VBO and VCAS
 vtail dtail 0 0.45
-xtailg dtail nb 0 0 sg13_hv_nmos w=2000u l=0.5u ng=200
-xtailo dtail nb 0 0 sg13_hv_nmos w=2400u l=0.5u ng=240
+xtailg dtail nb 0 0 sg13_hv_nmos w=1900u l=0.5u ng=190
+xtailo dtail nb 0 0 sg13_hv_nmos w=2480u l=0.5u ng=248
 xsinkcascodep vdd vbg sinkp 0 sg13_hv_nmos w=80u l=0.45u ng=8
 xsinkp sinkp nb 0 0 sg13_hv_nmos w=200u l=0.5u ng=20
 xsinkcascoden vdd vbg sinkn 0 sg13_hv_nmos w=80u l=0.45u ng=8

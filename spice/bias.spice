@@ -47,27 +47,30 @@ xmsk st VSS VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1           $ about 2 uA at any
 xmsd st g1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1            $ copy of m1, sinks the core current
 xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1               $ weak pull on the PMOS diode gx
 
-* reference fallback
-* Every line that the reference sets runs at the larger of its reference share and a flat share,
-* so a weak reference degrades no line more than an open one. The flat share is the Vgs of a wide
-* diode near threshold across rppd. The threshold is high where the resistor is high, so the share
-* stays at 35 to 40 uA of reference over the corners, below the reference's low tolerance, where a
-* constant-gm leg would move by a factor of 2.3.
-* A copy of half the reference meets the flat leg at excess. While the reference is above the flat
-* share that copy holds the leg in triode and excess near VSS, so the devices on excess are off.
-* Below it the leg's excess over the copy flows into the diode xmexcess, whose copies add to the
-* PMOS master, the PB line and the OTA tail what each lacks of its flat share.
+* flat current
+* The Vgs of a wide diode near threshold across rppd. The threshold is high where the resistor is
+* high, so the current stays within 8 percent of typical over the corners, where a constant-gm
+* branch moves by a factor of 2.3, and it does not follow the reference.
 xmflatleg flatlegp gx VDD VDD sg13_hv_pmos w=8u l=2u ng=1        $ 10 uA at tt from the core
 xmflatlegc flattop gy flatlegp VDD sg13_hv_pmos w=8u l=2u ng=1   $ cascode at the core's drain level
 xmflatupper flattop flattop flatmid VSS sg13_hv_nmos w=8u l=2u ng=1   $ the density of xmflat, cancels its Vgs
 xmflatlower flatmid flatmid VSS VSS sg13_hv_nmos w=40u l=2u ng=4      $ wide, near threshold, so the core current barely moves it
-xmflat flaty flattop flatsource VSS sg13_hv_nmos w=16u l=2u ng=2   $ xmflatupper's density
-xrflat flatsource VSS VSS rppd w=1u l=140u                     $ 36 kOhm carries the level
-xrflatcas flatx flaty VSS rppd w=0.5u l=25u                         $ 13 kOhm, the cascode gate sits one drop below the diode
-xmflatp flata flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1        $ diode of the flat leg
-xmflatpc flatx flaty flata VDD sg13_hv_pmos w=8u l=2u ng=1       $ as xmflatcopyc
-xmflatcopy flatcopyp flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1   $ the flat leg, 18.7 uA at tt
-xmflatcopyc excess flaty flatcopyp VDD sg13_hv_pmos w=8u l=2u ng=1   $ cascode, the leg copies the flat current within 1%
+xmflat flaty flattop flatsource VSS sg13_hv_nmos w=16u l=2u ng=2      $ xmflatupper's density
+xrflat flatsource VSS VSS rppd w=1u l=129.5u                     $ 34 kOhm, 20 uA at tt
+xrflatcas flatx flaty VSS rppd w=0.5u l=25u                          $ 13 kOhm, the cascode gate sits one drop below the diode
+xmflatp flata flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1              $ the flat unit, 20 uA
+xmflatpc flatx flaty flata VDD sg13_hv_pmos w=8u l=2u ng=1           $ cascode, as every flat leg
+
+* reference fallback
+* Every line that the reference sets runs at the larger of its reference share and a flat share
+* of 37.5 uA of reference at tt, so a weak reference degrades no line more than an open one. Over
+* the corners the flat share stays at 35 to 40 uA, below the reference's low tolerance.
+* A copy of half the reference meets the flat leg at excess. While the reference is above the flat
+* share that copy holds the leg in triode and excess near VSS, so the devices on excess are off.
+* Below it the leg's excess over the copy flows into the diode xmexcess, whose copies add to the
+* PMOS master, the PB line and the OTA tail what each lacks of its flat share.
+xmflatcopy flatcopyp flatx VDD VDD sg13_hv_pmos w=7.5u l=2u ng=1     $ the flat leg, 18.75 uA at tt
+xmflatcopyc excess flaty flatcopyp VDD sg13_hv_pmos w=7.5u l=2u ng=1    $ cascode on the flat level
 xmsense excess nr VSS VSS sg13_hv_nmos w=5u l=2u ng=1        $ half the reference, as the excess copies scale
 xmexcess excess excess VSS VSS sg13_hv_nmos w=5u l=2u ng=1   $ the leg at the reference density
 xmexcesspm pm excess VSS VSS sg13_hv_nmos w=10u l=2u ng=1    $ twice the excess into the PMOS master
@@ -75,13 +78,15 @@ xmexcesspb PB excess VSS VSS sg13_hv_nmos w=20u l=2u ng=2    $ four times, the P
 xmexcesstail s12 excess VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ a fifth, the OTA tail
 
 * nb line
-* Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the
-* reference. Pure constant-gm current falls to 0.6 of typical at fast, cold and high resistors,
-* where the output pair's IM3 then reached -50.5 dBc. The reference share holds it up there and
-* trims the current at slow and hot with low resistors, where the gain stage has the least room.
+* Every line that sets a pair's current takes 60% from the constant-gm core and 40% from the flat
+* current. Pure constant-gm current falls to 0.6 of typical at fast, cold and high resistors,
+* where the output pair's IM3 then reached -50.5 dBc, and the flat share holds it up there. The
+* share was first taken from the reference, which made the supply power follow the reference,
+* 8 mW more at its upper tolerance.
 xmpnb nbp gx VDD VDD sg13_hv_pmos w=48u l=2u ng=6           $ 60 uA at tt, 0.6 of a core branch
 xmpnbc NB gy nbp VDD sg13_hv_pmos w=48u l=2u ng=6           $ cascode at the core's drain level
-xmpnr NB pm VDD VDD sg13_hv_pmos w=16u l=2u ng=2            $ 40 uA from the reference
+xmpnf nbf flatx VDD VDD sg13_hv_pmos w=16u l=2u ng=2          $ 40 uA, two flat units
+xmpnfc NB flaty nbf VDD sg13_hv_pmos w=16u l=2u ng=2          $ cascode on the flat level
 xmnbc NB VBG nbd VSS sg13_hv_nmos w=4u l=0.45u ng=1          $ replica density on VBG, so the unit drain sits at the tail voltage
 xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 
@@ -92,16 +97,18 @@ xmnb nbd NB VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1           $ the NB unit
 * slow, hot and low resistors, where the stack has no room for it.
 xmpbg bgp gx VDD VDD sg13_hv_pmos w=4u l=2u ng=1            $ 5 uA at tt, with the VCAS leg 30 uA from the core
 xmpbgc VBG gy bgp VDD sg13_hv_pmos w=4u l=2u ng=1           $ cascode at the core's drain level
-xmprg VBG pm VDD VDD sg13_hv_pmos w=8u l=2u ng=1            $ 20 uA from the reference, the finger carries the NB mix
-xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um, 50 uA at tt
+xmpfg bgf flatx VDD VDD sg13_hv_pmos w=8u l=2u ng=1          $ one flat unit, the finger carries the NB mix
+xmpfgc VBG flaty bgf VDD sg13_hv_pmos w=8u l=2u ng=1          $ cascode on the flat level
+xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um, 50 uA at tt, 5% above the pairs
 xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
 
 * output gate level
 xmpbo bop gx VDD VDD sg13_hv_pmos w=28.8u l=2u ng=3         $ 36 uA at tt from the core
 xmpboc VBO gy bop VDD sg13_hv_pmos w=28.8u l=2u ng=3          $ as xmpbgc
-xmpro VBO pm VDD VDD sg13_hv_pmos w=9.6u l=2u ng=1          $ 24 uA from the reference
-xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at its density, 30 uA/um
+xmpfo bof flatx VDD VDD sg13_hv_pmos w=9.6u l=2u ng=1        $ 24 uA, 1.2 flat units
+xmpfoc VBO flaty bof VDD sg13_hv_pmos w=9.6u l=2u ng=1        $ cascode on the flat level
+xmbo VBO VBO sbo VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ an output-pair finger at 30 uA/um, 3% under the pair
 xmpxo sbo pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbo sbo VSS VSS rppd w=2u l=21u                            $ 2.75 kOhm, 0.45 V tail level at tt
 

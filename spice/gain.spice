@@ -91,6 +91,6 @@ xrlp VDD OP VSS rppd w=13u l=3.75u                      $ 80 Ohm, 0.8 V drop at 
 xrln VDD ON VSS rppd w=13u l=3.75u
 
 * tail
-xmt tail NB VSS VSS sg13_hv_nmos w=2000u l=0.5u ng=200   $ 200 NB units, 20 mA
+xmt tail NB VSS VSS sg13_hv_nmos w=1900u l=0.5u ng=190   $ 190 NB units, 19 mA, the gain share keeps 0.1 dB at slow, hot and low resistors
 
 .ends gain

@@ -97,6 +97,6 @@ xrtp VDD OUTP VSS rppd w=30u l=8.39u                    $ 75 Ohm, four times the
 xrtn VDD OUTN VSS rppd w=30u l=8.39u
 
 * tail
-xmt tail NB VSS VSS sg13_hv_nmos w=2400u l=0.5u ng=240   $ 240 NB units, 24 mA at tt, holds the IM3 share at slow and cold where the constant-gm share of the current falls
+xmt tail NB VSS VSS sg13_hv_nmos w=2480u l=0.5u ng=248   $ 248 NB units, 24.8 mA at tt, holds the IM3 share at fast, cold and high resistors where both shares of the current fall
 
 .ends output

@@ -6,19 +6,24 @@ Design
 
 ganlux turns the current of a PIN photodiode into a differential voltage across two 75 Ohm loads, with 66 dBOhm or more of transimpedance from 30 MHz to 1 GHz, for the optical receiver of an FTTH CATV chip. It is built in IHP SG13G2 with sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors, on one 3.3 V supply.
 
-A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster holds INP at a low impedance, so the photodiode's capacitance does not set the band, and R1 turns the current into a voltage at XP. The far half of the pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike. Source followers buffer XP and XN and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets every pair current from a constant-gm core and the 50 uA reference, and holds the DC-restore servo, an OTA that senses the two RGC outputs and sinks the average photocurrent at INP. The RGC and the followers form the core, which is drawn.
+A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster holds INP at a low impedance, so the photodiode's capacitance does not set the band, and R1 turns the current into a voltage at XP. The far half of the pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike. Source followers buffer XP and XN and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets every pair current from a constant-gm core and a flat current, and holds the DC-restore servo, an OTA that senses the two RGC outputs and sinks the average photocurrent at INP. A tenth copy of that sink, less a copy of its dark floor, drives the monitor pin IMON. A bandgap gives the inner reference line VREF. The RGC with the monitor and the followers form the core, which is drawn.
 
 .. code-block:: text
 
     photodiode   +---------------- core (drawn) ----------------+
     VPD <--------| R, C   |                                |     |
     INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
-                 | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
-                 +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN
-                      ^ SERVO       SENSEP/SENSEN |                               +---------------+----> 75 Ohm
+                 | dummy, |                                |     |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
+    IMON <-------| monitor| XN  isolator                   | HN  |    +------+ GN  | output pair   | OUTN
+                 +--------+-----------------------------+--------+                 +---------------+----> 75 Ohm
+                      ^ SERVO       SENSEP/SENSEN |
                  +----+-------------------------------v-------------------------------+
-    IREF ------->| bias: constant-gm core, NB, NI, PB, VCAS, VBG, VBO; servo OTA     |
+    IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
+                 | reference fallback, servo OTA                                      |
                  +--------------------------------------------------------------------+
+                 +------------------------------+
+                 | reference: pnpMPA bandgap    |----> VREF (inner line)
+                 +------------------------------+
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3.
+The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3. H1 to H6 come from a review of the landing with the receiver's own rows, and K1 onward from the review of the plan change that answered H1, H2 and H4 and added the bandgap and the photocurrent monitor.
 
 Findings of the plan review
 ---------------------------
@@ -229,3 +229,49 @@ The VPD pin and the XN load changed the plan, so the change was written as plan 
      - Rows startup and overload_stress, which power up with light.
 
 Found to hold by the same review: the drop across the filter (72 to 88 mV at 200 uA, 0.8 to 1.0 V at 2.2 mA), the filter corner (20 to 31 MHz), the current density of the filter resistor, the plate sizes under the kit's MIM area limit, the noise of the 400 Ohm (at most 0.08 pA/rtHz) and the recovery of VPD after a burst. Not checked by it: the match of XN's pole to XP's after extraction, IM3, the servo margin and start-up on transistors.
+
+Findings of the review of the receiver-figures landing
+------------------------------------------------------
+
+The landing with the receiver's own rows (second order, supply rejection, the photodiode's spread, the output match, the open reference and light bursts) was reviewed by a clean-clone CI run, by reading the RGC and bias netlists and the new benches, and by decks of the reviewer's own on the extracted core. The figures of the fix column are from ``signoff sim`` runs of one bench at one corner on commit ef9f009 with the extracted core, at the corner named, and the rows named hold them at every corner in the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Under the overload bench's 1 and 2 mA pulses on 200 uA, the 400 Ohm feed let VPD droop 0.88 V at ss_hot while the clamp let INP rise to 1.93 V, which left the photodiode 65 mV of reverse bias (0.12 V at ss_cold).
+     - serious
+     - VPD is fed through 200 Ohm and held by 32 pF, which keeps the 25 MHz corner and halves the droop. The clamp now senses with a small PMOS in a well of its own on INP, gated by g1p, and drives an NMOS sink, so INP stays near 1.25 V at 2.2 mA. The least reverse bias is 1.197 V at ss_hot, and the supply gain stays at -11.6 dB at ff_cold.
+     - Row photodiode_bias at every corner, rows supply_rejection and overload_stress.
+   * - H2
+     - With IREF at 10 uA the fallback was off and every reference-set line ran on the weak reference alone. At ss_cold the servo sank 101 of the 240 uA it needed, and at 25 uA im2 read -48.1 dBc at ff_hot.
+     - moderate
+     - Every line that the reference sets runs at the larger of its reference share and a flat share of 37.5 uA of reference, taken from a flat current that moves by less than 8 percent over the corners. With IREF at 10 and 25 uA the servo sink lies within -2.4 to -1.6 percent of a copy with its reference at the corners run.
+     - Row reference_low at every corner, beside reference_open.
+   * - H3
+     - The clean-clone CI took 166 core-minutes, about 5,300 CPU-seconds of it in the two-tone transients at a 5 ps step.
+     - moderate
+     - The IM3 and IM2 benches were run at steps from 2.5 to 160 ps at their worst corners, and both now step at 80 ps, the longest step whose figure moved by less than 0.3 dB. No row was dropped or moved off a corner.
+     - The step check in the budget, section "Time step of the two-tone benches", and the CPU time of the clean-clone run in the README.
+   * - H4
+     - Power followed a high reference one to one in its 40 percent share, 198.8 mW at tt with IREF at 55 uA.
+     - moderate
+     - The 40 percent share of every pair current comes from the flat current instead of the reference, with the gain tail at 19 mA and the output tail at 24.8 mA. Power is 191.4 mW at tt with IREF at 55 uA, with the bandgap and the monitor in.
+     - Row power_reference, row power.
+   * - H5
+     - The row im2_fast_low_supply missed by 0.21 dB, -49.79 dBc at ff, 85 C, 2.97 V.
+     - minor
+     - A booster of 80 um with R2 of 1.7 kOhm gives -50.67 dBc there, and -51.00 dBc at ff_hot. f3db_photodiode at ss_hot with 0.65 pF is 1.032 GHz and f3db_reference with 55 uA 1.019 GHz.
+     - Row im2_fast_low_supply, the band rows with the 0.65 pF junction.
+   * - H6
+     - The extraction loaded the dummy input with 163.7 fF against twice INP's 76.0 fF, and HN with 28.7 fF against HP's 25.0 fF.
+     - minor
+     - The core was redrawn with the coupling capacitors on the centre line, the dummy's capacitors mirrored and a wider dummy input track. The dummy input carries 179.4 fF against twice INP's 90.4 fF (scale 0.993), the booster gates 213.9 against twice 111.1 fF (0.963), and HN 25.2 fF against HP's 26.0 fF (0.969).
+     - The node-load record of the core's configuration with rows dummy_input_load, booster_gate_load and follower_output_load.
+

@@ -292,6 +292,8 @@ Second order at the fast hot crossing
 
 The crossings run gave -49.79 dBc at ff, 85 C, 2.97 V, with bcs and with wcs passives, where INP sits lowest and the resistor sinks give M1 the least current. A booster source of 18 PB units gave -50.47 dBc there and -51.1 dBc at ff_hot, but f3db at ss_hot fell to 1.080 GHz, under the 1.1 GHz target, and the power rose by another 4.6 mW. The design keeps 15 units, and the case is kept as the row im2_fast_low_supply, open in signoff/pending.
 
+The row was met later by a narrower booster. On the extracted core at ff, 85 C, 2.97 V, 18 booster source units gave -50.21 dBc and R2 of 1.3 kOhm -49.74 dBc, while a booster of 80 um with R2 of 1.7 kOhm gave -50.70 dBc, because the narrower booster puts less capacitance at INP, where the square of M1's gate-source voltage turns into current, and leaves M1 more current there. The narrower booster puts f3db at ss_hot with the reference at 55 uA near 1.02 GHz, which the row f3db_reference holds.
+
 IM3 runs past the time-out
 --------------------------
 
@@ -327,3 +329,33 @@ Monitor spread under mismatch
 -----------------------------
 
 Over 50 mismatch samples at tt on the schematic the monitor's error over 20 to 100 uA has a sigma of 6.2 uA and reaches 20.6 uA, with 7 samples outside the 8 uA of its row. Split at 200 uA over the same samples, the servo sink's own excess over half the replica has a sigma of 6.06 uA, the tenth copy adds 1.56 uA and the dark copy 0.55 uA, so even an exact copy of the sink would miss in 8 of the 50 samples. The servo corrects every difference between the two RGC halves with the sink's current, which is what the monitor copies. R1 at four times its area on both halves brought the sigma to 4.96 uA and the worst sample to 16.8 uA, and INP sinks at four times their area to 19.7 uA, so no single pair dominates, and the larger R1 costs the XP pole its margin (see "Dark servo spread with M1 at 0.74 mA"). The plan's 2.6 uA sigma was taken before M1's current was raised for second order. The two mismatch rows of the monitor stay open in signoff/pending.
+
+Photodiode bias under overload
+------------------------------
+
+With the 400 Ohm feed and the PMOS clamp from INP to VSS gated by g1p, the overload bench's 2.2 mA left the photodiode 65 mV of reverse bias at ss_hot, because VPD drooped 0.88 V and the clamp let INP rise to 1.93 V. Halving the feed alone could not reach 1 V at ss_hot, since the clamp's level at INP was too high. VPD now has two 400 Ohm resistors in parallel with four 8 pF plates, and the clamp senses with a small PMOS whose source and well sit on INP and drives an NMOS sink, so the clamp's level carries neither the sink's overdrive nor body effect. The least reverse bias through the pulses is 1.197 V at ss_hot.
+
+Clamp sink and its release
+--------------------------
+
+The sense device drives the sink's gate against a pull-down to VSS. The sink has to take the whole excess of the 2 mA pulse with its gate below INP at slow and hot, so it is 40 um (80 um on the dummy side), and the 25 kOhm pull-down releases it within a few ns once the pulse ends. The clamp still rings for about 10 ns at the 2 mA edge, which no row judges.
+
+Sense well on INP
+-----------------
+
+The sense PMOS has its well on INP, so its well capacitance loads INP in normal operation, and a wide sense device cost band edge at ss_hot. The sense device is kept short and narrow, 8 um by 0.4 um, because it drives only the sink's gate.
+
+Integer widths in the core script
+---------------------------------
+
+The core script divides each device's width among its drawn pieces. Tcl divides two integers to an integer, so a 1 um resistor in two pieces was drawn as two pieces of no width, and a MOS finger width would lose its fraction the same way. The script now divides widths as reals.
+
+Power at the reference's upper tolerance
+----------------------------------------
+
+Every pair current took 40 percent from the reference, so the supply power followed the reference one to one in that share, 198.8 mW at tt with IREF at 55 uA. The share now comes from a flat current, the Vgs of a wide diode near threshold across rppd, which moves by less than 8 percent over the corners and does not follow the reference. With it the gain tail is trimmed to 19 mA and the output tail raised to 24.8 mA, so that the gain and output rows keep their margins at the corners where the constant-gm share falls. Power at tt is 191.4 mW with IREF at 55 uA.
+
+Weak reference below the fallback
+---------------------------------
+
+The fallback's sense device took twice the reference against a 25 uA core leg, so it was off once IREF passed about 12 uA, and every line that the reference sets then ran on the weak reference alone. At 10 uA and ss_cold the servo sank 101 of the 240 uA that it needed. Every such line now runs at the larger of its reference share and a flat share of 37.5 uA of reference, and with IREF at 10 and 25 uA the servo sink stays within 2.4 percent of a copy with its reference at the corners run.

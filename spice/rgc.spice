@@ -18,7 +18,7 @@ xm2p g1p INP VSS VSS sg13_hv_nmos w=80u l=0.45u ng=10   $ booster, narrower than
 xmbp g1p pbf VDD VDD sg13_hv_pmos w=300u l=1u ng=30     $ booster source, 15 PB units, 1.5 mA of the booster current
 * R2 returns to VDD and sets the booster's loop gain. The PMOS source carries most of the current,
 * which holds it within 1.5x over the supply range.
-xr2p VDD g1p VSS rppd w=1u l=6.3u                     $ R2 1.7 kOhm, peaking enough for a band edge of 1.03 GHz at ss, 85 C with the reference high
+xr2p VDD g1p VSS rppd w=1u l=6.3u                     $ R2 1.7 kOhm, peaking enough for a band edge of 1.02 GHz at ss, 85 C with the reference high
 * The kit draws rppd mismatch once for each instance, so each INP sink is
 * seven 9.3 kOhm units in parallel.
 xrip1 INP VSS VSS rppd w=1u l=35.4u                     $ INP sink 1.33 kOhm in all, 0.7 mA with half the noise of a MOS sink

@@ -1,17 +1,22 @@
 # ganlux
 
-ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. The photodiode's cathode is bonded to VPD, which the core feeds from VDD through an RC filter, so supply ripple does not enter INP through the photodiode's junction. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet, and a PMOS clamp holds the input below 2.2 V under optical overload. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from the 50 uA reference, so the stage gains track their load resistors over process and temperature, sets the gate levels behind both couplings from replicas, and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. The servo keeps working with IREF open, because the constant-gm core then takes over the reference's lines, and a replica clamp on SERVO keeps it from winding up under a light burst. The RGC and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
+ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, so supply ripple does not enter INP through the photodiode's junction. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet. Under optical overload a clamp, a small PMOS that senses from INP and drives an NMOS sink, holds INP near 1.25 V, so the photodiode keeps at least 1 V of reverse bias. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from a flat current that follows neither the reference nor, by much, the corners, so the stage gains track their load resistors over process and temperature and the supply power holds at the reference's tolerance. It sets the gate levels behind both couplings from replicas and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. Every line that the reference sets runs at the larger of its reference share and a flat share, so the servo keeps working with IREF weak or open, and a replica clamp on SERVO keeps it from winding up under a light burst. A tenth copy of the servo sink, less a copy of its dark floor, sinks a tenth of the average photocurrent from the IMON pin, and a bandgap on pnpMPA devices gives an inner reference line VREF for the AGC that is to follow. The RGC with the monitor and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, pnpMPA devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
 
 ```
  photodiode   +---------------- core (drawn) ----------------+
  VPD <--------| R, C   |                                |     |
  INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
-              | dummy  | XN  isolator                   | HN  |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
-              +--------+-----------------------------+--------+    +------+ GN  | output pair   | OUTN
-                   ^ SERVO       SENSEP/SENSEN |                               +---------------+----> 75 Ohm
+              | dummy, |                                |     |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
+ IMON <-------| monitor| XN  isolator                   | HN  |    +------+ GN  | output pair   | OUTN
+              +--------+-----------------------------+--------+                 +---------------+----> 75 Ohm
+                   ^ SERVO       SENSEP/SENSEN |
               +----+-------------------------------v-------------------------------+
- IREF ------->| bias: constant-gm core, NB, NI, PB, VCAS, VBG, VBO; servo OTA     |
+ IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
+              | reference fallback, servo OTA                                      |
               +--------------------------------------------------------------------+
+              +------------------------------+
+              | reference: pnpMPA bandgap    |----> VREF (inner line, a test point of the benches)
+              +------------------------------+
 ```
 
 ## Results
@@ -54,6 +59,20 @@ The real-number model, fitted at each corner by the model bench of the same run,
 
 The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 69.90 dBOhm, f3db at least 1.084 GHz, IM3 at most -57.7 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.67 dBOhm, f3db 1.322 GHz, noise 11.25 pA/rtHz, IM3 -64.6 dBc), the overload stress (2.82 V at most across any watched device), the servo in the dark under mismatch (sink at least 11.0 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the second order at the fast hot crossing at 2.97 V, each with its best figure and its tries.
 
+## Pins
+
+| Pin | Direction | Connection |
+|---|---|---|
+| INP | input | photodiode anode, where the servo sinks the average photocurrent |
+| VPD | output | photodiode cathode, fed from VDD through 200 Ohm and held by 32 pF on chip |
+| IMON | output | sinks a tenth of the average photocurrent from an external load held between 1.1 V and VDD |
+| OUTP, OUTN | output | each through a coupling capacitor into a 75 Ohm load |
+| IREF | input | 50 uA of reference current from a source at VDD |
+| VDD | supply | 2.97 to 3.63 V |
+| VSS | ground | ground and substrate |
+
+VREF, the bandgap's output, is an inner line. The benches reach it as a test point and no pin carries it.
+
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice, tclsh with tcllib, Icarus Verilog for the real-number model, gnuplot for the curves, Magic, Netgen, KLayout with its Python module (found through `PYTHON_EXE`), and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -76,10 +95,10 @@ The longest bench is the two-tone IM3 transient on the extracted core, which too
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (rgc, isolator, gain, output, bias) and the levels above (core, ganlux) |
+| spice/ | one block a file (rgc with the monitor, isolator, gain, output, bias, reference) and the levels above (core, ganlux) |
 | benches/ | ngspice decks, one for each row group, and the photodiode and load includes |
 | model/ | the real-number SystemVerilog model and its testbench |
-| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling), the model's parameter fit and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record and the electrical table |
+| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling, monitor error), the node-load record of the core's extraction, the model's parameter fit and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record and the electrical table |
 | layout/ | the Magic script of the core, the step that adds the resistor marker layer, and the picture script |
 | tests/ | tcltest files, tests/cases/ with their inputs, tests/faults/ with the planted layout and circuit faults |
 | signoff/ | the configurations of the whole circuit and the drawn core, the copied locked limits and the pending list |

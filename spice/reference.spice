@@ -21,22 +21,22 @@ xr1u2 r1m e2 VSS rppd w=1u l=20u
 * nmos pair
 * Both stacks are alike, diode and cascode included, so the pair's sources sit at one level and
 * neither the supply nor the channel-length modulation enters the difference of the two VBE.
-xm1 a1 g e1 VSS sg13_hv_nmos w=20u l=4u ng=2            $ 80 um2 in weak inversion
+xm1 a1 g e1 VSS sg13_hv_nmos w=40u l=8u ng=4            $ 320 um2 in weak inversion, its offset reaches VREF 8.5 times
 xm1c g h a1 VSS sg13_hv_nmos w=20u l=4u ng=2            $ cascode, its drain is the pair's gate
 xrn h g VSS rppd w=0.5u l=96u                           $ 50 kOhm, the cascode gate 0.26 V above the pair's
-xm2 a2 g s2 VSS sg13_hv_nmos w=20u l=4u ng=2
+xm2 a2 g s2 VSS sg13_hv_nmos w=40u l=8u ng=4
 xm2c gy h a2 VSS sg13_hv_nmos w=20u l=4u ng=2
 
 * pmos mirror
-xp1 p1 gx VDD VDD sg13_hv_pmos w=20u l=4u ng=2          $ long L, the three legs copy within 0.1 percent
+xp1 p1 gx VDD VDD sg13_hv_pmos w=40u l=8u ng=4          $ long L, the three legs copy within 0.1 percent, 320 um2 against mismatch at VREF
 xp1c h gy p1 VDD sg13_hv_pmos w=20u l=4u ng=2           $ cascode, holds the legs' drains at one level
-xp2 p2 gx VDD VDD sg13_hv_pmos w=20u l=4u ng=2
+xp2 p2 gx VDD VDD sg13_hv_pmos w=40u l=8u ng=4
 xp2c gx gy p2 VDD sg13_hv_pmos w=20u l=4u ng=2
 xrp gx gy VSS rppd w=0.5u l=96u                         $ 50 kOhm, the cascode gate one drop below the diode
 xcgx VDD gx cap_cmim w=26u l=26u                        $ 1 pF to VDD holds the legs off while VDD ramps
 
 * output leg
-xp3 p3 gx VDD VDD sg13_hv_pmos w=20u l=4u ng=2          $ a third leg at the branch current
+xp3 p3 gx VDD VDD sg13_hv_pmos w=40u l=8u ng=4          $ a third leg at the branch current
 xp3c VREF gy p3 VDD sg13_hv_pmos w=20u l=4u ng=2
 xr2u1 VREF r2n1 VSS rppd w=1u l=20u                     $ R2 of 17 units, 8.5 R1 puts VREF at its flattest over temperature
 xr2u2 r2n1 r2n2 VSS rppd w=1u l=20u
@@ -66,6 +66,6 @@ xp4c dk gy p4 VDD sg13_hv_pmos w=10u l=4u ng=1
 xmdk dk dk VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xmsd st dk VSS VSS sg13_hv_nmos w=8u l=4u ng=1          $ four times xmdk, takes far more than the pull-up gives
 xmsk st VSS VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1      $ 1.4 to 3.7 uA over the corners
-xmsi gx st VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ weak pull on the PMOS diode gx
+xmsi gx st VSS VSS sg13_hv_nmos w=2u l=2u ng=1          $ pull on the PMOS diode gx, strong enough for the large mirror gates
 
 .ends reference

@@ -275,3 +275,60 @@ The landing with the receiver's own rows (second order, supply rejection, the ph
      - The core was redrawn with the coupling capacitors on the centre line, the dummy's capacitors mirrored and a wider dummy input track. The dummy input carries 179.4 fF against twice INP's 90.4 fF (scale 0.993), the booster gates 213.9 against twice 111.1 fF (0.963), and HN 25.2 fF against HP's 26.0 fF (0.969).
      - The node-load record of the core's configuration with rows dummy_input_load, booster_gate_load and follower_output_load.
 
+
+Review of the bias repairs, the bandgap and the monitor
+-------------------------------------------------------
+
+The answers to H1, H2 and H4 changed the plan (the VPD feed, the clamp, the flat share of the bias lines), and the bandgap and the monitor are new, so the change was written as plan text and reviewed by one reviewer who had no part in it and saw only the specification and that text. The reviewer worked by hand and with small decks of its own built from the text, with values of its own choosing where the text gave none, and not with the project's netlists. The answers below were checked on the design with ``signoff sim`` runs of one bench at one corner on the extracted core, and at the crossings in the crossings record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The reviewer's flat cell, a 40/1 diode across 34 kOhm, moved from -25 percent at ff, 85 C with high resistors to +29 percent at ss, -40 C with low resistors, because the kit's MOS and resistor corners are independent, so the plan's 8 percent holds only where they move together.
+     - moderate
+     - The plan's 8 percent is the spread over the five locked corners, where the design's cell gives 18.5 to 21.6 uA (bias bench). At the crossings that set the MOS and resistor corners apart the whole circuit and every stage are run again, and the figures that depend on the pair currents are given there.
+     - The crossings record, with its transimpedance, IM3, stage and bias rows, and the bias rows at every corner.
+   * - K2
+     - The fallback share inherits K1, 28 to 48.5 uA over the reviewer's crossings, so at ss, -40 C with low resistors a 45 uA reference would leave the lines on the fallback.
+     - moderate
+     - Lines on a fallback above the reference run higher, never lower, so nothing degrades there. The weak-reference bench runs at every crossing but the one with the reference low.
+     - Row reference_low at every corner and in the crossings record.
+   * - K3
+     - A Vgs-over-R cell has a state with no current, and the plan named no start-up for it.
+     - moderate
+     - None needed. The cell's diode current comes from the constant-gm core, which has its own start-up, and the cell has no loop of its own.
+     - Rows bias_start and bias_start_current at every corner.
+   * - K4
+     - The reviewer's bandgap pair on a tail had 37 mV of tail headroom at ss, 85 C.
+     - moderate
+     - None needed. The design's pair has no tail; its sources sit on the two emitter branches. VREF holds at 1.2026 V at ss_hot with 2.97 V.
+     - Row reference at every corner.
+   * - K5
+     - VREF moves by 8.5 times the pair's offset, 1.1 percent rms by the reviewer's hand estimate.
+     - moderate
+     - Confirmed on the design, 10.7 mV rms over 50 samples at tt, 9.1 mV of it from the pair and 6.2 mV from the mirror. Pair and mirror are now 320 um2 each and the start-up pull is stronger, which gives 5.5 mV rms, a mean less and plus three sigma of 1.1878 to 1.2211 V, and start-up within 3.41 us.
+     - Row reference_mismatch, rows reference, reference_start and reference_startup.
+   * - K6
+     - INP peaks at 1.46 to 1.79 V within a nanosecond of a 2 mA edge before the clamp settles near 1.25 V.
+     - minor
+     - The row takes the least reverse bias over the whole of each pulse, edges included. On the design INP peaks at 1.688 V at ss_hot.
+     - Row photodiode_bias.
+   * - K7
+     - At ss, 85 C, 2.97 V with high resistors the reviewer's deck left 1.10 V of reverse bias.
+     - minor
+     - That is the locked corner ss_hot, where the design keeps 1.184 V with a 0.4 pF junction and 1.197 V with 0.5 and 0.65 pF.
+     - Row photodiode_bias at every corner.
+   * - K8
+     - After a pulse VPD recovers with 6.4 ns, and the junction's spread against the copy leaves a current into INP for several ns.
+     - minor
+     - Accepted. At ss_hot the differential output is still 104 to 108 mV from its level 300 ns after each pulse, the same as before the change (104.5 and 110.4 mV), which is the servo taking out the charge of the pulse, not the feed.
+     - The overload bench's recovery record, row burst_recovery.
+
+Found to hold by the same review: the clamp is off at every corner in normal operation, leaks at most 0.24 nA and adds about 0.3 percent to the band noise in the reviewer's deck; the feed's corner is near 24 MHz; power at a 55 uA reference is near 192 mW by hand; the fallback at tt gives every line the larger of its reference and 37.5 uA; the monitor alone, without the halves' mismatch, errs by -1.3 to +3.0 uA over the corners with the pin from 1.1 V to VDD. Not checked by it: the real start-up circuits, the servo loop, the fallback on transistors and the full chain with extracted parasitics.

@@ -359,3 +359,8 @@ Weak reference below the fallback
 ---------------------------------
 
 The fallback's sense device took twice the reference against a 25 uA core leg, so it was off once IREF passed about 12 uA, and every line that the reference sets then ran on the weak reference alone. At 10 uA and ss_cold the servo sank 101 of the 240 uA that it needed. Every such line now runs at the larger of its reference share and a flat share of 37.5 uA of reference, and with IREF at 10 and 25 uA the servo sink stays within 2.4 percent of a copy with its reference at the corners run.
+
+Bandgap spread under mismatch
+-----------------------------
+
+With the NMOS pair and the PMOS mirror at 80 um2 each, VREF had 10.7 mV rms over 50 samples at tt, 2.7 percent at three sigma, because the pair's offset reaches VREF 8.5 times. Runs with the mismatch of one group switched off gave 9.1 mV from the pair, 6.2 mV from the mirror and 2.5 mV from the resistors. Pair and mirror at 320 um2 bring it to 5.5 mV. Their gates then slowed the start-up to 4.6 us at tt against the 5 us of the row, and a start-up pull of 2 by 2 um in place of 1 by 4 um brings it back to 2.0 us.

@@ -30,7 +30,7 @@ ganlux has no logic. It has no register, no digital testbench, no reset test and
 Pins
 ----
 
-The DC levels are from the operating point of the whole circuit with 200 uA of average photocurrent, given at tt and as the range over ss_cold and ff_hot.
+The DC levels are from the operating point of the whole circuit with 200 uA of average photocurrent and IMON held at 1.5 V, given at tt and as the range over ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +42,19 @@ The DC levels are from the operating point of the whole circuit with 200 uA of a
      - Connection
    * - INP
      - input
-     - 0.975 V (0.941 to 1.016 V)
+     - 1.005 V (0.975 to 1.041 V)
      - Photodiode anode. The servo sinks the average photocurrent here.
    * - VPD
      - output
-     - 3.220 V (2.883 to 3.557 V)
-     - Photodiode cathode. VDD through 400 Ohm, held by 16 pF on chip, so it sits the photocurrent times 400 Ohm below VDD.
+     - 3.260 V (2.926 to 3.594 V)
+     - Photodiode cathode. VDD through 200 Ohm, held by 32 pF on chip, so it sits the photocurrent times 200 Ohm below VDD.
+   * - IMON
+     - output
+     - set by the load
+     - Sinks a tenth of the average photocurrent, 19.7 uA at 200 uA at tt, from a load that holds the pin within the compliance below.
    * - OUTP, OUTN
      - output
-     - 2.41 V (2.20 to 2.57 V)
+     - 2.38 V (2.19 to 2.52 V)
      - Each side through a coupling capacitor (100 nF in the testbenches) into a 75 Ohm load.
    * - IREF
      - input
@@ -59,16 +63,18 @@ The DC levels are from the operating point of the whole circuit with 200 uA of a
    * - VDD
      - supply
      - 3.3 V
-     - Supply, 57.9 mA at tt.
+     - Supply, 57.5 mA at tt.
    * - VSS
      - ground
      - 0 V
      - Ground and substrate.
 
+VREF, the bandgap's output, is an inner line for the AGC that is to follow. The benches reach it as a test point, and no pin carries it.
+
 Supply, reference and operating conditions
 ------------------------------------------
 
-ganlux runs from one supply of 2.97 to 3.63 V and draws 190.9 mW at tt. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current, so a reference error of 10 percent either way moves the transimpedance by less than 0.3 dB. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
+ganlux runs from one supply of 2.97 to 3.63 V and draws 189.7 mW at tt, and 191.4 mW with the reference at its upper tolerance of 55 uA. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current. The other 40 percent comes from a flat current, the Vgs of a wide diode near threshold across rppd, which stays within 8 percent of typical over the five corners and does not follow the reference, so a reference error of 10 percent either way moves the transimpedance by less than 0.1 dB and the power by less than 2 mW. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +101,74 @@ ganlux runs from one supply of 2.97 to 3.63 V and draws 190.9 mW at tt. The bias
    * - Load at each output
      - 75 Ohm and 0.5 pF, AC coupled
      - as stated
+   * - IMON
+     - 0.93 V to VDD
+     - 1.5 V
 
-The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 400 Ohm and holds with 16 pF, and the on-chip copy of the photodiode returns to VPD as well. The filter's corner near 25 MHz keeps supply ripple in the band off the photodiode's junction, which would otherwise reach INP as a current that only the copy's tolerance cancels. VPD sits the photocurrent times 400 Ohm below VDD, 80 mV at 200 uA.
+The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, and the on-chip copy of the photodiode returns to VPD as well. The filter's corner near 25 MHz keeps supply ripple in the band off the photodiode's junction, which would otherwise reach INP as a current that only the copy's tolerance cancels. VPD sits the photocurrent times 200 Ohm below VDD, 40 mV at 200 uA.
 
-Optical overload of 1 and 2 mA pulses is survived with every watched device below 3.63 V. During a longer burst a replica clamp holds SERVO near the level at which the servo sink reaches its cap current, so the servo does not wind up, and the output is back within 10 mV of its level within 1 us of the burst's end (row burst_recovery). With IREF open, the constant-gm core starts by itself and takes over the lines that the reference feeds, so DC restore keeps working (row reference_open). No other row runs without the reference, so the part is specified with the reference present only.
+Under optical overload the booster pulls M1's gate below INP and cuts M1 off. A small PMOS with its source and well on INP then conducts and drives an NMOS sink, which takes the excess photocurrent and holds INP near 1.25 V, after a peak of 1.69 V within a nanosecond of a 2 mA edge at ss_hot. Through the overload bench's 1 and 2 mA pulses on 200 uA the photodiode keeps at least 1.18 V of reverse bias at every corner and junction run (row photodiode_bias), and every watched device stays below 3.63 V (row overload_stress). The differential output is still about 0.1 V from its level 300 ns after such a pulse, which the servo then takes out. During a longer burst a replica clamp holds SERVO near the level at which the servo sink reaches its cap current, so the servo does not wind up, and the output is back within 10 mV of its level within 1 us of the burst's end (row burst_recovery).
+
+Every line that the reference sets runs at the larger of its reference share and a flat share of 37.5 uA of reference (35 to 40 uA over the corners). A weak or open reference therefore still biases the PB and NI lines and the servo OTA, so DC restore keeps working (rows reference_low at 10 and 25 uA and reference_open). The other rows run with the reference present only, so the part is specified with the reference present.
+
+Bandgap reference
+-----------------
+
+The bandgap runs one pnpMPA unit against eight, with an NMOS pair in weak inversion that holds the two emitter branches at one level and a cascoded PMOS mirror of three legs. R1, two rppd units, sets 5.3 uA a branch at tt, and the output leg drives R2, 17 such units, in series with one pnpMPA unit, so VREF is a VBE and a ratio of rppd times the difference of two VBE. It follows neither the absolute rppd nor the reference current. A start-up pulls the mirror on from an always-on long PMOS and is released once the mirror conducts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Row
+   * - VREF at tt
+     - 1.2049 V
+     - reference
+   * - VREF over the corners
+     - 1.1992 V (ss_cold) to 1.2072 V (ff_hot)
+     - reference
+   * - VREF over 50 mismatch samples at tt, mean less and plus three sigma
+     - 1.1878 to 1.2211 V
+     - reference_mismatch
+   * - settled after a 2 us supply ramp
+     - within 3.41 us at worst (ss_hot)
+     - reference_start
+   * - settled after a 100 ns and a 1 ms supply ramp
+     - within 2.67 us at worst
+     - reference_startup
+   * - supply power
+     - 0.069 mW at tt
+     -
+
+Photocurrent monitor
+--------------------
+
+A tenth copy of the degenerated servo sink on SERVO's filtered line carries a tenth of the servo sink's current, and a tenth copy of half the dummy's replica sink, returned through a PMOS mirror, takes out a tenth of the dark floor, so IMON sinks a tenth of the average photocurrent. A pin cascode holds the copies' drains near INP. The servo sink also carries every difference between the two RGC halves, so the monitor's spread under mismatch is that of the halves, not of the copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Row
+   * - ten times IMON less the average photocurrent, 20 to 100 uA, over the corners
+     - -2.74 uA (ff_hot) to -1.35 uA (ss_cold)
+     - imon_low
+   * - the same in percent, 100 to 200 uA, over the corners
+     - -2.74 (ff_hot) to -0.74 percent (ss_cold)
+     - imon_high
+   * - 20 to 100 uA over 50 mismatch samples at tt
+     - 5.0 uA rms, at worst 9.9 uA, 7 samples outside 8 uA, open
+     - imon_low_mismatch
+   * - 100 to 200 uA over the same samples
+     - 4.9 percent rms, at worst 9.85 percent
+     - imon_high_mismatch
+   * - compliance, IMON within 1 percent of its value at 1.5 V, at 200 uA
+     - from 0.93 V (ss_hot) to VDD
+     -
 
 Electrical characteristics
 --------------------------
@@ -210,7 +280,7 @@ Each output's return loss, seen from a 75 Ohm port in the load's place through t
 Layout
 ------
 
-The core (RGC with its dummy half and both followers) is drawn by layout/core.tcl in Magic, with the two halves mirrored about the centre line. It carries the VPD filter (400 Ohm and two 8 pF plates) and the 40 fF load at XN beside the coupling capacitors. It covers 147 880 um2. Its own configuration passes the kit's DRC, an LVS match in Netgen and its transimpedance row at three corners, and the extraction (capacitance only) is simulated in every whole-circuit row. The gain stage, the output stage and the bias block are not drawn and are simulated as schematics with estimated wire loads.
+The core (RGC with its dummy half, the clamps, the photocurrent monitor and both followers) is drawn by layout/core.tcl in Magic, with the two halves mirrored about the centre line and the coupling capacitors of the two followers meeting on it. It carries the VPD filter (200 Ohm and four 8 pF plates) and the 40 fF load at XN beside the coupling capacitors. It covers 213 620 um2. Its own configuration passes the kit's DRC, an LVS match in Netgen, its transimpedance row at three corners and the node-load rows, which hold the dummy's input, booster gate and follower loads within 5 percent of the signal half's at its scale, and the extraction (capacitance only) is simulated in every whole-circuit row. The gain stage, the output stage, the bias block and the bandgap are not drawn and are simulated as schematics with estimated wire loads.
 
 .. figure:: core_layout.png
 
@@ -221,9 +291,10 @@ What is not covered
 
 - Supply rejection over the photodiode's spread. The rows with a 0.4 and a 0.65 pF junction hold the transimpedance, the band edge and the RGC peaking, but the supply rejection with 0.65 pF is a stretch row that misses, because the on-chip copy stays at the nominal junction.
 - Bond wires and the package. No inductance is extracted or modelled, so the input and output networks are those of the testbenches.
-- The gain stage, the output stage and the bias block are not drawn, so their wiring is estimated.
+- The gain stage, the output stage, the bias block and the bandgap are not drawn, so their wiring is estimated.
 - Supply ripple above 1 GHz is recorded only.
-- Composite second order. The transistors' second order is held for one pair of tones by the row im2, but the model carries no even-order term, so the multi-carrier record cannot give the second-order beats. The row im2_fast_low_supply and the -58 dBc goal of the row im2 are open in signoff/pending.
+- Composite second order. The transistors' second order is held for one pair of tones by the row im2, but the model carries no even-order term, so the multi-carrier record cannot give the second-order beats. The -58 dBc goal of the row im2 is open in signoff/pending.
 - M1 is cut off during an overload pulse. The servo's recovery after a light burst is held by the row burst_recovery, and the recovery after a 100 ns overload pulse is recorded by the overload bench only.
+- The monitor under mismatch over 20 to 100 uA. The servo sink carries the two halves' mismatch, so the row imon_low_mismatch misses (see Photocurrent monitor) and is open in signoff/pending.
 - Noise in transient runs. ngspice devices are silent in transient, so every noise figure comes from .noise.
 - The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.

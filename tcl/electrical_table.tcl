@@ -12,18 +12,6 @@ proc electrical::path {name} {
     return [file join $root $name]
 }
 
-proc electrical::read_text {path} {
-    if {![file exists $path]} {
-        measure::fail "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        measure::fail "$path: cannot be opened ($channel)"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # TOML reader
 
 proc electrical::toml_fail {path number message} {
@@ -204,7 +192,7 @@ proc electrical::read_toml {path {arrays_name ""}} {
     if {$arrays_name ne ""} {
         upvar 1 $arrays_name arrays
     }
-    return [parse_toml [read_text $path] $path arrays]
+    return [parse_toml [measure::read_text $path] $path arrays]
 }
 
 # configuration
@@ -293,7 +281,7 @@ proc electrical::parse_where {where} {
 
 proc electrical::read_values {path rows} {
     variable netlist_words
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[string trim $text] eq ""} {
         measure::fail "$path: file is empty"
@@ -347,7 +335,7 @@ proc electrical::crossings_fail {path number message} {
 }
 
 proc electrical::read_crossings {path rows} {
-    set lines [split [string map {\r ""} [read_text $path]] \n]
+    set lines [split [string map {\r ""} [measure::read_text $path]] \n]
     set units {}
     foreach row $rows {
         dict set units [dict get $row name] [dict get $row unit]
@@ -481,7 +469,7 @@ proc electrical::parse_crossing_figure {text path number} {
 # netlist of a bench
 
 proc electrical::spice_lines {path skip_title} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set lines {}
     foreach line [lrange [split [string map {\r ""} $text] \n] $skip_title end] {
         set line [string trim $line]

@@ -39,9 +39,7 @@ proc measure::data_path {name arguments} {
     return [file join $::env(SIGNOFF_DIR) $name]
 }
 
-proc measure::read_table {path} {
-    variable number_pattern
-
+proc measure::read_text {path} {
     if {![file exists $path]} {
         fail "$path: no such file"
     }
@@ -50,6 +48,13 @@ proc measure::read_table {path} {
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::read_table {path} {
+    variable number_pattern
+
+    set text [read_text $path]
     if {[string trim $text] eq ""} {
         fail "$path: file is empty"
     }

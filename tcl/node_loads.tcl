@@ -13,14 +13,7 @@ namespace eval node_loads {
 
 # total capacitance on each net, in fF, from the capacitor cards of a netlist
 proc node_loads::load {path} {
-    if {![file exists $path]} {
-        measure::fail "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        measure::fail "$path: cannot be opened ($channel)"
-    }
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
 
     set loads [dict create]
     set count 0

@@ -327,3 +327,79 @@ Monitor spread under mismatch
 -----------------------------
 
 Over 50 mismatch samples at tt on the schematic the monitor's error over 20 to 100 uA has a sigma of 6.2 uA and reaches 20.6 uA, with 7 samples outside the 8 uA of its row. Split at 200 uA over the same samples, the servo sink's own excess over half the replica has a sigma of 6.06 uA, the tenth copy adds 1.56 uA and the dark copy 0.55 uA, so even an exact copy of the sink would miss in 8 of the 50 samples. The servo corrects every difference between the two RGC halves with the sink's current, which is what the monitor copies. R1 at four times its area on both halves brought the sigma to 4.96 uA and the worst sample to 16.8 uA, and INP sinks at four times their area to 19.7 uA, so no single pair dominates, and the larger R1 costs the XP pole its margin (see "Dark servo spread with M1 at 0.74 mA"). The plan's 2.6 uA sigma was taken before M1's current was raised for second order. The two mismatch rows of the monitor stay open in signoff/pending.
+
+
+Monitor spread on the extracted core
+------------------------------------
+
+On the extracted core at tt, 50 mismatch samples put the monitor's error over 20 to 100 uA at -9.90 uA at worst, with 7 samples outside the 8 uA of imon_low_mismatch, and the error over 100 to 200 uA at 9.85 percent. To find the dominant devices, each drawn device was moved by one sigma of the kit's mismatch for its pieces, one device at a time, in threshold, mobility and length (MOS) or sheet resistance and width (rppd), with every finger and resistor piece of the extraction shifted alike, and the change of ten times IMON less the photocurrent was read at 20 and 200 uA. The contributions below add in quadrature to 4.9 uA at both currents, around a nominal error of -1.9 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Sigma at 20 uA
+     - Sigma at 200 uA
+   * - R1 of the signal half, xr1p
+     - 3.43 uA
+     - 3.33 uA
+   * - R1 of the dummy half, xr1n
+     - 2.43 uA
+     - 2.36 uA
+   * - servo OTA, xm1 to xm8 of the bias block
+     - 1.41 uA
+     - 1.37 uA
+   * - boosters, xm2p and xm2n
+     - 1.39 uA
+     - 1.35 uA
+   * - INP sinks, xrip and xrin
+     - 1.04 uA
+     - 1.00 uA
+   * - tenth copy, xmmp, xrmp, xmmcp and the sink's xmsp, xrsp, xmcp
+     - 0.85 uA
+     - 1.45 uA
+   * - dark copy, xmmd
+     - 0.61 uA
+     - 0.61 uA
+   * - R2, xr2p and xr2n
+     - 0.34 uA
+     - 0.33 uA
+   * - all other devices together
+     - 0.25 uA
+     - 0.26 uA
+
+R1 carries three quarters of the variance, almost all of it from the sheet resistance and the width shift of a single 2 um by 6.8 um piece. The other devices add to 2.5 uA together, and none of them exceeds 1.45 uA.
+
+R1 was then drawn at 3.75 um by 12.95 um on the signal half and 7.5 um by 12.95 um on the dummy half, the dummy still in two pieces, which gives 3.6 times the area at the same value and keeps each piece below the fold length. Its two terms fell to 1.77 and 1.25 uA. The core signed off with it (zero DRC errors, an LVS match, its rows and its fault), and the whole-circuit benches on the extraction gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - With the wider R1
+   * - imon_low_mismatch, tt, 50 samples
+     - -9.90 uA, 7 outside
+     - -9.78 uA, 3 outside
+   * - imon_high_mismatch, tt, 50 samples
+     - 9.85 percent
+     - -9.78 percent, none outside
+   * - f3db, ss_hot
+     - 1.048 GHz
+     - 1.036 GHz
+   * - f3db_reference, ss_hot, 55 uA
+     - 1.0185 GHz
+     - 1.007 GHz
+   * - f3db_photodiode, ss_hot, 0.65 pF
+     - 1.032 GHz
+     - 1.021 GHz
+   * - im2, ff_hot
+     - -51.00 dBc
+     - -51.06 dBc
+   * - im2_fast_low_supply, ff_hot, 2.97 V
+     - -50.67 dBc
+     - -50.72 dBc
+
+Noise at ff_hot (11.35 pA/rtHz) and the offset at tt (11.3 mV at three sigma) held. The worst error of each sample had a sigma of 3.98 uA over the 50 samples with the wider R1, and three samples stayed below -8 uA, so the change was not kept. The nominal -1.9 uA puts the lower bound only about 1.5 sigma away at this spread, and the 1.1 percent of band edge that the wider R1 cost leaves f3db_reference 0.7 percent above its limit, so R1 cannot grow much further. Even an exact R1 would leave 2.5 uA spread over four unrelated pairs.
+
+Scratch copies of the kit's mismatch libraries for such a sweep must include their own files by absolute path. With relative paths, ngspice resolved them in the kit's folder once sg13g2_bondpad.lib had been included, so the runs drew the kit's random mismatch and ignored the set shifts.

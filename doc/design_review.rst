@@ -293,12 +293,12 @@ The answers to H1, H2 and H4 changed the plan (the VPD feed, the clamp, the flat
    * - K1
      - The reviewer's flat cell, a 40/1 diode across 34 kOhm, moved from -25 percent at ff, 85 C with high resistors to +29 percent at ss, -40 C with low resistors, because the kit's MOS and resistor corners are independent, so the plan's 8 percent holds only where they move together.
      - moderate
-     - The plan's 8 percent is the spread over the five locked corners, where the design's cell gives 18.5 to 21.6 uA (bias bench). At the crossings that set the MOS and resistor corners apart the whole circuit and every stage are run again, and the figures that depend on the pair currents are given there.
+     - Confirmed in part. The plan's 8 percent is the spread over the five locked corners, where the design's cell gives 18.5 to 21.6 uA (bias bench). At the crossings that set the MOS and resistor corners apart it gives 16.0 uA (ff, 85 C, 2.97 V, high resistors) to 24.7 uA (ss, -40 C, 2.97 V, low resistors), -20 to +23 percent. The whole circuit and every stage are run again there, and the one row that then missed, the follower's gain at ss, 85 C, 2.97 V with low resistors by 0.01 dB, was mended with 2 pF on VBG (design failures, "Follower gain at the slow hot crossing").
      - The crossings record, with its transimpedance, IM3, stage and bias rows, and the bias rows at every corner.
    * - K2
      - The fallback share inherits K1, 28 to 48.5 uA over the reviewer's crossings, so at ss, -40 C with low resistors a 45 uA reference would leave the lines on the fallback.
      - moderate
-     - Lines on a fallback above the reference run higher, never lower, so nothing degrades there. The weak-reference bench runs at every crossing but the one with the reference low.
+     - Confirmed in part. The fallback share is 30.1 to 46.4 uA of reference at the crossings, so at ss with low resistors a 45 uA reference leaves the lines on a fallback slightly above it, which raises them and degrades nothing. With IREF at 10 and 25 uA the servo sink stays within -4.9 to -0.5 percent of a copy with its reference at the crossings.
      - Row reference_low at every corner and in the crossings record.
    * - K3
      - A Vgs-over-R cell has a state with no current, and the plan named no start-up for it.

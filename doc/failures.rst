@@ -439,3 +439,9 @@ R1 was then drawn at 3.75 um by 12.95 um on the signal half and 7.5 um by 12.95 
 Noise at ff_hot (11.35 pA/rtHz) and the offset at tt (11.3 mV at three sigma) held. The worst error of each sample had a sigma of 3.98 uA over the 50 samples with the wider R1, and three samples stayed below -8 uA, so the change was not kept. The nominal -1.9 uA puts the lower bound only about 1.5 sigma away at this spread, and the 1.1 percent of band edge that the wider R1 cost leaves f3db_reference 0.7 percent above its limit, so R1 cannot grow much further. Even an exact R1 would leave 2.5 uA spread over four unrelated pairs.
 
 Scratch copies of the kit's mismatch libraries for such a sweep must include their own files by absolute path. With relative paths, ngspice resolved them in the kit's folder once sg13g2_bondpad.lib had been included, so the runs drew the kit's random mismatch and ignored the set shifts.
+
+Follower gain at the slow hot crossing
+--------------------------------------
+
+After the flat share went in, the crossings run gave the follower's gain as -2.610 dB at ss, 85 C, 2.97 V with low resistors, against -2.6 dB for isolator_gain, where the earlier design gave -2.589 dB. The isolator bench drives one side only, so the signal reaches VBG through the coupling's 6.6 kOhm return and the NB line through the replica's cascode, and the follower's sink and cascode then take part of it back. With VBG held by an ideal capacitor the bench gained 0.12 dB, while a narrower or wider follower cascode and more sink current moved the gain the wrong way or left the cascode in triode. 2 pF of cap_cmim on VBG in the bias block gives -2.555 dB at that crossing and leaves the locked rows unchanged within a few hundredths of a dB.
+

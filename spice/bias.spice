@@ -102,6 +102,7 @@ xmpfgc VBG flaty bgf VDD sg13_hv_pmos w=8u l=2u ng=1          $ cascode on the f
 xmbg VBG VBG sbg VSS sg13_hv_nmos w=2u l=0.45u ng=1          $ a pair finger at 25 uA/um, 50 uA at tt, 5% above the pairs
 xmpxg sbg pm VDD VDD sg13_hv_pmos w=40u l=2u ng=4           $ 100 uA from the reference
 xrbg sbg VSS VSS rppd w=2u l=23u                            $ 3 kOhm, 0.45 V tail level at tt
+xcbg VBG VSS cap_cmim w=36.5u l=36.5u                      $ 2 pF, the follower couplings' 6.6 kOhm returns see a quiet VBG in the band
 
 * output gate level
 xmpbo bop gx VDD VDD sg13_hv_pmos w=28.8u l=2u ng=3         $ 36 uA at tt from the core

@@ -14,10 +14,11 @@ iphoto vpd pdj pwl(0 {iph} 1u {iph} 1.0005u {iph+1m} 21.0005u {iph+1m} 21.001u {
 xdut inp vpd vdd outp outn iref vdd 0 ganlux
 
 .control
-* The 10 ns largest step keeps the flat stretches cheap, and the edges of the light set
-* breakpoints, so the step still shrinks where the outputs move.
+* The 20 ns largest step keeps the flat stretches cheap, and the edges of the light set
+* breakpoints, so the step still shrinks where the outputs move. It reads the recovery of
+* the 10 ns run within 10 ns (budget, time step of the transient benches).
 save outp outn xdut.servo
-tran 1n 26u 0 10n
+tran 1n 26u 0 20n
 
 meas tran servo_peak_v max v(xdut.servo) from=1u to=21.001u
 

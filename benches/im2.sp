@@ -32,7 +32,7 @@ print tone1_ua tone2_ua
 
 * 20 ns to settle, then one 20 ns window, the period common to tones and products
 save v(outp) v(outn) v(xdut.xcore.xp) v(xdut.hp) v(xdut.hn)
-* 80 ps is the longest step that moved im2 at ff_hot by less than 0.3 dB against a 2.5 ps run (budget, time step of the two-tone benches).
+* 80 ps is the longest step that moved im2 at ff_hot by less than 0.3 dB against a 2.5 ps run (budget, time step of the transient benches).
 tran 80p 40n 0 80p
 linearize
 set wr_singlescale

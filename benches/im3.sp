@@ -30,7 +30,7 @@ let tone1_ua = drive1 * 1e6
 let tone2_ua = drive2 * 1e6
 print tone1_ua tone2_ua
 
-* 80 ps is the longest step that moved im3 at ss_cold by less than 0.3 dB against a 2.5 ps run (budget, time step of the two-tone benches).
+* 80 ps is the longest step that moved im3 at ss_cold by less than 0.3 dB against a 2.5 ps run (budget, time step of the transient benches).
 tran 80p 150n 0 80p
 linearize
 set wr_singlescale

@@ -19,7 +19,7 @@ xdut inp vpd imon outp outn iref vdd 0 ganlux
 save i(vphoto) i(vmonitor) vdd level imon xdut.vref
 
 * monitor over the photocurrent
-dc iphoto 20u 200u 10u
+dc iphoto 20u 200u 20u
 let photocurrent = i(vphoto)
 let monitor = -i(vmonitor)
 set wr_singlescale
@@ -34,7 +34,7 @@ set bench_v = $&bench_level
 * compliance at full light
 * The pin holds when ten times IMON stays within 1 percent of its value at the bench level.
 alter iphoto dc = 200u
-dc vmonitor 0 $supply_v 10m
+dc vmonitor 0 $supply_v 50m
 meas dc source_current_a find i(vmonitor) at=$bench_v
 let bench_level = v(level)[0]
 let pin = v(imon)

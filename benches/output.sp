@@ -82,7 +82,9 @@ alterparam tone2 = $&drive2
 reset
 
 * two tones, 100 ns record after 50 ns, whole periods of every tone
-tran 5p 150n 50n 5p
+* A 40 ps step moves the IM3 of the 5 ps run by 0.01 dB at tt and ss_cold (budget, time
+* step of the transient benches).
+tran 40p 150n 50n 40p
 linearize
 let vd = v(outp) - v(outn)
 let t = time

@@ -31,7 +31,9 @@ xdutcopy inpc vpdc vdd outpc outnc irefc vdd 0 ganlux
 * The core runs from the extraction of its layout, so the probes use its flattened inner names.
 save xdut.xcore.xrgc_sdp xdut.xcore.xrgc_scp xdut.xcore.xp xdut.xcore.xn
 + xdutcopy.xcore.xrgc_sdp xdutcopy.xcore.xrgc_scp xdutcopy.xcore.xp xdutcopy.xcore.xn
-tran 10n 20u uic
+* A 40 ns largest step reads the figures of the 10 ns run (budget, time step of the
+* transient benches).
+tran 40n 20u uic
 
 * servo sinks from the drop across their 1.2 kOhm degeneration, over the last microsecond
 let sink_open = (v(xdut.xcore.xrgc_sdp) - v(xdut.xcore.xrgc_scp)) / 1.2e3

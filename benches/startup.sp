@@ -15,7 +15,9 @@ xdut inp vpd vdd outp outn iref vdd 0 ganlux
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened
 * names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
-tran 10n 25u uic
+* A 40 ns largest step reads the figures of the 10 ns run (budget, time step of the
+* transient benches).
+tran 40n 25u uic
 
 let m1_drain_source = abs(v(xdut.xcore.xp) - v(inp))
 let m1_gate_source = abs(v(xdut.xcore.xrgc_g1p) - v(inp))

@@ -14,7 +14,9 @@ vphoto pdm pdj 0
 xdut inp vpd vdd outp outn iref vdd 0 ganlux
 
 .control
-tran 5p 60n
+* A 40 ps step gives the power and the transimpedance of the 5 ps run to four digits
+* (budget, time step of the transient benches).
+tran 40p 60n
 let supply_power = -v(vdd) * i(vsupply)
 meas tran average_power avg supply_power from=10n to=60n
 let power_mw = average_power * 1000

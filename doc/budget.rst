@@ -121,8 +121,8 @@ The IM3 shares add in amplitude to -54.3 dBc against -50 dBc and the design targ
 
 The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit with the extracted core reaches 1.102 GHz, and 1.090 GHz with a 0.65 pF photodiode.
 
-Time step of the two-tone benches
----------------------------------
+Time step of the transient benches
+----------------------------------
 
 The two-tone transients were the largest part of CI's CPU time at a 5 ps step. Each bench was run at its worst corner with the step from 2.5 to 160 ps by ``signoff sim`` on the extracted core of commit 6f05895, with the step passed in as a parameter in a scratch copy of the deck. The CPU time is that of all the runs of one ``signoff sim`` (three for im3 at ss_cold, two for im2 at ff_hot), taken while other simulations shared the machine.
 
@@ -172,3 +172,49 @@ The two-tone transients were the largest part of CI's CPU time at a 5 ps step. E
      - 35
 
 Both benches now run at 80 ps, the longest step whose figure lies within 0.3 dB of the 2.5 ps run. The tone power at each side reads 0.11 dB lower at 80 ps than at 2.5 ps for im3 and 0.14 dB lower for im2, which keeps the level rows inside their window, because the linear interpolation onto the step's grid loses a little of each tone.
+
+With the bandgap, the monitor and their rows in, a CI run on commit c9ccb46 took 192 core-minutes, so the other transient benches were stepped the same way. Each was run alone in ngspice on the run decks of that CI run, at the corner where it is slowest, with only its step or largest step changed. The CPU time is the user time of that one run, taken while up to eight such runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 38 30
+
+   * - Bench and corner
+     - Step
+     - Figures
+     - CPU, s
+   * - tran, tt
+     - 5, 10, 20, 40 ps
+     - 189.685 mW and 71.3982 dBOhm at every step
+     - 191, 98, 53, 31
+   * - tran, ss_cold
+     - 5, 10, 20, 40 ps
+     - 135.70 mW and 72.5686 dBOhm at 20 and 40 ps, as at 5 ps
+     - 456, 225, 119, 67
+   * - output, tt
+     - 5, 20, 40, 80 ps
+     - IM3 -64.498, -64.556, -64.509, -64.572 dBc
+     - 5 ps not timed, 12.8, 8.2, 5.3
+   * - output, ss_cold
+     - 5, 40, 80 ps
+     - IM3 -60.722, -60.727, -60.791 dBc
+     - 5 ps not timed, 9.0, 5.4
+   * - burst, ss_cold
+     - 10, 20, 40 ns largest
+     - recovery 0.5555, 0.5503, 0.5318 us
+     - 142, 90, 66
+   * - reference_low, ss_cold, 10 uA
+     - 10, 20, 40 ns
+     - sink error -2.3654 percent at every step
+     - 52, 34, 25
+   * - startup, ss_hot, dark
+     - 10, 20, 40 ns
+     - settling 3.3517, 3.3513, 3.3499 us, device voltage 2.4902 V at 10 and 40 ns
+     - 22, 14, 10
+   * - overload, ss_cold
+     - 0.5, 1, 2 ns
+     - reverse bias 1.2447 V, device voltage 2.6935, 2.6918, 2.6934 V
+     - 570 in the CI run, 459, 425
+
+The tran and output benches now run at 40 ps, burst at a 20 ns largest step, and startup, reference_low and reference_open at 40 ns. reference_open has reference_low's structure, a copy without its reference beside one with it, and was not stepped alone. The overload bench keeps 0.5 ns, because its time is set by the clamp's edges and a longer step saves little. The monitor bench sweeps the photocurrent in 20 uA steps and the pin in 50 mV steps, which gives the errors of the 10 uA sweep within 0.001 uA at tt and reads the low end of the pin's compliance at 0.85 V against 0.83 V at 10 mV steps.
+

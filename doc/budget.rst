@@ -25,30 +25,30 @@ The measured range is the least and greatest value of the block bench over the f
      - gain, dBOhm
      - 59
      - 57.5
-     - 57.73 to 59.48
+     - 57.74 to 59.42
      - rgc_gain
      - R1 is the one absolute resistor left in the gain, so it follows the rppd corner (bcs at the fast corners). A larger R1 would cost the XP pole.
    * - RGC
      - noise, pA/rtHz
      - 10
      - 12
-     - 8.63 to 11.05
+     - 8.86 to 11.30
      - rgc_noise
      - Both halves count, and the boosters' noise against the 0.6 pF photodiode sets a floor. The faster booster that the second order needs lowered it. The rest of the chain takes less than its plan share, so the whole stays inside 13.5.
    * - RGC
      - XP pole, GHz
      - 2.0
      - 1.7
-     - 1.76 to 2.36
+     - 1.81 to 2.43
      - rgc_xp_pole
      - The follower gate and M1's drain load XP with about 100 fF. The RGC's input peaking buys back the band edge.
    * - Isolator
      - gain, dB
      - -2.5
      - -2.6
-     - -2.36 to -2.28
+     - -2.31 to -2.24
      - isolator_gain
-     - At ss, 85 C, 2.97 V with bcs passives the follower loses 2.51 dB.
+     - At ss, 85 C, 2.97 V with bcs passives the follower loses 2.55 dB, with 2 pF on VBG (design failures, "Follower gain at the slow hot crossing").
    * - Isolator
      - noise, pA/rtHz
      - 1.5
@@ -60,42 +60,42 @@ The measured range is the least and greatest value of the block bench over the f
      - HP pole, GHz
      - 3.0
      - 2.3
-     - 2.35 to 2.83
+     - 2.44 to 3.01
      - isolator_pole
      - The gain pair's cascodes at the pair's width load HP more than the plan assumed.
    * - Gain stage
      - gain, dB
      - 12
      - 9.8
-     - 10.59 to 11.22
+     - 10.35 to 11.01
      - gain_gain
-     - 12 dB with a 2.7 GHz pole needs twice the gain-bandwidth of a 10 mA a side pair into the output pair's gate. The constant-gm tails hold the share within 0.7 dB over the corners, which the first plan could not, and 9.91 dB at the slowest crossing.
+     - 12 dB with a 2.7 GHz pole needs twice the gain-bandwidth of a 10 mA a side pair into the output pair's gate. The constant-gm and flat shares hold the stage within 0.7 dB over the corners, which the first plan could not.
    * - Gain stage
      - noise, pA/rtHz
      - 1
      - 1.8
-     - 1.17 to 1.68
+     - 1.18 to 1.71
      - gain_noise
      - The floor of a 10 mA a side pair with 80 Ohm loads, referred through the RGC.
    * - Gain stage
      - GP pole, GHz
      - 2.7
      - 1.4
-     - 1.48 to 1.83
+     - 1.48 to 1.81
      - gain_pole
      - The output pair's gate at 24 mA of tail is the load.
    * - Output stage
      - gain into 37.5 Ohm, dB
      - 3.5
      - 3.5
-     - 3.71 to 4.79
+     - 3.73 to 5.02
      - output_gain
      -
    * - Output stage
      - IM3, dBc
      - -59
      - -58
-     - -67.7 to -60.4
+     - -68.5 to -60.7
      - output_im3
      - With the reference 10 percent low at fast devices, -40 C, 2.97 V and wcs passives the output tail carries 17.1 mA and the stage gives -58.4 dBc.
    * - Output stage
@@ -113,13 +113,47 @@ The shares with no bench of their own stay as planned: IM3 of -76 dBc for the RG
 Sums
 ----
 
-The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm of the specification and the design target of 67 dBOhm. The whole circuit with the extracted core reads 70.12 dBOhm at worst (ff_hot), and the layout allowance of 0.1 dB stays.
+The gain shares add to 57.5 - 2.6 + 9.8 + 3.5 = 68.2 dBOhm against the 66 dBOhm of the specification and the design target of 67 dBOhm. The whole circuit with the extracted core reads 70.17 dBOhm at worst (ff_hot), and the layout allowance of 0.1 dB stays.
 
-The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The whole circuit with the extracted core measured 11.06 pA/rtHz at worst (ff_hot), so no layout allowance is taken.
+The noise shares add in rss to 12.3 pA/rtHz against 15 pA/rtHz and the design target of 13.5. The whole circuit with the extracted core measured 11.34 pA/rtHz at worst (ss_hot), so no layout allowance is taken.
 
 The IM3 shares add in amplitude to -54.3 dBc against -50 dBc and the design target of -52 dBc.
 
-The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit with the extracted core reaches 1.102 GHz, and 1.090 GHz with a 0.65 pF photodiode.
+The bandwidth shares do not add as poles, because the RGC's input pair peaks by 1 to 1.3 dB and extends the band. At ss_hot, the worst corner, the whole circuit with the extracted core reaches 1.049 GHz, 1.033 GHz with a 0.65 pF photodiode and 1.020 GHz with the reference at 55 uA, after the narrower booster that the second order at 2.97 V took.
+
+Power
+-----
+
+Supply power is held at tt by the row power with the reference at 50 uA and by power_reference at 55 uA. The pair currents take 60 percent from the constant-gm core and 40 percent from the flat current, so only the lines that the reference sets alone, the tail levels, the PB and NI lines and the OTA, follow the reference. The figures are from the CI run that the readme names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - At tt
+     - Source
+   * - whole circuit, reference at 50 uA
+     - 189.7 mW
+     - row power
+   * - whole circuit, reference at 55 uA
+     - 191.4 mW
+     - row power_reference
+   * - gain stage tail, 190 NB units of 100.1 uA
+     - 19.0 mA
+     - bias bench NB unit
+   * - output stage tail, 248 NB units
+     - 24.8 mA
+     - bias bench NB unit
+   * - bias block
+     - 3.50 mW
+     - row bias_power
+   * - bandgap
+     - 0.069 mW
+     - bandgap bench
+   * - left below 200 mW at 55 uA, for the AGC
+     - 8.6 mW
+     -
 
 Time step of the transient benches
 ----------------------------------

@@ -30,7 +30,7 @@ ganlux has no logic. It has no register, no digital testbench, no reset test and
 Pins
 ----
 
-The DC levels are from the operating point of the whole circuit with 200 uA of average photocurrent and IMON held at 1.5 V, given at tt and as the range over ss_cold and ff_hot.
+The DC levels are from the operating point of the whole circuit on the extracted core with 200 uA of average photocurrent and IMON held at 1.5 V, given at tt and as the range over ss_cold and ff_hot. They come from a scratch deck run 30 us past power-up on the tree of commit 3c99501, before the bandgap's resizing and the VBG capacitor, neither of which carries DC to another block.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ ganlux runs from one supply of 2.97 to 3.63 V and draws 189.7 mW at tt, and 191.
      - 75 Ohm and 0.5 pF, AC coupled
      - as stated
    * - IMON
-     - 0.93 V to VDD
+     - 0.95 V to VDD
      - 1.5 V
 
 The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, and the on-chip copy of the photodiode returns to VPD as well. The filter's corner near 25 MHz keeps supply ripple in the band off the photodiode's junction, which would otherwise reach INP as a current that only the copy's tolerance cancels. VPD sits the photocurrent times 200 Ohm below VDD, 40 mV at 200 uA.
@@ -114,7 +114,7 @@ Every line that the reference sets runs at the larger of its reference share and
 Bandgap reference
 -----------------
 
-The bandgap runs one pnpMPA unit against eight, with an NMOS pair in weak inversion that holds the two emitter branches at one level and a cascoded PMOS mirror of three legs. R1, two rppd units, sets 5.3 uA a branch at tt, and the output leg drives R2, 17 such units, in series with one pnpMPA unit, so VREF is a VBE and a ratio of rppd times the difference of two VBE. It follows neither the absolute rppd nor the reference current. A start-up pulls the mirror on from an always-on long PMOS and is released once the mirror conducts.
+The bandgap runs one pnpMPA unit against eight, with an NMOS pair in weak inversion that holds the two emitter branches at one level and a cascoded PMOS mirror of three legs. R1, two rppd units, sets 5.3 uA a branch at tt, and the output leg drives R2, 17 such units, in series with one pnpMPA unit, so VREF is a VBE and a ratio of rppd times the difference of two VBE. It follows neither the absolute rppd nor the reference current. A start-up pulls the mirror on from an always-on long PMOS and is released once the mirror conducts. The figures below and those of the monitor are from the CI run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +161,13 @@ A tenth copy of the degenerated servo sink on SERVO's filtered line carries a te
      - -2.74 (ff_hot) to -0.74 percent (ss_cold)
      - imon_high
    * - 20 to 100 uA over 50 mismatch samples at tt
-     - 5.0 uA rms, at worst 9.9 uA, 7 samples outside 8 uA, open
+     - 4.9 uA rms, at worst -11.8 uA, 7 samples outside 8 uA, open
      - imon_low_mismatch
    * - 100 to 200 uA over the same samples
-     - 4.9 percent rms, at worst 9.85 percent
+     - 4.8 percent rms, at worst -11.8 percent, 2 samples outside 10 percent, open
      - imon_high_mismatch
    * - compliance, IMON within 1 percent of its value at 1.5 V, at 200 uA
-     - from 0.93 V (ss_hot) to VDD
+     - from 0.95 V (ss_hot) to VDD, read in 50 mV steps
      -
 
 Electrical characteristics
@@ -183,7 +183,7 @@ The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC
 
 The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the two coupling corners from the isolator and output stage benches, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
 
-The figures are from the CI run on commit e54535c. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
+The figures are from the CI run that the README names. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -196,40 +196,42 @@ The figures are from the CI run on commit e54535c. The model's are printed by th
      - Model IM3 (dBc)
      - Transistors IM3 (dBc)
    * - tt
-     - 71.50
-     - 71.49
-     - 1.297
-     - 1.297
-     - -63.7
-     - -62.2
+     - 71.44
+     - 71.42
+     - 1.293
+     - 1.271
+     - -64.3
+     - -62.6
    * - ss_cold
-     - 72.78
-     - 72.77
-     - 1.193
-     - 1.193
-     - -60.2
-     - -58.6
+     - 72.61
+     - 72.59
+     - 1.177
+     - 1.166
+     - -60.5
+     - -58.9
    * - ss_hot
-     - 71.35
-     - 71.34
-     - 1.106
-     - 1.102
-     - -65.2
+     - 71.08
+     - 71.07
+     - 1.051
+     - 1.049
+     - -65.3
      - -63.2
    * - ff_cold
-     - 71.19
-     - 71.19
-     - 1.395
-     - 1.398
-     - -61.2
-     - -59.7
+     - 71.36
+     - 71.34
+     - 1.441
+     - 1.387
+     - -62.3
+     - -60.7
    * - ff_hot
-     - 70.13
-     - 70.12
-     - 1.393
-     - 1.385
-     - -67.5
-     - -65.9
+     - 70.19
+     - 70.17
+     - 1.408
+     - 1.357
+     - -68.4
+     - -66.5
+
+The model's band edge reads up to 3.9 percent above the transistors' (ff_cold), and only the 100 MHz transimpedance is held by a row.
 
 A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record.
 
@@ -245,7 +247,7 @@ Each block's bench is held to its share of the whole by a row of its own. The sh
 Typical curves
 --------------
 
-The curves were made by ``make plots`` from the tree of commit b66f059, and the return loss curve was redrawn by gnuplot from the same run's tables once its axis labels were mended in doc/plots.gp. Each is from ``signoff sim`` runs of one bench at the corners named in its caption.
+The curves were made by ``make plots`` from the tree of commit b66f059, before the VPD feed, the clamp and the bias lines took their present form, and were not redrawn since, so they show that earlier design, and so do the figures quoted beside them. The electrical characteristics give the present design. The return loss curve was redrawn by gnuplot from the same run's tables once its axis labels were mended in doc/plots.gp. Each is from ``signoff sim`` runs of one bench at the corners named in its caption.
 
 .. figure:: transimpedance.png
 
@@ -295,6 +297,6 @@ What is not covered
 - Supply ripple above 1 GHz is recorded only.
 - Composite second order. The transistors' second order is held for one pair of tones by the row im2, but the model carries no even-order term, so the multi-carrier record cannot give the second-order beats. The -58 dBc goal of the row im2 is open in signoff/pending.
 - M1 is cut off during an overload pulse. The servo's recovery after a light burst is held by the row burst_recovery, and the recovery after a 100 ns overload pulse is recorded by the overload bench only.
-- The monitor under mismatch over 20 to 100 uA. The servo sink carries the two halves' mismatch, so the row imon_low_mismatch misses (see Photocurrent monitor) and is open in signoff/pending.
+- The monitor under mismatch. The servo sink carries the two halves' mismatch, so the rows imon_low_mismatch and imon_high_mismatch miss (see Photocurrent monitor) and are open in signoff/pending.
 - Noise in transient runs. ngspice devices are silent in transient, so every noise figure comes from .noise.
 - The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.

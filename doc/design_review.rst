@@ -233,7 +233,7 @@ Found to hold by the same review: the drop across the filter (72 to 88 mV at 200
 Findings of the review of the receiver-figures landing
 ------------------------------------------------------
 
-The landing with the receiver's own rows (second order, supply rejection, the photodiode's spread, the output match, the open reference and light bursts) was reviewed by a clean-clone CI run, by reading the RGC and bias netlists and the new benches, and by decks of the reviewer's own on the extracted core. The figures of the fix column are from ``signoff sim`` runs of one bench at one corner on commit ef9f009 with the extracted core, at the corner named, and the rows named hold them at every corner in the CI run that the README names.
+The landing with the receiver's own rows (second order, supply rejection, the photodiode's spread, the output match, the open reference and light bursts) was reviewed by a clean-clone CI run, by reading the RGC and bias netlists and the new benches, and by decks of the reviewer's own on the extracted core. The figures of the fix column are from ``signoff sim`` runs of one bench at one corner with the extracted core on commit ef9f009, or on c9ccb46 where the fix names the VBG capacitor, and the rows named hold them at every corner in the CI run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ The landing with the receiver's own rows (second order, supply rejection, the ph
    * - H1
      - Under the overload bench's 1 and 2 mA pulses on 200 uA, the 400 Ohm feed let VPD droop 0.88 V at ss_hot while the clamp let INP rise to 1.93 V, which left the photodiode 65 mV of reverse bias (0.12 V at ss_cold).
      - serious
-     - VPD is fed through 200 Ohm and held by 32 pF, which keeps the 25 MHz corner and halves the droop. The clamp now senses with a small PMOS in a well of its own on INP, gated by g1p, and drives an NMOS sink, so INP stays near 1.25 V at 2.2 mA. The least reverse bias is 1.197 V at ss_hot, and the supply gain stays at -11.6 dB at ff_cold.
+     - VPD is fed through 200 Ohm and held by 32 pF, which keeps the 25 MHz corner and halves the droop. The clamp now senses with a small PMOS in a well of its own on INP, gated by g1p, and drives an NMOS sink, so INP stays near 1.25 V at 2.2 mA. The least reverse bias is 1.197 V at ss_hot, and the supply gain is -11.1 dB at worst (ss_cold).
      - Row photodiode_bias at every corner, rows supply_rejection and overload_stress.
    * - H2
      - With IREF at 10 uA the fallback was off and every reference-set line ran on the weak reference alone. At ss_cold the servo sank 101 of the 240 uA it needed, and at 25 uA im2 read -48.1 dBc at ff_hot.
@@ -267,7 +267,7 @@ The landing with the receiver's own rows (second order, supply rejection, the ph
    * - H5
      - The row im2_fast_low_supply missed by 0.21 dB, -49.79 dBc at ff, 85 C, 2.97 V.
      - minor
-     - A booster of 80 um with R2 of 1.7 kOhm gives -50.67 dBc there, and -51.00 dBc at ff_hot. f3db_photodiode at ss_hot with 0.65 pF is 1.032 GHz and f3db_reference with 55 uA 1.019 GHz.
+     - A booster of 80 um with R2 of 1.7 kOhm gives -50.57 dBc there, and -50.83 dBc at ff_hot, with the VBG capacitor of K1 in. f3db_photodiode at ss_hot with 0.65 pF is 1.033 GHz and f3db_reference with 55 uA 1.020 GHz.
      - Row im2_fast_low_supply, the band rows with the 0.65 pF junction.
    * - H6
      - The extraction loaded the dummy input with 163.7 fF against twice INP's 76.0 fF, and HN with 28.7 fF against HP's 25.0 fF.

@@ -443,5 +443,5 @@ Scratch copies of the kit's mismatch libraries for such a sweep must include the
 Follower gain at the slow hot crossing
 --------------------------------------
 
-After the flat share went in, the crossings run gave the follower's gain as -2.610 dB at ss, 85 C, 2.97 V with low resistors, against -2.6 dB for isolator_gain, where the earlier design gave -2.589 dB. The isolator bench drives one side only, so the signal reaches VBG through the coupling's 6.6 kOhm return and the NB line through the replica's cascode, and the follower's sink and cascode then take part of it back. With VBG held by an ideal capacitor the bench gained 0.12 dB, while a narrower or wider follower cascode and more sink current moved the gain the wrong way or left the cascode in triode. 2 pF of cap_cmim on VBG in the bias block gives -2.555 dB at that crossing. Of the rows run again at their worst corners, f3db at ss_hot moved from 1.048 to 1.049 GHz and the supply gain at ff_cold from -11.6 to -12.0 dB, and the bias and start-up rows held.
+After the flat share went in, the crossings run gave the follower's gain as -2.610 dB at ss, 85 C, 2.97 V with low resistors, against -2.6 dB for isolator_gain, where the earlier design gave -2.589 dB. The isolator bench drives one side only, so the signal reaches VBG through the coupling's 6.6 kOhm return and the NB line through the replica's cascode, and the follower's sink and cascode then take part of it back. With VBG held by an ideal capacitor the bench gained 0.12 dB, while a narrower or wider follower cascode and more sink current moved the gain the wrong way or left the cascode in triode. 2 pF of cap_cmim on VBG in the bias block gives -2.555 dB at that crossing. Of the rows run again at their worst corners, f3db at ss_hot moved from 1.048 to 1.049 GHz and the supply gain at ff_cold from -11.6 to -12.0 dB, and the bias and start-up rows held. The CI run that followed gave im2 at ff_hot as -50.83 dBc against -51.00 dBc before, and -50.57 against -50.67 dBc at 2.97 V, still inside the row.
 

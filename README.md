@@ -21,43 +21,56 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit e54535c beside a copy of the shared folder, with an empty HOME), which compared the lock and ended SIGNOFF OPEN, with the two items that it did not meet listed in signoff/pending. The whole-circuit rows simulate the extraction of the drawn core (RGC and followers) with the gain, output and bias blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 7232e8e beside a copy of the shared folder, with an empty HOME), which compared the lock and ended SIGNOFF OPEN, with the three items that it did not meet listed in signoff/pending, after SIGNOFF PASS for the drawn core. The whole-circuit rows simulate the extraction of the drawn core (RGC with the clamps and the monitor, and the followers) with the gain, output, bias and bandgap blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| tz100, transimpedance at 100 MHz, 200 uA | at least 66 dBOhm | 70.12 dBOhm | ff_hot | extracted core |
-| f3db, upper -3 dB frequency | at least 1.0 GHz | 1.102 GHz | ss_hot | extracted core |
-| im3, tones at 500 and 510 MHz, -20 dBm per tone per side | at most -50 dBc | -58.6 dBc | ss_cold | extracted core |
-| noise, input-referred, rms over 30 MHz to 1 GHz | at most 15 pA/rtHz | 11.06 pA/rtHz | ff_hot | extracted core |
-| offset, differential output, 3 sigma of 50 samples | at most 40 mV | 14.9 mV | tt | extracted core |
-| power | at most 200 mW | 190.9 mW | tt only | extracted core |
-| function, transimpedance from the whole-circuit transient | at least 66 dBOhm | 70.10 dBOhm | ff_hot | extracted core |
-| servo_margin, phase margin dark and at 200 uA | at least 60 deg | 80.5 deg | ff_cold, 200 uA | extracted core |
-| rgc_peaking | at most 2 dB | 0.93 dB | ff_hot | schematic |
-| startup, settling after the supply ramp | at most 20 us | 4.28 us | ss_hot, dark | extracted core |
-| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.009 dB | ss_hot | real-number model against the whole circuit, extracted core |
-| im3_stretch (stretch) | at most -58 dBc | -58.6 dBc | ss_cold | extracted core |
-| ripple_stretch (stretch) | at most 1 dB | 1.99 dB, missed | ss_hot | extracted core |
+| tz100, transimpedance at 100 MHz, 200 uA | at least 66 dBOhm | 70.17 dBOhm | ff_hot | extracted core |
+| f3db, upper -3 dB frequency | at least 1.0 GHz | 1.049 GHz | ss_hot | extracted core |
+| im3, tones at 500 and 510 MHz, -20 dBm per tone per side | at most -50 dBc | -58.9 dBc | ss_cold | extracted core |
+| noise, input-referred, rms over 30 MHz to 1 GHz | at most 15 pA/rtHz | 11.34 pA/rtHz | ss_hot | extracted core |
+| offset, differential output, 3 sigma of 50 samples | at most 40 mV | 11.3 mV | tt | extracted core |
+| power | at most 200 mW | 189.7 mW | tt only | extracted core |
+| function, transimpedance from the whole-circuit transient | at least 66 dBOhm | 70.15 dBOhm | ff_hot | extracted core |
+| servo_margin, phase margin dark and at 200 uA | at least 60 deg | 80.3 deg | ff_cold, 200 uA | extracted core |
+| rgc_peaking | at most 2 dB | 0.88 dB | ff_hot | schematic |
+| startup, settling after the supply ramp | at most 20 us | 4.29 us | ss_hot, dark | extracted core |
+| model_agreement, model less transistors at 100 MHz | within 0.5 dB | 0.017 dB | ff_hot | real-number model against the whole circuit, extracted core |
+| im3_stretch (stretch) | at most -58 dBc | -58.9 dBc | ss_cold | extracted core |
+| ripple_stretch (stretch) | at most 1 dB | 2.48 dB, missed | ss_hot | extracted core |
 
 The project's own rows for a CATV receiver, in the same run:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| tz100_photodiode, junction 0.4 and 0.65 pF | at least 66 dBOhm | 70.05 dBOhm | ff_hot, 0.65 pF | extracted core |
-| f3db_photodiode, junction 0.4 and 0.65 pF | at least 1.0 GHz | 1.090 GHz | ss_hot, 0.65 pF | extracted core |
-| rgc_peaking_photodiode, junction 0.4 and 0.65 pF | at most 2 dB | 1.10 dB | tt, 0.65 pF | schematic |
+| tz100_photodiode, junction 0.4 and 0.65 pF | at least 66 dBOhm | 70.14 dBOhm | ff_hot, 0.65 pF | extracted core |
+| f3db_photodiode, junction 0.4 and 0.65 pF | at least 1.0 GHz | 1.033 GHz | ss_hot, 0.65 pF | extracted core |
+| rgc_peaking_photodiode, junction 0.4 and 0.65 pF | at most 2 dB | 1.03 dB | ff_hot, 0.65 pF | schematic |
 | im2, larger of the 950 and 150 MHz products of tones at 400 and 550 MHz | at most -50 dBc | -50.8 dBc | ff_hot | extracted core |
 | im2 goal | at most -58 dBc | -50.8 dBc, open | ff_hot | extracted core |
-| im2_fast_low_supply, ff_hot at 2.97 V | at most -50 dBc | -49.79 dBc, open | ff_hot, 2.97 V | extracted core |
-| supply_rejection, VDD to the differential output over 30 MHz to 1 GHz | at most -6 dB | -11.2 dB | ff_cold | extracted core |
-| supply_rejection_photodiode (stretch), junction 0.4 and 0.65 pF | at most -6 dB | -4.4 dB, missed | ff_hot, 0.65 pF | extracted core |
-| return_loss, each output into 75 Ohm over 30 MHz to 1 GHz | at least 12 dB | 12.73 dB | ff_cold | extracted core |
-| reference_open, servo sink with IREF open against the reference present | within 10 percent | +4.9 percent | ff_hot | extracted core |
-| burst_recovery, 1 mA for 20 us on 200 uA, back within 10 mV | at most 1 us | 0.585 us | ss_hot | extracted core |
+| im2_fast_low_supply, ff_hot at 2.97 V | at most -50 dBc | -50.57 dBc | ff_hot, 2.97 V | extracted core |
+| supply_rejection, VDD to the differential output over 30 MHz to 1 GHz | at most -6 dB | -11.1 dB | ss_cold | extracted core |
+| supply_rejection_photodiode (stretch), junction 0.4 and 0.65 pF | at most -6 dB | -4.8 dB, missed | ff_hot, 0.65 pF | extracted core |
+| return_loss, each output into 75 Ohm over 30 MHz to 1 GHz | at least 12 dB | 12.64 dB | ff_cold | extracted core |
+| reference_open, servo sink with IREF open against the reference present | within 10 percent | -2.6 percent | ss_hot | extracted core |
+| reference_low, the same with IREF at 10 and 25 uA | within 10 percent | -2.6 percent | ss_hot, 10 uA | extracted core |
+| burst_recovery, 1 mA for 20 us on 200 uA, back within 10 mV | at most 1 us | 0.574 us | ss_hot | extracted core |
+| photodiode_bias, least VPD less INP through the 1 and 2 mA overload pulses | at least 1 V | 1.197 V | ss_hot | extracted core |
+| power_reference, power with IREF at 55 uA | at most 200 mW | 191.4 mW | tt only | extracted core |
+| reference, VREF of the bandgap | 1.1808 to 1.2290 V | 1.1992 V | ss_cold | schematic |
+| reference_mismatch, VREF mean less and plus 3 sigma of 50 samples | 1.1808 to 1.2290 V | 1.1878 to 1.2211 V | tt | schematic |
+| reference_start, VREF settled after a 2 us supply ramp | at most 5 us | 3.41 us | ss_hot | schematic |
+| reference_startup, VREF settled after a 100 ns and a 1 ms supply ramp | at most 20 us | 2.66 us | ss_hot, 100 ns | schematic |
+| imon_low, ten times IMON less the photocurrent, 20 to 100 uA | within 8 uA | -2.74 uA | ff_hot | extracted core |
+| imon_high, the same in percent, 100 to 200 uA | within 10 percent | -2.74 percent | ff_hot | extracted core |
+| imon_low_mismatch, the same over 50 samples at tt | within 8 uA | -11.8 uA, open | tt, sample 27 | extracted core |
+| imon_high_mismatch, the same over 50 samples at tt | within 10 percent | -11.8 percent, open | tt, sample 27 | extracted core |
 
-The real-number model, fitted at each corner by the model bench of the same run, reads 70.13 to 72.78 dBOhm at 100 MHz, an upper band edge of 1.106 GHz (ss_hot) to 1.395 GHz (ff_cold) against the transistors' 1.102 to 1.398 GHz, and an IM3 of the output stage alone of -60.2 dBc at worst (ss_cold). The datasheet (doc/datasheet.rst) gives them by corner. The multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing. The model has no even-order term, so it gives no composite second order.
+The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB (row model_agreement). The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.
 
-The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 69.90 dBOhm, f3db at least 1.084 GHz, IM3 at most -57.7 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.67 dBOhm, f3db 1.322 GHz, noise 11.25 pA/rtHz, IM3 -64.6 dBc), the overload stress (2.82 V at most across any watched device), the servo in the dark under mismatch (sink at least 11.0 uA in every sample), the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners and the planted layout fault caught. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the second order at the fast hot crossing at 2.97 V, each with its best figure and its tries.
+The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 70.16 dBOhm, f3db at least 1.020 GHz, IM3 at most -58.9 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.72 dBOhm, f3db 1.292 GHz, noise 11.54 pA/rtHz, IM3 -65.1 dBc), the overload stress (2.84 V at most across any watched device), the servo in the dark under mismatch, the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners, the node-load rows met and the planted layout fault caught. The three circuit faults of the whole circuit, the bandgap's exchanged ratio resistors among them, were caught in the same run. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the two mismatch rows of the monitor, each with its best figure and its tries.
+
+That CI run took 23 minutes 6 seconds of wall time on 8 cores and 156.8 core-minutes of CPU time (9,358 s of user and 48 s of system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time` with nothing else running), so a 2-core machine needs about 80 minutes of its 120. The longest benches are the overload transient, whose step the clamp's edges set, and the whole-circuit transients, whose steps are recorded in the budget under "Time step of the transient benches".
 
 ## Pins
 
@@ -65,7 +78,7 @@ The other rows of the project's own in the same run hold the reference at 45 and
 |---|---|---|
 | INP | input | photodiode anode, where the servo sinks the average photocurrent |
 | VPD | output | photodiode cathode, fed from VDD through 200 Ohm and held by 32 pF on chip |
-| IMON | output | sinks a tenth of the average photocurrent from an external load held between 1.1 V and VDD |
+| IMON | output | sinks a tenth of the average photocurrent from an external load that holds it between 0.95 V and VDD |
 | OUTP, OUTN | output | each through a coupling capacitor into a 75 Ohm load |
 | IREF | input | 50 uA of reference current from a source at VDD |
 | VDD | supply | 2.97 to 3.63 V |
@@ -88,8 +101,6 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 `make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (43 minutes of wall time and 224 core-minutes on 8 cores for the record in the tree) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
-
-The longest bench is the two-tone IM3 transient on the extracted core, which took 9 minutes 57 seconds of wall time at ss_cold in the CI run named above, while the last two runs of the crossings shared its cores, against the 5 minutes of one core that the plan allows (see doc/failures.rst). That CI run took 23 minutes 57 seconds of wall time on 8 cores and 157.5 core-minutes of CPU time (user and system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time`), so a 2-core machine needs about 80 minutes of its 120. The crossings and the curves were run beside it, which slowed it.
 
 ## Layout of the repository
 

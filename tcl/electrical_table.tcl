@@ -447,9 +447,10 @@ proc electrical::read_crossings {path rows} {
 }
 
 # The record drops the crossing's name where it stands alone at the end, and
-# keeps it with the conditions or where a spread follows.
+# keeps it with the conditions or where a spread follows. A row over mismatch
+# samples names its statistic after the conditions.
 proc electrical::parse_crossing_figure {text path number} {
-    set pattern {^(\S+) (?:(\S+) )?\((at least [^()]+|at most [^()]+|no limit)\)(?: at (\S+)((?: [^\s;=]+=[^\s;]+)*))?(?:; ([0-9]+) values from (\S+) to (\S+)(?:, [0-9]+ outside)?)?$}
+    set pattern {^(\S+) (?:(\S+) )?\((at least [^()]+|at most [^()]+|no limit)\)(?: at (\S+)((?: [^\s;=,]+=[^\s;,]+)*)(?:, (?:3sigma|sigma|sigma/mean|mean) of [0-9]+ samples)?)?(?:; ([0-9]+) values from (\S+) to (\S+)(?:, [0-9]+ outside)?)?$}
     if {![regexp $pattern $text -> value unit limits where conditions count least greatest]} {
         crossings_fail $path $number "cannot read the figure \"$text\""
     }

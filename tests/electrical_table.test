@@ -227,6 +227,12 @@ test electrical-6.2 {a row without its status fails} -body {
     electrical::read_crossings [case electrical_crossings_garbled.rst] [electrical::rows [electrical::configuration [case electrical.toml]]]
 } -returnCodes error -match glob -result {*electrical_crossings_garbled.rst: line 15: expected a row, its figure and its status, so the crossings record is not in its expected form}
 
+test electrical-6.8 {a mismatch row at a crossing gives its spread, and a garbled statistic fails} -body {
+    set figure [electrical::parse_crossing_figure "1.222123 V (at least 1.1808, at most 1.229) at slow_low, 3sigma of 50 samples; 2 values from 1.1897 to 1.2221" record 1]
+    list [dict get $figure value] [dict get $figure where] [dict get $figure least] [dict get $figure greatest] \
+        [catch {electrical::parse_crossing_figure "1.222123 V (at least 1.1808) at slow_low, 3sigma of many samples" record 2} message] $message
+} -result {1.222123 slow_low 1.1897 1.2221 1 {record: line 2: cannot read the figure "1.222123 V (at least 1.1808) at slow_low, 3sigma of many samples", so the crossings record is not in its expected form}}
+
 test electrical-6.3 {a record with no crossing fails} -body {
     set path [makeFile "Crossings\n=========\n\nNothing was run.\n" crossings.rst]
     electrical::read_crossings $path [electrical::rows [electrical::configuration [case electrical.toml]]]

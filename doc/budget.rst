@@ -8,7 +8,7 @@ Gain is the 100 MHz transimpedance or voltage gain of the block with its real lo
 Shares
 ------
 
-The measured range is the least and greatest value of the block bench over the five locked corners, from the block benches of ``signoff run signoff/ganlux.toml`` (schematic blocks) in the CI run that the readme names. The crossings are recorded in the crossings record.
+The measured range is the least and greatest value of the block bench over the five locked corners, from the block benches of ``signoff run signoff/ganlux.toml`` (schematic blocks) in the CI run of commit 7232e8e. The crossings are recorded in the crossings record.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ The bandwidth shares do not add as poles, because the RGC's input pair peaks by 
 Power
 -----
 
-Supply power is held at tt by the row power with the reference at 50 uA and by power_reference at 55 uA. The pair currents take 60 percent from the constant-gm core and 40 percent from the flat current, so only the lines that the reference sets alone, the tail levels, the PB and NI lines and the OTA, follow the reference. The figures are from the CI run that the readme names.
+Supply power is held at tt by the row power with the reference at 50 uA and by power_reference at 55 uA. The pair currents take 60 percent from the constant-gm core and 40 percent from the flat current, so only the lines that the reference sets alone, the tail levels, the PB and NI lines and the OTA, follow the reference. The figures are from the CI run of commit 7232e8e.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster
                  | dummy, |                                |     |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
     IMON <-------| monitor| XN  isolator                   | HN  |    +------+ GN  | output pair   | OUTN
                  +--------+-----------------------------+--------+                 +---------------+----> 75 Ohm
-                      ^ SERVO       SENSEP/SENSEN |
+                      ^ SERVO       SENSEP, SENSEN |
                  +----+-------------------------------v-------------------------------+
     IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
                  | reference fallback, servo OTA                                      |
@@ -114,7 +114,7 @@ Every line that the reference sets runs at the larger of its reference share and
 Bandgap reference
 -----------------
 
-The bandgap runs one pnpMPA unit against eight, with an NMOS pair in weak inversion that holds the two emitter branches at one level and a cascoded PMOS mirror of three legs. R1, two rppd units, sets 5.3 uA a branch at tt, and the output leg drives R2, 17 such units, in series with one pnpMPA unit, so VREF is a VBE and a ratio of rppd times the difference of two VBE. It follows neither the absolute rppd nor the reference current. A start-up pulls the mirror on from an always-on long PMOS and is released once the mirror conducts. The figures below and those of the monitor are from the CI run that the README names.
+The bandgap runs one pnpMPA unit against eight, with an NMOS pair in weak inversion that holds the two emitter branches at one level and a cascoded PMOS mirror of three legs. R1, two rppd units, sets 5.3 uA a branch at tt, and the output leg drives R2, 17 such units, in series with one pnpMPA unit, so VREF is a VBE and a ratio of rppd times the difference of two VBE. It follows neither the absolute rppd nor the reference current. A start-up pulls the mirror on from an always-on long PMOS and is released once the mirror conducts. The figures below and those of the monitor are from the CI run of commit 7232e8e.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ The SystemVerilog model (model/ganlux.sv) steps the photocurrent through the RGC
 
 The model bench fits these parameters at every corner from the block benches on the same netlist. The RGC comes from the drawn core's response less the follower of the isolator bench, the stage gains and poles from magnitude fits over 30 MHz to 1.2 GHz, the two coupling corners from the isolator and output stage benches, the cubic from the output stage's two-tone bench, the noise from the RGC and gain stage benches and the servo crossover from the servo bench. Its 100 MHz transimpedance is compared with the whole-circuit small-signal bench on the extracted core by the row model_agreement. The model's own figures below come from the same runs and are for reference. Its IM3 is that of the output stage alone.
 
-The figures are from the CI run that the README names. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
+The figures are from the CI run of commit 7232e8e. The model's are printed by the model bench, the transistors' are those of the rows tz100, f3db and im3 in the same run, and their difference at 100 MHz is the row model_agreement in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1

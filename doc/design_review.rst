@@ -233,7 +233,7 @@ Found to hold by the same review: the drop across the filter (72 to 88 mV at 200
 Findings of the review of the receiver-figures landing
 ------------------------------------------------------
 
-The landing with the receiver's own rows (second order, supply rejection, the photodiode's spread, the output match, the open reference and light bursts) was reviewed by a clean-clone CI run, by reading the RGC and bias netlists and the new benches, and by decks of the reviewer's own on the extracted core. The figures of the fix column are from ``signoff sim`` runs of one bench at one corner with the extracted core on commit ef9f009, or on c9ccb46 where the fix names the VBG capacitor, and the rows named hold them at every corner in the CI run that the README names.
+The landing with the receiver's own rows (second order, supply rejection, the photodiode's spread, the output match, the open reference and light bursts) was reviewed by a clean-clone CI run, by reading the RGC and bias netlists and the new benches, and by decks of the reviewer's own on the extracted core. The figures of the fix column are from ``signoff sim`` runs of one bench at one corner with the extracted core on commit ef9f009, or on c9ccb46 where the fix names the VBG capacitor, and the rows named hold them at every corner in the CI run of commit 7232e8e.
 
 .. list-table::
    :header-rows: 1

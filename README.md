@@ -9,7 +9,7 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
               | dummy, |                                |     |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
  IMON <-------| monitor| XN  isolator                   | HN  |    +------+ GN  | output pair   | OUTN
               +--------+-----------------------------+--------+                 +---------------+----> 75 Ohm
-                   ^ SERVO       SENSEP/SENSEN |
+                   ^ SERVO       SENSEP, SENSEN |
               +----+-------------------------------v-------------------------------+
  IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
               | reference fallback, servo OTA                                      |

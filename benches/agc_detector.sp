@@ -1,8 +1,9 @@
 gain control detector, current into a held AGC node against the output tone
 
-.param amp=7.7m freq=100meg vagc=1.5 vcm={vdd-0.92}
+.param amp=7.7m freq=100meg vagc=1.5 vcm={vdd-0.92} center=7.7m
 .csparam tone={freq}
 .csparam supply={vdd}
+.csparam level={center}
 .option noinit
 
 * supply, its current through an ammeter
@@ -30,13 +31,13 @@ vagc agc 0 {vagc}
 xdet outp outn vref agc nb vddd 0 agc_detector
 
 .control
-save i(vagc) i(vmeas) i(voutp) outp outn vref xdet.x xdet.rp xdet.cm xdet.bp xdet.en xdet.ap xdet.an
+save i(vagc) i(vmeas) i(voutp) outp outn vref xdet.x xdet.rp xdet.cm xdet.rp2 xdet.rn xdet.sp xdet.sn
 op
 let vref_v = v(vref)
 let x_v = v(xdet.x)
 let cm_v = v(xdet.cm)
 let vs_mv = (v(xdet.rp) - v(xdet.cm)) * 1e3
-let shift_mv = (v(xdet.bp) - v(xdet.en)) * 1e3
+let shift_mv = (v(xdet.rp2) - v(xdet.rn)) * 1e3
 echo "vref_v = $&vref_v"
 echo "x_v = $&x_v"
 echo "vs_in_mv = $&vs_mv"
@@ -50,8 +51,35 @@ ac lin 1 $&tone $&tone
 let yp = -i(voutp) / v(outp)
 let cload_ff = imag(yp) / (2 * pi * tone) * 1e15
 echo "load_outp_ff = $&cload_ff"
-let main_gain = 20 * log10(mag((v(xdet.ap) - v(xdet.an)) / (v(outp) - v(outn))))
+let main_gain = 20 * log10(mag((v(xdet.sp) - v(xdet.sn)) / (v(outp) - v(outn))))
 echo "main_gain_db = $&main_gain"
+setplot op1
+
+* main path flatness
+ac lin 20 50meg 1g
+let flat = 20 * log10(mag((v(xdet.sp) - v(xdet.sn)) / (v(outp) - v(outn))))
+let gain_50m = flat[0]
+let gain_1g = flat[19]
+echo "main_gain_50m_db = $&gain_50m"
+echo "main_gain_1g_db = $&gain_1g"
+setplot op1
+
+* output resistance at zero signal
+* The held node is swept over the integrator's working range, and the least incremental
+* resistance is kept.
+dc vagc 0.9 2.1 0.1
+let iout = i(vagc)
+let rmin = 1e12
+let k = 0
+while k < 12
+  let r = 0.1 / abs(iout[k+1] - iout[k] + 1e-18)
+  if r lt rmin
+    let rmin = r
+  end
+  let k = k + 1
+end
+let rout_mohm = rmin * 1e-6
+echo "rout_mohm = $&rout_mohm"
 setplot op1
 
 * zero of the AGC current over the tone level
@@ -68,7 +96,7 @@ let currents = levels_db * 0
 let powers = levels_db * 0
 let k = 0
 while k < 9
-  let a = 7.7e-3 * 10^(levels_db[k] / 20)
+  let a = level * 10^(levels_db[k] / 20)
   alterparam amp = $&a
   reset
   tran $&step 60n 0 $&step
@@ -99,7 +127,7 @@ if below ge 0
   let d0 = levels_db[below]
   let d1 = levels_db[below+1]
   let zero_db = d0 - i0 * (d1 - d0) / (i1 - i0)
-  let zero_mv = 7.7 * 10^(zero_db / 20)
+  let zero_mv = level * 1e3 * 10^(zero_db / 20)
   let slope = (i1 - i0) / (d1 - d0) * 1e9
 else
   let zero_db = 100

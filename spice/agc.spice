@@ -68,7 +68,7 @@ xpc rp pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1            $ one unit, an eighth o
 xrcp OUTP cm VSS rppd w=0.5u l=20u                       $ 10.6 kOhm, a light load on the 37.5 Ohm output
 xrcn OUTN cm VSS rppd w=0.5u l=20u
 xccm cm VSS cap_cmim w=36u l=36u                         $ 2 pF
-xra rp cm VSS rppd w=1u l=10.8u                           $ Ra, the set point with R1 and the copy ratio
+xra rp cm VSS rppd w=1u l=14u                             $ Ra, the set point with R1 and the copy ratio
 xcra rp cm cap_cmim w=26u l=26u                          $ 1 pF
 
 * main preamplifier
@@ -78,50 +78,85 @@ xcip ip OUTP cap_cmim w=26u l=26u                        $ 1 pF, 20 times the ga
 xcin in OUTN cap_cmim w=26u l=26u
 xrip ip cm VSS rppd w=0.5u l=96u                         $ 50 kOhm to the replica's common mode, 3.2 MHz corner
 xrin in cm VSS rppd w=0.5u l=96u
-xm1p dp ip t1 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ gain near 5 with the 6 kOhm loads
+xm1p dp ip t1 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ 14 um holds OUTP under 50 fF, gain near 3 on 3 kOhm
 xm1n dn in t1 VSS sg13_hv_nmos w=14u l=0.45u ng=2
 xm2p an VDD dp VSS sg13_hv_nmos w=14u l=0.45u ng=2       $ cascode, keeps the Miller capacitance off OUTP
 xm2n ap VDD dn VSS sg13_hv_nmos w=14u l=0.45u ng=2
-xrlp VDD ap VSS rppd w=1u l=22.5u                        $ 6 kOhm
-xrln VDD an VSS rppd w=1u l=22.5u
-xmt1 t1 NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2        $ two units, 200 uA
+xrlp VDD ap VSS rppd w=1u l=11.25u                       $ 3 kOhm, 0.38 V of drop leaves the second pair its drain room
+xrln VDD an VSS rppd w=1u l=11.25u
+xmt1a t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1        $ four half units, about 250 uA
+xmt1b t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt1c t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt1d t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xm5p dq ap t3 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ second stage, the first one's pair and cascode
+xm5n dr an t3 VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xm6p sn VDD dq VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xm6n sp VDD dr VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xrl2p VDD sp VSS rppd w=1u l=16.9u                       $ 4.5 kOhm, the squarer gates near VDD less 0.45 V
+xrl2n VDD sn VSS rppd w=1u l=16.9u
+xmt3a t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3b t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3c t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3d t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 
 * replica preamplifier
-xm3p er rp t2 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ the main preamplifier's copy
-xm3n ep cm t2 VSS sg13_hv_nmos w=14u l=0.45u ng=2
-xm4p en VDD er VSS sg13_hv_nmos w=14u l=0.45u ng=2
-xm4n bp VDD ep VSS sg13_hv_nmos w=14u l=0.45u ng=2
-xrlrp VDD bp VSS rppd w=1u l=22.5u
-xrlrn VDD en VSS rppd w=1u l=22.5u
-xmt2 t2 NB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2
+* Half the main preamplifier's width and current with twice its load, so its DC gain and output
+* level follow the main one's at every corner.
+xm3p er rp t2 VSS sg13_hv_nmos w=7u l=0.45u ng=1         $ half of the main preamplifier at its density
+xm3n ep cm t2 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm4p en VDD er VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm4n bp VDD ep VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xrlrp1 VDD bpx VSS rppd w=1u l=11.25u                    $ two main load units in series, so the drop matches
+xrlrp2 bpx bp VSS rppd w=1u l=11.25u
+xrlrn1 VDD enx VSS rppd w=1u l=11.25u
+xrlrn2 enx en VSS rppd w=1u l=11.25u
+xmt2a t2 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt2b t2 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xm7p eq bp t4 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm7n es en t4 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm8p rn VDD eq VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm8n rp2 VDD es VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xrl2rp1 VDD rpx VSS rppd w=1u l=16.9u
+xrl2rp2 rpx rp2 VSS rppd w=1u l=16.9u
+xrl2rn1 VDD rnx VSS rppd w=1u l=16.9u
+xrl2rn2 rnx rn VSS rppd w=1u l=16.9u
+xmt4a t4 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt4b t4 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
 
 * squarer
-xq1 dm ap cs VSS sg13_hv_nmos w=20u l=1u ng=2            $ four equal devices near weak inversion at 10 uA
-xq2 dm an cs VSS sg13_hv_nmos w=20u l=1u ng=2
-xq3 dr bp cs VSS sg13_hv_nmos w=20u l=1u ng=2
-xq4 dr en cs VSS sg13_hv_nmos w=20u l=1u ng=2
-xqt cs NB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1          $ 40 uA
+xq1 dm sp cs VSS sg13_hv_nmos w=10u l=0.5u ng=2         $ four equal devices, small so the second stage keeps its bandwidth
+xq2 dm sn cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xq3 dx rp2 cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xq4 dx rn cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xqt cs NB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1          $ about 30 uA, near 7 uA a device
 xccs cs VSS cap_cmim w=36u l=36u                         $ 2 pF against the second harmonic
 
+* cascode bias
+* The mirrors' cascodes take their gates from a bias branch, not from the squarer drains, so the
+* squarer keeps its drain room and the mirror devices stay saturated for the output resistance.
+xpb pbd pbd VDD VDD sg13_hv_pmos w=10u l=2u ng=1         $ half a mirror device near its density
+xrbp pbd vbp VSS rppd w=0.5u l=65u                       $ 35 kOhm, 0.35 V of drain for the mirror devices
+xmbp vbp NB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1        $ a tenth of a unit, 10 uA
+xpbn vbn pbd VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+xrbn vbn nbd VSS rppd w=0.5u l=65u
+xnbd nbd nbd VSS VSS sg13_hv_nmos w=5u l=2u ng=1         $ half a sink device near its density
+
 * main mirror
-xpm1 pm1 gmx VDD VDD sg13_hv_pmos w=20u l=2u ng=2        $ 20 uA near weak inversion
-xpm1c gmx dm pm1 VDD sg13_hv_pmos w=20u l=2u ng=2
-xrpm gmx dm VSS rppd w=0.5u l=14u                       $ 7.5 kOhm, the cascode gate 0.15 V below the diode
-xpm2 pm2 gmx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
-xpm2c AGC dm pm2 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm1 pm1 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 15 uA, its drain held 0.4 V below VDD by the cascode
+xpm1c dm vbp pm1 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm2 pm2 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=20u l=2u ng=2
 
 * replica mirror
-xpr1 pr1 grx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
-xpr1c grx dr pr1 VDD sg13_hv_pmos w=20u l=2u ng=2
-xrpr grx dr VSS rppd w=0.5u l=14u
-xpr2 pr2 grx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
-xpr2c ny dr pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr1 pr1 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr1c dx vbp pr1 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr2 pr2 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr2c ny vbp pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
 
 * output sink
-xrnn ny nx VSS rppd w=0.5u l=14u                         $ 7.5 kOhm, the cascode gate 0.15 V above the diode
-xnm1c nx ny n1 VSS sg13_hv_nmos w=10u l=2u ng=1          $ 20 uA
-xnm1 n1 nx VSS VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm2c AGC ny n2 VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm2 n2 nx VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm1c ny vbn n1 VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm1 n1 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm2c AGC vbn n2 VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 
 .ends agc_detector

@@ -1,0 +1,162 @@
+.subckt agc_detector OUTP OUTN VREF AGC NB VDD VSS
+
+* set point current
+* The loop holds x at VREF, so VREF sees only a gate, and the current is VREF over an rppd string.
+xma oa VREF ot VSS sg13_hv_nmos w=10u l=2u ng=1          $ large and long against offset, near threshold at 5 uA
+xmb o x ot VSS sg13_hv_nmos w=10u l=2u ng=1
+xla oa oa VDD VDD sg13_hv_pmos w=5u l=2u ng=1            $ diode on the VREF side, so o falls when x rises
+xlb o oa VDD VDD sg13_hv_pmos w=5u l=2u ng=1
+xmot ot NB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1         $ one tenth of a unit, 10 uA
+xco o VSS cap_cmim w=26u l=26u                           $ 1 pF, dominant pole of the loop
+xmf pd o x VSS sg13_hv_nmos w=10u l=1u ng=1              $ follower, the loop's second stage gains one
+xr1u1 x r1n1 VSS rppd w=1u l=10u                         $ R1 of 40 units, 106 kOhm, 11.4 uA at tt
+xr1u2 r1n1 r1n2 VSS rppd w=1u l=10u
+xr1u3 r1n2 r1n3 VSS rppd w=1u l=10u
+xr1u4 r1n3 r1n4 VSS rppd w=1u l=10u
+xr1u5 r1n4 r1n5 VSS rppd w=1u l=10u
+xr1u6 r1n5 r1n6 VSS rppd w=1u l=10u
+xr1u7 r1n6 r1n7 VSS rppd w=1u l=10u
+xr1u8 r1n7 r1n8 VSS rppd w=1u l=10u
+xr1u9 r1n8 r1n9 VSS rppd w=1u l=10u
+xr1u10 r1n9 r1n10 VSS rppd w=1u l=10u
+xr1u11 r1n10 r1n11 VSS rppd w=1u l=10u
+xr1u12 r1n11 r1n12 VSS rppd w=1u l=10u
+xr1u13 r1n12 r1n13 VSS rppd w=1u l=10u
+xr1u14 r1n13 r1n14 VSS rppd w=1u l=10u
+xr1u15 r1n14 r1n15 VSS rppd w=1u l=10u
+xr1u16 r1n15 r1n16 VSS rppd w=1u l=10u
+xr1u17 r1n16 r1n17 VSS rppd w=1u l=10u
+xr1u18 r1n17 r1n18 VSS rppd w=1u l=10u
+xr1u19 r1n18 r1n19 VSS rppd w=1u l=10u
+xr1u20 r1n19 r1n20 VSS rppd w=1u l=10u
+xr1u21 r1n20 r1n21 VSS rppd w=1u l=10u
+xr1u22 r1n21 r1n22 VSS rppd w=1u l=10u
+xr1u23 r1n22 r1n23 VSS rppd w=1u l=10u
+xr1u24 r1n23 r1n24 VSS rppd w=1u l=10u
+xr1u25 r1n24 r1n25 VSS rppd w=1u l=10u
+xr1u26 r1n25 r1n26 VSS rppd w=1u l=10u
+xr1u27 r1n26 r1n27 VSS rppd w=1u l=10u
+xr1u28 r1n27 r1n28 VSS rppd w=1u l=10u
+xr1u29 r1n28 r1n29 VSS rppd w=1u l=10u
+xr1u30 r1n29 r1n30 VSS rppd w=1u l=10u
+xr1u31 r1n30 r1n31 VSS rppd w=1u l=10u
+xr1u32 r1n31 r1n32 VSS rppd w=1u l=10u
+xr1u33 r1n32 r1n33 VSS rppd w=1u l=10u
+xr1u34 r1n33 r1n34 VSS rppd w=1u l=10u
+xr1u35 r1n34 r1n35 VSS rppd w=1u l=10u
+xr1u36 r1n35 r1n36 VSS rppd w=1u l=10u
+xr1u37 r1n36 r1n37 VSS rppd w=1u l=10u
+xr1u38 r1n37 r1n38 VSS rppd w=1u l=10u
+xr1u39 r1n38 r1n39 VSS rppd w=1u l=10u
+xr1u40 r1n39 VSS VSS rppd w=1u l=10u
+
+* set point copy
+* Both drains sit near VDD less 0.9 V, so the copy needs no cascode.
+xpd1 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1           $ eight units carry the string's current
+xpd2 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd3 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd4 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd5 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd6 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd7 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpd8 pd pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xpc rp pd VDD VDD sg13_hv_pmos w=2u l=4u ng=1            $ one unit, an eighth of the string's current into Ra
+
+* replica input
+* The replica preamplifier sees the outputs' common mode, so it works at the main one's point,
+* and the set point current across Ra as its only difference.
+xrcp OUTP cm VSS rppd w=0.5u l=20u                       $ 10.6 kOhm, a light load on the 37.5 Ohm output
+xrcn OUTN cm VSS rppd w=0.5u l=20u
+xccm cm VSS cap_cmim w=36u l=36u                         $ 2 pF
+xra rp cm VSS rppd w=1u l=14u                             $ Ra, the set point with R1 and the copy ratio
+xcra rp cm cap_cmim w=26u l=26u                          $ 1 pF
+
+* main preamplifier
+* The coupling is at the input, so the ganlux output offset is blocked and both preamplifiers
+* drive their squarer pairs directly at one operating point.
+xcip ip OUTP cap_cmim w=26u l=26u                        $ 1 pF, 20 times the gate, bottom plate on the low-impedance output
+xcin in OUTN cap_cmim w=26u l=26u
+xrip ip cm VSS rppd w=0.5u l=96u                         $ 50 kOhm to the replica's common mode, 3.2 MHz corner
+xrin in cm VSS rppd w=0.5u l=96u
+xm1p dp ip t1 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ 14 um holds OUTP under 50 fF, gain near 3 on 3 kOhm
+xm1n dn in t1 VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xm2p an VDD dp VSS sg13_hv_nmos w=14u l=0.45u ng=2       $ cascode, keeps the Miller capacitance off OUTP
+xm2n ap VDD dn VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xrlp VDD ap VSS rppd w=1u l=11.25u                       $ 3 kOhm, 0.38 V of drop leaves the second pair its drain room
+xrln VDD an VSS rppd w=1u l=11.25u
+xmt1a t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1        $ four half units, about 250 uA
+xmt1b t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt1c t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt1d t1 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xm5p dq ap t3 VSS sg13_hv_nmos w=14u l=0.45u ng=2        $ second stage, the first one's pair and cascode
+xm5n dr an t3 VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xm6p sn VDD dq VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xm6n sp VDD dr VSS sg13_hv_nmos w=14u l=0.45u ng=2
+xrl2p VDD sp VSS rppd w=1u l=16.9u                       $ 4.5 kOhm, the squarer gates near VDD less 0.45 V
+xrl2n VDD sn VSS rppd w=1u l=16.9u
+xmt3a t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3b t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3c t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt3d t3 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+
+* replica preamplifier
+* Half the main preamplifier's width and current with twice its load, so its DC gain and output
+* level follow the main one's at every corner.
+xm3p er rp t2 VSS sg13_hv_nmos w=7u l=0.45u ng=1         $ half of the main preamplifier at its density
+xm3n ep cm t2 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm4p en VDD er VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm4n bp VDD ep VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xrlrp1 VDD bpx VSS rppd w=1u l=11.25u                    $ two main load units in series, so the drop matches
+xrlrp2 bpx bp VSS rppd w=1u l=11.25u
+xrlrn1 VDD enx VSS rppd w=1u l=11.25u
+xrlrn2 enx en VSS rppd w=1u l=11.25u
+xmt2a t2 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt2b t2 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xm7p eq bp t4 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm7n es en t4 VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm8p rn VDD eq VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xm8n rp2 VDD es VSS sg13_hv_nmos w=7u l=0.45u ng=1
+xrl2rp1 VDD rpx VSS rppd w=1u l=16.9u
+xrl2rp2 rpx rp2 VSS rppd w=1u l=16.9u
+xrl2rn1 VDD rnx VSS rppd w=1u l=16.9u
+xrl2rn2 rnx rn VSS rppd w=1u l=16.9u
+xmt4a t4 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+xmt4b t4 NB VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1
+
+* squarer
+xq1 dm sp cs VSS sg13_hv_nmos w=10u l=0.5u ng=2         $ four equal devices, small so the second stage keeps its bandwidth
+xq2 dm sn cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xq3 dx rp2 cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xq4 dx rn cs VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xqt cs NB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1          $ about 30 uA, near 7 uA a device
+xccs cs VSS cap_cmim w=36u l=36u                         $ 2 pF against the second harmonic
+
+* cascode bias
+* The mirrors' cascodes take their gates from a bias branch, not from the squarer drains, so the
+* squarer keeps its drain room and the mirror devices stay saturated for the output resistance.
+xpb pbd pbd VDD VDD sg13_hv_pmos w=10u l=2u ng=1         $ half a mirror device near its density
+xrbp pbd vbp VSS rppd w=0.5u l=65u                       $ 35 kOhm, 0.35 V of drain for the mirror devices
+xmbp vbp NB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1        $ a tenth of a unit, 10 uA
+xpbn vbn pbd VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+xrbn vbn nbd VSS rppd w=0.5u l=65u
+xnbd nbd nbd VSS VSS sg13_hv_nmos w=5u l=2u ng=1         $ half a sink device near its density
+
+* main mirror
+xpm1 pm1 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 15 uA, its drain held 0.4 V below VDD by the cascode
+xpm1c dm vbp pm1 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm2 pm2 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=20u l=2u ng=2
+
+* replica mirror
+xpr1 pr1 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr1c dx vbp pr1 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr2 pr2 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+xpr2c ny vbp pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
+
+* output sink
+xnm1c ny vbn n1 VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm1 n1 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm2c AGC vbn n2 VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+
+.ends agc_detector

@@ -32,7 +32,7 @@ xwgn gn 0 cparasitic c=20f
 
 * block under test, its supply through an ammeter
 vmeas vdd vddg 0
-xgain hp hn gp gn nb vcas vddg 0 gain
+xgain hp hn gp gn nb vcas 0 vddg 0 gain
 
 * output stage as the load, with its own line loads
 xout gp gn outp outn nb vbo vdd 0 output

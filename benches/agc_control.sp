@@ -1,5 +1,5 @@
 AGC integrator, clamps and steering map
-.include spice/agc_control.spice
+.include spice/agc.spice
 .param vcas_level=0
 
 * supply, the block through its own ammeter

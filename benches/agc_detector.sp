@@ -1,4 +1,5 @@
 gain control detector, current into a held AGC node against the output tone
+.include spice/agc.spice
 
 .param amp=7.7m freq=100meg vagc=1.5 vcm={vdd-0.92} center=7.7m
 .csparam tone={freq}

@@ -11,7 +11,7 @@ ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj pwl(0 {iph} 1u {iph} 1.0005u {iph+1m} 21.0005u {iph+1m} 21.001u {iph})
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 .control
 * The 20 ns largest step keeps the flat stretches cheap, and the edges of the light set

@@ -10,7 +10,7 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 1
 xcore inp vpd vdd hp hn sensep sensen servo ni nb pb vbg vdd 0 core
-xgain hp hn gp gn nb vcas vdd 0 gain
+xgain hp hn gp gn nb vcas 0 vdd 0 gain
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 
 .control

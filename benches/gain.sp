@@ -1,4 +1,5 @@
 gain block bench
+.include spice/agc.spice
 
 .param iph=200u iref=50u
 
@@ -30,9 +31,16 @@ xwhn hn 0 cparasitic c=20f
 xwgp gp 0 cparasitic c=20f
 xwgn gn 0 cparasitic c=20f
 
-* block under test, its supply through an ammeter
+* block under test, its supply through an ammeter, steered by the AGC's map
+* The integrator node is held by a source. With AGCEN low the map holds VKEEP at VCAS and
+* VDUMP at VSS, which is the stage of every row but the range rows.
 vmeas vdd vddg 0
-xgain hp hn gp gn nb vcas 0 vddg 0 gain
+xgain hp hn gp gn nb vkeep vdump vddg 0 gain
+xcontrol agc agcen vcas vkeep vdump nb vdd 0 agc_control
+vagc agc 0 0
+vagcen agcen 0 0
+xwvk vkeep 0 cparasitic c=20f
+xwvd vdump 0 cparasitic c=20f
 
 * output stage as the load, with its own line loads
 xout gp gn outp outn nb vbo vdd 0 output
@@ -69,6 +77,7 @@ echo "tail_ma = $&tailma"
 ac dec 50 1meg 20g
 let adiff = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))
 meas ac ratio_100mhz find adiff at=100meg
+set full_ratio = "$&ratio_100mhz"
 let gain_response = (v(gp)-v(gn))/(v(hp)-v(hn))
 set wr_singlescale
 set wr_vecnames
@@ -102,6 +111,43 @@ let strip = df * (in2[1,n-1] + in2[0,n-2]) / 2
 let band = mean(strip) * length(strip)
 let inpa = sqrt(band / (f[n-1] - f[0])) * 1e12
 echo "in_pa = $&inpa"
+
+* steering over the clamps' window
+* The range is the gain lost from the low clamp level to the high one. A steering line above
+* VCAS would show as a negative gate margin, and the pair margin is read where the most is dumped.
+op
+let supply = v(vdd)
+alter vagcen dc = $&supply
+op
+let tap_low = v(xcontrol.tapl)
+let tap_high = v(xcontrol.taph)
+set window_low = "$&tap_low"
+set window_high = "$&tap_high"
+set gate_margin = 10
+foreach k 0 1 2 3 4 5 6 7 8
+  let vk = $window_low + $k * ($window_high - $window_low) / 8
+  set vpoint = "$&vk"
+  alter vagc dc = $vpoint
+  ac lin 1 100meg 100meg
+  let ratio = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))
+  let line = max(v(vkeep), v(vdump))
+  let margin = v(vcas) - line
+  let loss = 20*log10($full_ratio / ratio)
+  let pair = @n.xgain.xm1p1.nsg13_hv_nmos[vds] - @n.xgain.xm1p1.nsg13_hv_nmos[vdss]
+  let dump = @n.xgain.xm3p1.nsg13_hv_nmos[vds] - @n.xgain.xm3p1.nsg13_hv_nmos[vdss]
+  echo "steer $k $vpoint $&loss $&margin $&pair $&dump"
+  if margin < $gate_margin
+    set gate_margin = "$&margin"
+  end
+  set last_loss = "$&loss"
+  set last_pair = "$&pair"
+end
+let agc_range_db = $last_loss
+let steer_gate_margin_mv = $gate_margin * 1000
+let steered_pair_margin_v = $last_pair
+echo "agc_range_db = $&agc_range_db"
+echo "steer_gate_margin_mv = $&steer_gate_margin_mv"
+echo "steered_pair_margin_v = $&steered_pair_margin_v"
 .endc
 
 .end

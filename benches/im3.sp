@@ -13,7 +13,7 @@ creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 1
 itone1 vpd pdj dc 0 sin(0 {tone1} 500meg)
 itone2 vpd pdj dc 0 sin(0 {tone2} 510meg)
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 .control
 * drive for 38.73 mV per tone at each side, -20 dBm into 75 Ohm

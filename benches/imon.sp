@@ -13,7 +13,7 @@ iphoto vpd pdm dc {iph}
 vphoto pdm pdj 0
 vmonitor imon 0 {vimon}
 vlevel level 0 {vimon}
-xdut inp vpd imon outp outn iref vdd 0 ganlux
+xdut inp vpd imon outp outn iref 0 vdd 0 ganlux
 
 .control
 save i(vphoto) i(vmonitor) vdd level imon xdut.vref

@@ -15,7 +15,7 @@ xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 vdrive xp drive dc 0 ac 0
 xisolatorp drive hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
-xgain hp hn gp gn nb vcas vdd 0 gain
+xgain hp hn gp gn nb vcas 0 vdd 0 gain
 xoutput gp gn outp outn nb vbo vdd 0 output
 
 .control

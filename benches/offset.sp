@@ -10,7 +10,7 @@ ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph}
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 .control
 op

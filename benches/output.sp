@@ -16,8 +16,8 @@ xrsb sense 0 0 rppd w=1u l=92u
 xcsv servo 0 cap_cmim w=11.5u l=11.5u
 
 * 80 Ohm source at the gain drain level, two tones for the transient
-vsp srcp 0 dc {vdd-0.8} ac 0.5 sin(0 {tone1} 500meg)
-vsn srcn 0 dc {vdd-0.8} ac 0.5 180 sin(0 {-tone1} 500meg)
+vsp srcp 0 dc {vdd-0.8} ac 0.5 sin({vdd-0.8} {tone1} 500meg)
+vsn srcn 0 dc {vdd-0.8} ac 0.5 180 sin({vdd-0.8} {-tone1} 500meg)
 vtp srcp2 srcp dc 0 sin(0 {tone2} 510meg)
 vtn srcn2 srcn dc 0 sin(0 {-tone2} 510meg)
 xrsp srcp2 gp 0 rppd w=13u l=3.75u

@@ -6,37 +6,21 @@ ganlux optical overload, light pulses and a fast power-up with light on
 .param iph=200u iref=50u cjunction=0.5p
 
 * light pulses of 1 mA and 2 mA above the average, 100 ns each with 0.5 ns edges
-vsupply vdd 0 {vdd}
-ireference vdd iref {iref}
+* With ramp at 1 the same circuit powers up in 100 ns with the average light already on and no
+* pulses. The two cases run apart, because one netlist holding both took four times their sum.
+.param ramp=0
+vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 100n {vdd})
+ireference vdd iref pwl(0 {iref*(1-ramp)} 100n {iref})
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vpd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+1m} 120n {iph+1m} 120.5n {iph}
-+ 420n {iph} 420.5n {iph+2m} 520n {iph+2m} 520.5n {iph})
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
-
-* a second copy powered up in 100 ns with the average light already on
-vsupplyramp vddramp 0 pwl(0 0 100n {vdd})
-ireferenceramp vddramp irefr pwl(0 0 100n {iref})
-rreferenceramp vddramp irefr 1meg
-creferenceramp vddramp irefr 1p
-iphotoramp vpdr pdjr dc {iph}
-cjunctionramp pdjr vpdr {cjunction}
-djunctionramp pdjr vpdr photodiode
-rseriesramp pdjr inpr 10
-cpadramp inpr 0 0.1p
-cpinpramp outpr 0 0.5p
-cblockpramp outpr loadpr 100n
-rloadpramp loadpr 0 75
-cpinnramp outnr 0 0.5p
-cblocknramp outnr loadnr 100n
-rloadnramp loadnr 0 75
-xdutramp inpr vpdr vddramp outpr outnr irefr vddramp 0 ganlux
+iphoto vpd pdj pwl(0 {iph} 20n {iph} 20.5n {iph+(1-ramp)*1m} 120n {iph+(1-ramp)*1m} 120.5n {iph}
++ 420n {iph} 420.5n {iph+(1-ramp)*2m} 520n {iph+(1-ramp)*2m} 520.5n {iph})
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, whose inner nets carry flattened
 * names such as xrgc_g1p, so the probes use those names and the deck needs the layout.
 save inp vpd outp outn vdd xdut.xcore.xp xdut.xcore.xrgc_g1p xdut.xcore.xrgc_sdp xdut.xcore.xrgc_svf
-+ inpr vddramp xdutramp.xcore.xp xdutramp.xcore.xrgc_g1p xdutramp.xcore.xrgc_sdp xdutramp.xcore.xrgc_svf
 tran 0.5n 820n
 
 * terminal voltages of M1, M2, the INP sink and the servo sink
@@ -46,25 +30,18 @@ let m2_ds = abs(v(xdut.xcore.xrgc_g1p))
 let m2_gs = abs(v(inp))
 let servo_ds = abs(v(inp) - v(xdut.xcore.xrgc_sdp))
 let servo_gs = abs(v(xdut.xcore.xrgc_svf) - v(xdut.xcore.xrgc_sdp))
-let m1_ds_ramp = abs(v(xdutramp.xcore.xp) - v(inpr))
-let m1_gs_ramp = abs(v(xdutramp.xcore.xrgc_g1p) - v(inpr))
-let m2_ds_ramp = abs(v(xdutramp.xcore.xrgc_g1p))
-let m2_gs_ramp = abs(v(inpr))
-let servo_ds_ramp = abs(v(inpr) - v(xdutramp.xcore.xrgc_sdp))
-let servo_gs_ramp = abs(v(xdutramp.xcore.xrgc_svf) - v(xdutramp.xcore.xrgc_sdp))
 
 * The clamp's sense device sees M1's gate-source pair, and its sink and the INP sinks see INP. Pairs
 * that span VDD to VSS, such as M1's gate-drain while g1p sits at VSS, are bounded by the supply itself.
 let device_vmax_v = 0
-foreach pair m1_ds m1_gs m2_ds m2_gs servo_ds servo_gs m1_ds_ramp m1_gs_ramp m2_ds_ramp m2_gs_ramp servo_ds_ramp servo_gs_ramp
+foreach pair m1_ds m1_gs m2_ds m2_gs servo_ds servo_gs
   meas tran peak max $pair
   if peak > device_vmax_v
     let device_vmax_v = peak
   end
 end
 meas tran inp_max_v max v(inp)
-meas tran inp_ramp_max_v max v(inpr)
-print device_vmax_v inp_max_v inp_ramp_max_v
+print device_vmax_v inp_max_v
 
 * photodiode reverse bias through both pulses
 let photodiode_bias = v(vpd) - v(inp)

@@ -7,7 +7,7 @@ ganlux DC restore with a weak reference, against a copy with its 50 uA reference
 
 vsupply vdd 0 pwl(0 0 2u {vdd})
 iphoto vpd pdj dc {iph}
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 * the weak reference, which ramps with the supply
 ireference vdd iref pwl(0 0 2u {iweak})
@@ -29,7 +29,7 @@ rloadpcopy loadpc 0 75
 cpinncopy outnc 0 0.5p
 cblockncopy outnc loadnc 100n
 rloadncopy loadnc 0 75
-xdutcopy inpc vpdc vdd outpc outnc irefc vdd 0 ganlux
+xdutcopy inpc vpdc vdd outpc outnc irefc 0 vdd 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, so the probes use its flattened inner names.

@@ -8,7 +8,7 @@ ganlux DC restore with the reference pin open, against a copy with its reference
 * IREF is left open, with neither the reference nor its leak
 vsupply vdd 0 pwl(0 0 2u {vdd})
 iphoto vpd pdj dc {iph}
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 * the copy with its reference, which ramps with the supply
 ireferencecopy vdd irefc pwl(0 0 2u {iref})
@@ -25,7 +25,7 @@ rloadpcopy loadpc 0 75
 cpinncopy outnc 0 0.5p
 cblockncopy outnc loadnc 100n
 rloadncopy loadnc 0 75
-xdutcopy inpc vpdc vdd outpc outnc irefc vdd 0 ganlux
+xdutcopy inpc vpdc vdd outpc outnc irefc 0 vdd 0 ganlux
 
 .control
 * The core runs from the extraction of its layout, so the probes use its flattened inner names.

@@ -10,7 +10,7 @@ ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph} ac 0
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 * A 1 V EMF behind 75 Ohm in the load's place is drawn as its Norton equivalent,
 * 1/75 A across the 75 Ohm load, so the load include stays whole and the

@@ -14,7 +14,7 @@ itone2 vpd pdj dc 0 sin(0 {tone2} 550meg)
 xrgc inp xp xn sensep sensen servo ni pb vpd vdd vdd 0 rgc
 xisolatorp xp hp vbg nb vdd 0 isolator
 xisolatorn xn hn vbg nb vdd 0 isolator
-xgain hp hn gp gn nb vcas vdd 0 gain
+xgain hp hn gp gn nb vcas 0 vdd 0 gain
 xoutput gp gn outp outn nb vbo vdd 0 output
 xbias iref sensep sensen servo nb ni pb vcas vbg vbo vdd 0 bias
 

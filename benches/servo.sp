@@ -12,7 +12,7 @@ iphoto vpd pdj dc {iph}
 
 * the loop is opened only for AC, between the OTA output and the sink side
 xcore inp vpd vdd hp hn sensep sensen sinkside ni nb pb vbg vdd 0 core
-xgain hp hn gp gn nb vcas vdd 0 gain
+xgain hp hn gp gn nb vcas 0 vdd 0 gain
 xoutput gp gn outp outn nb vbo vdd 0 output
 xbias iref sensep sensen otaside nb ni pb vcas vbg vbo vdd 0 bias
 vinject sinkside otaside dc 0 ac 1

@@ -11,7 +11,7 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdm dc {iph} sin({iph} 20u 100meg)
 vphoto pdm pdj 0
-xdut inp vpd vdd outp outn iref vdd 0 ganlux
+xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
 
 .control
 * A 40 ps step gives the power and the transimpedance of the 5 ps run to four digits

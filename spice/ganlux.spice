@@ -1,10 +1,11 @@
-.subckt ganlux INP VPD IMON OUTP OUTN IREF VDD VSS
+.subckt ganlux INP VPD IMON OUTP OUTN IREF AGCEN VDD VSS
 
 xcore INP VPD IMON HP HN SENSEP SENSEN SERVO NI NB PB VBG VDD VSS core
-xgain HP HN GP GN NB VCAS VDD VSS gain
+xgain HP HN GP GN NB VKEEP VDUMP VDD VSS gain
 xoutput GP GN OUTP OUTN NB VBO VDD VSS output
 xbias IREF SENSEP SENSEN SERVO NB NI PB VCAS VBG VBO VDD VSS bias
 xreference VREF VDD VSS reference
+xagc OUTP OUTN AGCEN VKEEP VDUMP VREF VCAS NB VDD VSS agc
 
 * estimated wire loads between blocks
 xwhp HP VSS cparasitic c=20f
@@ -22,5 +23,8 @@ xwpb PB VSS cparasitic c=15f
 xwvg VBG VSS cparasitic c=20f
 xwvo VBO VSS cparasitic c=20f
 xwvc VCAS VSS cparasitic c=20f
+xwvk VKEEP VSS cparasitic c=20f
+xwvd VDUMP VSS cparasitic c=20f
+xwvr VREF VSS cparasitic c=15f
 
 .ends ganlux

@@ -17,7 +17,7 @@ xdut inp vpd vdd outp outn iref vdd vdd 0 ganlux
 
 * ngspice names a subcircuit's inner node after its instance path, so a source on that name
 * holds the integrator node and opens the loop with AGCEN high.
-vagc xdut.xagc.agc 0 dc {vagc} ac 1
+vagc xdut.xagc.agc 0 dc {vagc} ac 0
 
 .control
 set wr_singlescale
@@ -37,19 +37,17 @@ let tap_high = v(xdut.xagc.xcontrol.tapkeep)
 set window_low = "$&tap_low"
 set window_high = "$&tap_high"
 
-* steered gain and the integrator node's admittance over the window
-* The photocurrent's AC sets the gain at 100 MHz, and the AC at the integrator node gives its
-* load, which carries no part of the photocurrent's response because the detector is balanced.
+* steered gain over the window
+set index_high = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
   if $k < 1 + 12 * grid
     let vk = $window_low + $k * ($window_high - $window_low) / 12
     set vpoint = "$&vk"
     alterparam vagc = $vpoint
     reset
-    ac dec 10 1 100meg
-    let n = length(frequency)
+    ac lin 1 100meg 100meg
     let ohm = mag(v(outp) - v(outn))
-    let last_ohm = ohm[n-1]
+    let last_ohm = ohm[0]
     echo "agc_grid $k $vpoint $&last_ohm"
     if $k = 0
       set ohm_low = "$&last_ohm"
@@ -57,16 +55,37 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
     if last_ohm > $ohm_low / 16
       set ohm_high = "$&last_ohm"
       set vagc_high = $vpoint
+      set index_high = $k
     end
-    let admittance_db = db(-i(vagc))
-    let admittance_deg = cph(-i(vagc)) * 180 / pi
-    let keep_db = db(v(xdut.vkeep))
-    let keep_deg = cph(v(xdut.vkeep)) * 180 / pi
-    let dump_db = db(v(xdut.vdump))
-    let dump_deg = cph(v(xdut.vdump)) * 180 / pi
-    set file = agc_ac_{$k}.dat
-    wrdata $file admittance_db admittance_deg keep_db keep_deg dump_db dump_deg
   end
+end
+
+* the integrator node's admittance and the steering lines' response
+* The photocurrent's AC is off here, because its response reaches the lines and the detector.
+* They are taken at full gain and at the last point within 24 dB of it, where the loop's two
+* ends lie.
+foreach k 0 $index_high
+  if grid = 0
+    break
+  end
+  if $k = 0
+    set vpoint = $window_low
+  else
+    set vpoint = $vagc_high
+  end
+  alterparam vagc = $vpoint
+  reset
+  alter iphoto acmag = 0
+  alter vagc acmag = 1
+  ac dec 10 1 100meg
+  let admittance_db = db(-i(vagc))
+  let admittance_deg = cph(-i(vagc)) * 180 / pi
+  let keep_db = db(v(xdut.vkeep))
+  let keep_deg = cph(v(xdut.vkeep)) * 180 / pi
+  let dump_db = db(v(xdut.vdump))
+  let dump_deg = cph(v(xdut.vdump)) * 180 / pi
+  set file = agc_ac_{$k}.dat
+  wrdata $file admittance_db admittance_deg keep_db keep_deg dump_db dump_deg
 end
 
 * detector error at full gain and at the last point within 24 dB of it, each with a tone near

@@ -128,19 +128,24 @@ foreach k 0 1 2 3 4 5 6 7 8
   let vk = $window_low + $k * ($window_high - $window_low) / 8
   set vpoint = "$&vk"
   alter vagc dc = $vpoint
-  ac lin 1 100meg 100meg
-  let ratio = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))
-  let line = max(v(vkeep), v(vdump))
-  let margin = v(vcas) - line
-  let loss = 20*log10($full_ratio / ratio)
+  op
+  let keep_margin = v(vcas) - v(vkeep)
+  let dump_margin = v(vcas) - v(vdump)
+  let margin = (keep_margin lt dump_margin) * keep_margin + (keep_margin ge dump_margin) * dump_margin
   let pair = @n.xgain.xm1p1.nsg13_hv_nmos[vds] - @n.xgain.xm1p1.nsg13_hv_nmos[vdss]
   let dump = @n.xgain.xm3p1.nsg13_hv_nmos[vds] - @n.xgain.xm3p1.nsg13_hv_nmos[vdss]
-  echo "steer $k $vpoint $&loss $&margin $&pair $&dump"
   if margin < $gate_margin
     set gate_margin = "$&margin"
   end
+  set pair_point = "$&pair"
+  set dump_point = "$&dump"
+  set margin_point = "$&margin"
+  ac lin 1 100meg 100meg
+  let ratio = mag(v(gp)-v(gn))/mag(v(hp)-v(hn))
+  let loss = 20*log10($full_ratio / ratio)
+  echo "steer $k $vpoint $&loss $margin_point $pair_point $dump_point"
   set last_loss = "$&loss"
-  set last_pair = "$&pair"
+  set last_pair = $pair_point
 end
 let agc_range_db = $last_loss
 let steer_gate_margin_mv = $gate_margin * 1000

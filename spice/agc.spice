@@ -144,8 +144,8 @@ xnbd nbd nbd VSS VSS sg13_hv_nmos w=5u l=2u ng=1         $ half a sink device ne
 * main mirror
 xpm1 pm1 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 15 uA, its drain held 0.4 V below VDD by the cascode
 xpm1c dm vbp pm1 VDD sg13_hv_pmos w=20u l=2u ng=2
-xpm2 pm2 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2
-xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=20u l=2u ng=2
+xpm2 pm2 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1         $ an eighth of the diode, so the loop crosses under 100 kHz where the steering is steepest
+xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=2.5u l=2u ng=1
 
 * replica mirror
 xpr1 pr1 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
@@ -156,8 +156,8 @@ xpr2c ny vbp pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
 * output sink
 xnm1c ny vbn n1 VSS sg13_hv_nmos w=10u l=2u ng=1
 xnm1 n1 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm2c AGC vbn n2 VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm2 n2 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+xnm2c AGC vbn n2 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1       $ an eighth, as the main side's output
 
 .ends agc_detector
 
@@ -239,8 +239,10 @@ xrkeep vcasb VKEEP VSS rppd w=0.5u l=32.6u                 $ 16.7 kOhm, settles 
 xckeep VKEEP VSS cap_cmim w=26u l=26u                       $ 1 pF, quiet at RF
 
 * integrator
-xcint1 AGC VSS cap_cmim w=70u l=70u                         $ 7.3 pF, under the kit's largest plate
+xcint1 AGC VSS cap_cmim w=70u l=70u                         $ four plates of 7.3 pF, each under the kit's largest plate
 xcint2 AGC VSS cap_cmim w=70u l=70u
+xcint3 AGC VSS cap_cmim w=70u l=70u
+xcint4 AGC VSS cap_cmim w=70u l=70u
 xmagcoff AGC ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1      $ AGC to VSS while AGCEN is low, against the detector's 20 uA
 
 * low clamp

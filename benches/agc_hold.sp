@@ -47,7 +47,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
     reset
     ac lin 1 100meg 100meg
     let ohm = mag(v(outp) - v(outn))
-    let last_ohm = ohm[0]
+    let last_ohm = vecmax(ohm)
     echo "agc_grid $k $vpoint $&last_ohm"
     if $k = 0
       set ohm_low = "$&last_ohm"

@@ -142,9 +142,25 @@ xrbn vbn nbd VSS rppd w=0.5u l=65u
 xnbd nbd nbd VSS VSS sg13_hv_nmos w=5u l=2u ng=1         $ half a sink device near its density
 
 * main mirror
-xpm1 pm1 dm VDD VDD sg13_hv_pmos w=20u l=2u ng=2         $ 15 uA, its drain held 0.4 V below VDD by the cascode
-xpm1c dm vbp pm1 VDD sg13_hv_pmos w=20u l=2u ng=2
-xpm2 pm2 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1         $ an eighth of the diode, so the loop crosses under 100 kHz where the steering is steepest
+* Both mirrors divide by eight in whole units of one size, so the narrow-width shift of the
+* output device cancels and the set point holds over the corners.
+xpm1u1 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1          $ eight units, 15 uA, drain held 0.4 V below VDD by the cascode
+xpm1u2 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u3 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u4 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u5 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u6 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u7 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u8 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu1 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu2 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu3 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu4 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu5 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu6 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu7 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1cu8 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm2 pm2 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1         $ one unit, so the loop crosses under 100 kHz where the steering is steepest
 xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=2.5u l=2u ng=1
 
 * replica mirror
@@ -154,10 +170,24 @@ xpr2 pr2 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xpr2c ny vbp pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
 
 * output sink
-xnm1c ny vbn n1 VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm1 n1 ny VSS VSS sg13_hv_nmos w=10u l=2u ng=1
-xnm2c AGC vbn n2 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm2 n2 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1       $ an eighth, as the main side's output
+xnm1cu1 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1          $ eight units, as the main mirror
+xnm1cu2 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu3 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu4 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu5 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu6 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu7 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu8 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u1 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u2 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u3 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u4 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u5 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u6 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u7 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1u8 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm2c AGC vbn n2 VSS sg13_hv_nmos w=1.25u l=2u ng=1        $ one unit
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
 
 .ends agc_detector
 

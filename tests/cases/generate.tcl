@@ -1,4 +1,5 @@
-# Generator of the measurement test inputs in this folder: tclsh tests/cases/generate.tcl ?folder?
+# Generator of the measurement test inputs in this folder, which are committed with it:
+# tclsh tests/cases/generate.tcl ?folder?
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
 file mkdir $folder
@@ -236,6 +237,95 @@ write_table imon_columns.dat {i-sweep monitor photocurrent} [lmap row [imon_rows
 write_table imon_no_monitor.dat {i-sweep photocurrent} [lmap row [imon_rows {}] {lrange $row 0 1}]
 write_table imon_short_sweep.dat {i-sweep photocurrent monitor} [imon_rows {} {20 40 60 80 100 120 140}]
 write_table imon_sparse.dat {i-sweep photocurrent monitor} [imon_rows {} {20 60 200}]
+
+# AGC held-point runs
+# The gain grid runs from 1.0 to 2.2 V in steps of 0.1 V. Full gain is 69.3412 dBOhm, so
+# the 2.5 uA tone comes out at 17.30 dBmV, and the gain falls by 10 dB/V up to 1.4 V and
+# by 30 dB/V past it. It is 22 dB down at 2.0 V and 25 dB down at 2.1 V, which makes
+# 2.0 V the last point within 24 dB and the high end of the detector points. The error
+# crosses zero at 17.50 dBmV with 20 nA/dB at 1.0 V and at 17.80 dBmV with 40 nA/dB at
+# 2.0 V, so the set level rises by 0.3 dB/V.
+# The 2.5 uA tone rests at full gain at 17.30 dBmV. The next tone, 0.5 dB up, is held
+# where 17.80 - 10 (v - 1) = 17.50 + 0.3 (v - 1), at 1.029126 V and 17.508738 dBmV. The
+# 25 uA tone is held where 37.30 - 4 - 30 (v - 1.4) = 17.50 + 0.3 (v - 1), at 1.917492 V
+# and 17.775248 dBmV, so the held level spreads by 0.475248 dB. The detector slopes
+# there are 20.582524 and 38.349835 nA/dB, so the loop gains are 205.82524 nA/V at the
+# flat end and 1150.4950 nA/V at the steep end. Over 10 pF alone they cross unity at
+# 3.27582 and 18.3108 kHz with 90 degrees of margin.
+# A steering line with a pole has it at 1/sqrt(2) of that crossover at the flat end, so
+# the loop crosses at the pole, 2.31636 kHz, with 45 degrees. At the steep end the pole
+# sits at the crossover itself, so the loop crosses at sqrt((sqrt(5) - 1) / 2) of it,
+# 14.3951 kHz, with 90 - atan(0.786151) = 51.827 degrees. The other line is flat and
+# smaller, so picking it gives 90 degrees.
+proc agc_gain_db {vagc} {
+    set loss [expr {$vagc <= 1.4 ? 10 * ($vagc - 1.0) : 4.0 + 30 * ($vagc - 1.4)}]
+    return [expr {17.30 - 20 * log10(2.5e-6 / 1e-3) - $loss}]
+}
+
+proc agc_point_line {index vagc set_level slope step} {
+    set ohm [expr {10 ** ([agc_gain_db $vagc] / 20)}]
+    set amplitude [expr {7.7e-3 * (1 + 0.122 * $step)}]
+    set error [expr {$slope * (20 * log10($amplitude / 1e-3) - $set_level)}]
+    set measures [format "error               =  %.6e from=  2.000000e-08 to=  4.000000e-08\n" $error]
+    return "$measures[format "agc_point %d %.6G %.6G %.6G %.6G" $index $vagc [expr {$amplitude / $ohm}] $error $amplitude]"
+}
+
+# ngspice's log as the bench writes it, with the grid run only at full gain when grid is 0
+proc agc_log {low_slope high_slope {grid 1}} {
+    set lines [list "Circuit: * ganlux agc held points, open loop over the control window" \
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    foreach k [expr {$grid ? {0 1 2 3 4 5 6 7 8 9 10 11 12} : {0}}] {
+        set vagc [expr {1.0 + 0.1 * $k}]
+        lappend lines "No. of Data Rows : 1" \
+            [format "agc_grid %d %.6G %.6G" $k $vagc [expr {10 ** ([agc_gain_db $vagc] / 20)}]]
+    }
+    if {$grid} {
+        lappend lines "No. of Data Rows : 81" "No. of Data Rows : 81"
+    }
+    foreach step {0 1} {
+        lappend lines "No. of Data Rows : 501" [agc_point_line $step 1.0 17.50 $low_slope $step]
+    }
+    if {$grid} {
+        foreach step {0 1} {
+            lappend lines "No. of Data Rows : 501" [agc_point_line [expr {$step + 2}] 2.0 17.80 $high_slope $step]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+write_text agc_hold_run.txt [agc_log 20e-9 40e-9]
+write_text agc_hold_level_run.txt [agc_log 20e-9 40e-9 0]
+write_text agc_hold_falling_low_run.txt [agc_log -20e-9 40e-9]
+write_text agc_hold_falling_high_run.txt [agc_log 20e-9 -40e-9]
+
+# The line that is larger at the first point carries the pole, and a pole of 0 leaves
+# both lines flat.
+proc agc_ac_rows {larger pole} {
+    set capacitance 10e-12
+    set rows {}
+    foreach f [log_frequencies 1 100e6 10] {
+        set admittance_db [expr {20 * log10(2 * $::pi * $f * $capacitance)}]
+        set roll_db [expr {$pole > 0 ? -10 * log10(1 + ($f / $pole) ** 2) : 0.0}]
+        set roll_deg [expr {$pole > 0 ? -atan($f / $pole) * 180 / $::pi : 0.0}]
+        if {$larger eq "keep"} {
+            lappend rows [list $f $admittance_db 90.0 [expr {$roll_db - 3.0}] [expr {180.0 + $roll_deg}] -40.0 0.0]
+        } else {
+            lappend rows [list $f $admittance_db 90.0 -57.0 180.0 [expr {$roll_db + 6.0}] $roll_deg]
+        }
+    }
+    return $rows
+}
+
+set agc_ac_names {frequency admittance_db admittance_deg keep_db keep_deg dump_db dump_deg}
+set flat_held [expr {1 + 0.3 / 10.3}]
+set steep_held [expr {58.1 / 30.3}]
+set flat_crossover [expr {20e-9 * $flat_held * 10 / (2 * $pi * 10e-12)}]
+set steep_crossover [expr {20e-9 * $steep_held * 30 / (2 * $pi * 10e-12)}]
+write_table agc_hold_capacitor.dat $agc_ac_names [agc_ac_rows dump 0]
+write_table agc_hold_flat_dump.dat $agc_ac_names [agc_ac_rows dump [expr {$flat_crossover / sqrt(2)}]]
+write_table agc_hold_flat_keep.dat $agc_ac_names [agc_ac_rows keep [expr {$flat_crossover / sqrt(2)}]]
+write_table agc_hold_steep_keep.dat $agc_ac_names [agc_ac_rows keep $steep_crossover]
+write_table agc_hold_steep_dump.dat $agc_ac_names [agc_ac_rows dump $steep_crossover]
 
 # malformed files shared by every measurement
 write_text empty.dat ""

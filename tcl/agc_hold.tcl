@@ -176,17 +176,15 @@ proc agc_hold::figures {folder} {
         set slope [expr {abs(([lindex $gain $index+1] - [lindex $gain $index]) / ([lindex $vagc $index+1] - [lindex $vagc $index]))}]
         set share [expr {($at - [lindex $low 0]) / ([lindex $high 0] - [lindex $low 0])}]
         set detector [expr {[lindex $low 2] + $share * ([lindex $high 2] - [lindex $low 2])}]
-        set nearest {}
-        foreach candidate $indices value $vagc {
-            if {[file exists [file join $folder agc_ac_$candidate.dat]]
-                    && ([llength $nearest] == 0 || abs($value - $at) < abs([lindex $nearest 1] - $at))} {
-                set nearest [list $candidate $value]
-            }
+
+        # The record is the one at the nearer end of the detector points, and a missing
+        # one must fail rather than fall back on the other end's.
+        set end [expr {abs($at - [lindex $low 0]) <= abs([lindex $high 0] - $at) ? [lindex $low 0] : [lindex $high 0]}]
+        set position [lsearch -exact -real $vagc $end]
+        if {$position < 0} {
+            measure::fail "$log: no gain point at $end V, where detector points sit"
         }
-        if {[llength $nearest] == 0} {
-            measure::fail "$folder: no admittance record agc_ac_N.dat for any gain point"
-        }
-        set response [response [file join $folder agc_ac_[lindex $nearest 0].dat]]
+        set response [response [file join $folder agc_ac_[lindex $indices $position].dat]]
         if {[catch {margin $response [expr {$detector * $slope}]} result options]} {
             measure::fail "$log: at the $name end ([format %.4g $at] V): $result"
         }

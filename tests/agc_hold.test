@@ -84,6 +84,14 @@ proc pole_folder {name} {
     return [run_folder $name agc_hold_run.txt {0 agc_hold_flat_dump.dat 10 agc_hold_steep_keep.dat}]
 }
 
+proc swapped_folder {name} {
+    set folder [pole_folder $name]
+    foreach index {0 10} {
+        rewrite [file join $folder agc_ac_$index.dat] {keep_db keep_deg dump_db dump_deg} {dump_db dump_deg keep_db keep_deg}
+    }
+    return $folder
+}
+
 proc rewrite {path pattern replacement} {
     set channel [open $path r]
     set text [read $channel]
@@ -134,14 +142,12 @@ test agc_hold-1.7 {the same margins through the dump line and then the keep line
 } -match pole_margin -result {0 45.00 51.83}
 
 test agc_hold-1.8 {keep line larger at full gain and dump line larger at 2.0 V, each with the pole} -body {
-    set folder [run_folder swapped agc_hold_run.txt {0 agc_hold_flat_keep.dat 10 agc_hold_steep_dump.dat}]
-    lassign [run_post agc_hold.tcl $folder] status output errors
+    lassign [run_post agc_hold.tcl [swapped_folder swapped]] status output errors
     list $status {*}[figures $output crossover_flat_khz crossover_steep_khz]
 } -match percent -result {0 2.3164 14.395}
 
 test agc_hold-1.9 {the same margins through the keep line and then the dump line} -body {
-    set folder [run_folder swapped agc_hold_run.txt {0 agc_hold_flat_keep.dat 10 agc_hold_steep_dump.dat}]
-    lassign [run_post agc_hold.tcl $folder] status output errors
+    lassign [run_post agc_hold.tcl [swapped_folder swapped]] status output errors
     list $status {*}[figures $output margin_flat_deg margin_steep_deg]
 } -match pole_margin -result {0 45.00 51.83}
 
@@ -247,5 +253,21 @@ test agc_hold-2.16 {a record without the dump line's phase} -body {
     rewrite [file join $folder agc_ac_0.dat] {^(.*) dump_deg$} {\1 dump_phase}
     run_post agc_hold.tcl $folder
 } -match glob -result {1 {} {agc_hold.tcl: */no_dump_phase/agc_ac_0.dat: no column dump_deg (the header holds *)}}
+
+test agc_hold-2.17 {detector points at the high end off the gain grid} -body {
+    set folder [known_folder off_grid]
+    foreach k {2 3} {
+        rewrite [file join $folder run.log] "^(agc_point $k) 2 " {\1 2.05 }
+    }
+    run_post agc_hold.tcl $folder
+} -match glob -result {1 {} {agc_hold.tcl: */run.log: no gain point at 2.05 V, where detector points sit}}
+
+test agc_hold-2.18 {detector points at full gain off the gain grid} -body {
+    set folder [known_folder off_grid_low]
+    foreach k {0 1} {
+        rewrite [file join $folder run.log] "^(agc_point $k) 1 " {\1 1.05 }
+    }
+    run_post agc_hold.tcl $folder
+} -match glob -result {1 {} {agc_hold.tcl: */run.log: no gain point at 1.05 V, where detector points sit}}
 
 cleanupTests

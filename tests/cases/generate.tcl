@@ -256,7 +256,8 @@ write_table imon_sparse.dat {i-sweep photocurrent monitor} [imon_rows {} {20 60 
 # the loop crosses at the pole, 2.31636 kHz, with 45 degrees. At the steep end the pole
 # sits at the crossover itself, so the loop crosses at sqrt((sqrt(5) - 1) / 2) of it,
 # 14.3951 kHz, with 90 - atan(0.786151) = 51.827 degrees. The other line is flat and
-# smaller, so picking it gives 90 degrees.
+# smaller, so picking it gives 90 degrees. The tests swap the lines' names in the header
+# for the other order.
 proc agc_gain_db {vagc} {
     set loss [expr {$vagc <= 1.4 ? 10 * ($vagc - 1.0) : 4.0 + 30 * ($vagc - 1.4)}]
     return [expr {17.30 - 20 * log10(2.5e-6 / 1e-3) - $loss}]
@@ -323,9 +324,7 @@ set flat_crossover [expr {20e-9 * $flat_held * 10 / (2 * $pi * 10e-12)}]
 set steep_crossover [expr {20e-9 * $steep_held * 30 / (2 * $pi * 10e-12)}]
 write_table agc_hold_capacitor.dat $agc_ac_names [agc_ac_rows dump 0]
 write_table agc_hold_flat_dump.dat $agc_ac_names [agc_ac_rows dump [expr {$flat_crossover / sqrt(2)}]]
-write_table agc_hold_flat_keep.dat $agc_ac_names [agc_ac_rows keep [expr {$flat_crossover / sqrt(2)}]]
 write_table agc_hold_steep_keep.dat $agc_ac_names [agc_ac_rows keep $steep_crossover]
-write_table agc_hold_steep_dump.dat $agc_ac_names [agc_ac_rows dump $steep_crossover]
 
 # malformed files shared by every measurement
 write_text empty.dat ""

@@ -3,7 +3,7 @@ ganlux whole-circuit transient, 20 uA at 100 MHz on the average photocurrent
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u cjunction=0.5p
+.param iph=200u iref=50u cjunction=0.5p agcen=0
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
@@ -11,7 +11,8 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdm dc {iph} sin({iph} 20u 100meg)
 vphoto pdm pdj 0
-xdut inp vpd vdd outp outn iref 0 vdd 0 ganlux
+vagcen agcen 0 {agcen * vdd}
+xdut inp vpd vdd outp outn iref agcen vdd 0 ganlux
 
 .control
 * A 40 ps step gives the power and the transimpedance of the 5 ps run to four digits

@@ -300,7 +300,7 @@ test cases-1.1 {the committed cases match their generator} -setup {
     set folder [file join [temporaryDirectory] generated]
     file delete -force $folder
 } -body {
-    exec [info nameofexecutable] [case generate.tcl] $folder
+    exec [info nameofexecutable] [file join $root tests generate_cases.tcl] $folder
     set differences {}
     foreach path [lsort [glob -directory $folder *.dat]] {
         set name [file tail $path]

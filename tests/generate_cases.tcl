@@ -1,17 +1,17 @@
-# Generator of the measurement test inputs in this folder, which are committed with it:
-# tclsh tests/cases/generate.tcl ?folder?
+# Generator of the measurement test inputs in tests/cases, which are committed with it:
+# tclsh tests/generate_cases.tcl ?folder?
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
+set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [file normalize [info script]]] cases]}]
 file mkdir $folder
 set pi [expr {acos(-1)}]
 
 # rows as ngspice wrdata prints them with wr_singlescale and wr_vecnames
-proc write_table {name names rows} {
+proc write_table {name names rows {format "% .9e"}} {
     set channel [open [file join $::folder $name] w]
     fconfigure $channel -translation lf
     puts $channel [join $names " "]
     foreach row $rows {
-        puts $channel [join [lmap value $row {format "% .9e" $value}] " "]
+        puts $channel [join [lmap value $row {format $format $value}] " "]
     }
     close $channel
 }
@@ -300,11 +300,13 @@ write_text agc_hold_falling_low_run.txt [agc_log -20e-9 40e-9]
 write_text agc_hold_falling_high_run.txt [agc_log 20e-9 -40e-9]
 
 # The line that is larger at the first point carries the pole, and a pole of 0 leaves
-# both lines flat.
+# both lines flat. The sweep holds its first point at 1 Hz, where the script takes the
+# lines' low-frequency level, and 10 points a decade from 100 Hz past both crossovers,
+# with seven digits, so that the committed cases stay small.
 proc agc_ac_rows {larger pole} {
     set capacitance 10e-12
     set rows {}
-    foreach f [log_frequencies 1 100e6 10] {
+    foreach f [concat 1 [log_frequencies 100 1e5 10]] {
         set admittance_db [expr {20 * log10(2 * $::pi * $f * $capacitance)}]
         set roll_db [expr {$pole > 0 ? -10 * log10(1 + ($f / $pole) ** 2) : 0.0}]
         set roll_deg [expr {$pole > 0 ? -atan($f / $pole) * 180 / $::pi : 0.0}]
@@ -322,9 +324,9 @@ set flat_held [expr {1 + 0.3 / 10.3}]
 set steep_held [expr {58.1 / 30.3}]
 set flat_crossover [expr {20e-9 * $flat_held * 10 / (2 * $pi * 10e-12)}]
 set steep_crossover [expr {20e-9 * $steep_held * 30 / (2 * $pi * 10e-12)}]
-write_table agc_hold_capacitor.dat $agc_ac_names [agc_ac_rows dump 0]
-write_table agc_hold_flat_dump.dat $agc_ac_names [agc_ac_rows dump [expr {$flat_crossover / sqrt(2)}]]
-write_table agc_hold_steep_keep.dat $agc_ac_names [agc_ac_rows keep $steep_crossover]
+write_table agc_hold_capacitor.dat $agc_ac_names [agc_ac_rows dump 0] %.7g
+write_table agc_hold_flat_dump.dat $agc_ac_names [agc_ac_rows dump [expr {$flat_crossover / sqrt(2)}]] %.7g
+write_table agc_hold_steep_keep.dat $agc_ac_names [agc_ac_rows keep $steep_crossover] %.7g
 
 # malformed files shared by every measurement
 write_text empty.dat ""

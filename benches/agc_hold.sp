@@ -6,6 +6,10 @@ ganlux AGC held points, open loop over the control window
 .param iph=200u iref=50u cjunction=0.5p tone=2.5u vagc=0.5 level=7.7m grid=1
 .csparam level = {level}
 .csparam grid = {grid}
+* Every node carries 1 TOhm to ground, because at ss_cold each operating point after a reset
+* otherwise runs through gmin and source stepping for minutes. 1 pA per volt is far below the
+* detector's error current.
+.option rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

@@ -6,6 +6,10 @@ ganlux two-tone intermodulation at the top of the AGC's hold range and at its he
 .param iph=200u iref=50u cjunction=0.5p vagc=1 level=7.7m
 .param tone1=17.68u tone2=17.68u
 .csparam level = {level}
+* Every node carries 1 TOhm to ground, because at ss_cold each operating point after a reset
+* otherwise runs through gmin and source stepping for minutes. 1 pA per volt is far below the
+* detector's error current.
+.option rshunt=1e12
 
 * Two tones at 500 and 510 MHz, each of 25 uA over the square root of two, carry the power of
 * the range's top tone, and the AGC is held where each comes out at the held level over the

@@ -5,6 +5,10 @@ ganlux input-referred noise with 10 dB of attenuation held by the AGC
 .include benches/loads.inc
 .param iph=200u iref=50u cjunction=0.5p vagc=1 attenuation=10
 .csparam attenuation = {attenuation}
+* Every node carries 1 TOhm to ground, because at ss_cold each operating point after a reset
+* otherwise runs through gmin and source stepping for minutes. 1 pA per volt is far below the
+* detector's error current.
+.option rshunt=1e12
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}

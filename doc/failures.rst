@@ -445,3 +445,38 @@ Follower gain at the slow hot crossing
 
 After the flat share went in, the crossings run gave the follower's gain as -2.610 dB at ss, 85 C, 2.97 V with low resistors, against -2.6 dB for isolator_gain, where the earlier design gave -2.589 dB. The isolator bench drives one side only, so the signal reaches VBG through the coupling's 6.6 kOhm return and the NB line through the replica's cascode, and the follower's sink and cascode then take part of it back. With VBG held by an ideal capacitor the bench gained 0.12 dB, while a narrower or wider follower cascode and more sink current moved the gain the wrong way or left the cascode in triode. 2 pF of cap_cmim on VBG in the bias block gives -2.555 dB at that crossing. Of the rows run again at their worst corners, f3db at ss_hot moved from 1.048 to 1.049 GHz and the supply gain at ff_cold from -11.6 to -12.0 dB, and the bias and start-up rows held. The CI run that followed gave im2 at ff_hot as -50.83 dBc against -51.00 dBc before, and -50.57 against -50.67 dBc at 2.97 V, still inside the row.
 
+
+Overload cases in one deck
+--------------------------
+
+The overload bench first held the light pulses and the power-up with light as two copies of the whole circuit in one deck. The power-up's fast edges set the step for both, and the deck took 498 s at tt where the two cases run apart take 62 and 58 s. The bench now holds one copy, and its ramp parameter selects the case.
+
+Output bench tones without their level
+--------------------------------------
+
+The output stage bench drove its inputs with ``sin(0 ...)`` beside a DC level, and in a transient ngspice takes the sine's offset in place of the DC value, so the stage's inputs sat at 0 V through every transient. The sources now carry the DC level as the sine's offset.
+
+Admittance of the integrator node under the photocurrent's AC
+-------------------------------------------------------------
+
+The held-point bench first took the integrator node's admittance from the same AC run that drove the photocurrent, so the tone's response through the detector reached the node and read as admittance, and the loop at the steep end seemed to cross over at 19 MHz. The admittance and the steering lines' response now come from runs with the photocurrent's AC at zero and the node's source alone driven.
+
+One-point vector in a control block
+-----------------------------------
+
+An ``ac lin 1`` analysis leaves a vector of one point, and ngspice refuses to index it (``indexing a scalar``), so the held-point bench's gain grid printed no gains and every figure of the bench was lost. The grid now takes the point with ``vecmax``.
+
+Detector output divided by narrow devices
+-----------------------------------------
+
+The detector's output current was first cut to an eighth by output devices an eighth of the width of the mirrors' diodes, 2.5 um against 20 um PMOS and 1.25 um against 10 um NMOS. The narrow-width shift of the threshold then differed between the main and replica sides, and the detector's zero over the three corners run moved from its centre by -1.03 dB at ss_hot and +1.49 dB at ff_cold, against +0.12 dB with equal devices. The division is now made in whole units of one size on both mirrors, a diode of sixteen units against one output unit, which puts the zero at -0.16 to -0.05 dB at the same corners (agc_detector bench runs at an eighth, tt, ss_hot and ff_cold).
+
+Loop crossover at the steep end
+-------------------------------
+
+With the detector's full output the loop crossed over at 34 kHz at the flat end of the range at tt, and far above 100 kHz at the steep end, where the keep cascodes run in weak inversion and the gain falls by about 290 dB/V. At an eighth of the output the steep end crossed over at 121 kHz at ff_cold, where the detector is steepest, and at a sixteenth the loop crosses within the 100 kHz of its row at every corner, still with about 90 degrees of margin. A gentler map at the top of the range, from a degenerated keep pair, would cut that slope without the loss of detector current, and was not tried.
+
+Operating points at ss_cold after a reset
+-----------------------------------------
+
+Each ``reset`` in the held-point bench makes ngspice solve the whole circuit's operating point again. At ss_cold with the control near the keep threshold, Newton's method and gmin stepping failed there, source stepping followed, and three operating points took 7 minutes 15 s. With 1 TOhm from every node to ground (``.option rshunt``) they took 30 s. The AGC benches that reset carry that option, which adds 1 pA per volt at the integrator node against a detector slope of several nA per dB.

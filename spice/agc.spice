@@ -142,26 +142,42 @@ xrbn vbn nbd VSS rppd w=0.5u l=65u
 xnbd nbd nbd VSS VSS sg13_hv_nmos w=5u l=2u ng=1         $ half a sink device near its density
 
 * main mirror
-* Both mirrors divide by eight in whole units of one size, so the narrow-width shift of the
+* Both mirrors divide by sixteen in whole units of one size, so the narrow-width shift of the
 * output device cancels and the set point holds over the corners.
-xpm1u1 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1          $ eight units, 15 uA, drain held 0.4 V below VDD by the cascode
-xpm1u2 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u3 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u4 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u5 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u6 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u7 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1u8 pm1 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu1 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu2 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu3 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu4 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu5 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu6 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu7 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm1cu8 dm vbp pm1 VDD sg13_hv_pmos w=2.5u l=2u ng=1
-xpm2 pm2 dm VDD VDD sg13_hv_pmos w=2.5u l=2u ng=1         $ one unit, so the loop crosses under 100 kHz where the steering is steepest
-xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=2.5u l=2u ng=1
+xpm1u1 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1         $ sixteen units, 15 uA, drain held 0.4 V below VDD by the cascode
+xpm1u2 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u3 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u4 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u5 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u6 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u7 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u8 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u9 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u10 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u11 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u12 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u13 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u14 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u15 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1u16 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu1 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu2 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu3 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu4 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu5 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu6 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu7 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu8 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu9 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu10 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu11 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu12 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu13 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu14 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu15 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu16 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm2 pm2 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1        $ one unit, so the loop crosses under 100 kHz at ff_cold where the steering is steepest
+xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 
 * replica mirror
 xpr1 pr1 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
@@ -170,24 +186,40 @@ xpr2 pr2 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xpr2c ny vbp pr2 VDD sg13_hv_pmos w=20u l=2u ng=2
 
 * output sink
-xnm1cu1 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1          $ eight units, as the main mirror
-xnm1cu2 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu3 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu4 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu5 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu6 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu7 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1cu8 ny vbn n1 VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u1 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u2 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u3 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u4 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u5 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u6 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u7 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm1u8 n1 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
-xnm2c AGC vbn n2 VSS sg13_hv_nmos w=1.25u l=2u ng=1        $ one unit
-xnm2 n2 ny VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1
+xnm1cu1 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1         $ sixteen units, as the main mirror
+xnm1cu2 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu3 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu4 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu5 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu6 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu7 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu8 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu9 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu10 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu11 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu12 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu13 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu14 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu15 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1cu16 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u1 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u2 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u3 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u4 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u5 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u6 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u7 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u8 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u9 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u10 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u11 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u12 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u13 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u14 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u15 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u16 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm2c AGC vbn n2 VSS sg13_hv_nmos w=0.625u l=2u ng=1       $ one unit
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 
 .ends agc_detector
 

@@ -1,7 +1,7 @@
 gain control detector, current into a held AGC node against the output tone
 .include spice/agc.spice
 
-.param amp=7.7m freq=100meg vagc=1.5 vcm={vdd-0.92} center=7.7m
+.param amp=7.7m freq=100meg vagc=1.5 vcm={vdd-0.92} center=7.45m
 .csparam tone={freq}
 .csparam supply={vdd}
 .csparam level={center}

@@ -96,6 +96,8 @@ end
 * the set level and one 1 dB above it
 * The first 20 ns let the couplings and the squarers' common node settle, and the last 20 ns
 * hold two periods of the tone and four of its second harmonic.
+* A 160 ps step gives the detector error of the 80 ps run within 0.2 nA, 0.005 dB of level,
+* at ss_cold and at tt.
 foreach k 0 1 2 3
   if $k < 2 + 2 * grid
     if $k < 2
@@ -109,7 +111,7 @@ foreach k 0 1 2 3
     alterparam vagc = $vpoint
     alterparam tone = $tpoint
     reset
-    tran 80p 40n
+    tran 160p 40n
     let difference = v(outp) - v(outn)
     meas tran error avg i(vagc) from=20n to=40n
     meas tran difference_rms rms difference from=20n to=40n

@@ -469,7 +469,7 @@ An ``ac lin 1`` analysis leaves a vector of one point, and ngspice refuses to in
 Detector output divided by narrow devices
 -----------------------------------------
 
-The detector's output current was first cut to an eighth by output devices an eighth of the width of the mirrors' diodes, 2.5 um against 20 um PMOS and 1.25 um against 10 um NMOS. The narrow-width shift of the threshold then differed between the main and replica sides, and the detector's zero over the three corners run moved from its centre by -1.03 dB at ss_hot and +1.49 dB at ff_cold, against +0.12 dB with equal devices. The division is now made in whole units of one size on both mirrors, a diode of sixteen units against one output unit, which puts the zero at -0.16 to -0.05 dB at the same corners (agc_detector bench runs at an eighth, tt, ss_hot and ff_cold).
+The detector's output current was first cut to an eighth by output devices an eighth of the width of the mirrors' diodes, 2.5 um against 20 um PMOS and 1.25 um against 10 um NMOS. The narrow-width shift of the threshold then differed between the main and replica sides, and in the detector block bench the zero of the error stood at 8.23 mV at tt, 6.84 mV at ss_hot and 9.14 mV at ff_cold, 2.5 dB apart, where equal devices had kept it within 0.12 dB. The division is now made in whole units of one size on both mirrors. With eight units against one the same three corners gave 7.59, 7.56 and 7.65 mV, and with the sixteen units of the design the five corners lie within -0.24 to +0.12 dB of the typical 7.45 mV.
 
 Loop crossover at the steep end
 -------------------------------

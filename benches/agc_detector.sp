@@ -43,7 +43,8 @@ echo "vref_v = $&vref_v"
 echo "x_v = $&x_v"
 echo "vs_in_mv = $&vs_mv"
 echo "vs_squarer_mv = $&shift_mv"
-let replica_gain = 20 * log10(shift_mv / vs_mv)
+* Under mismatch the replica's output offset can exceed its input, so the gain is taken in magnitude.
+let replica_gain = 20 * log10(abs(shift_mv / vs_mv))
 echo "replica_gain_db = $&replica_gain"
 print
 

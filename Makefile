@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots
+.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots agc-parameters agc-model
 
 bench: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -41,3 +41,14 @@ carriers: layout
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	signoff sim $(CONFIG) model --corner tt --out build/carriers/model
 	tclsh tcl/carriers.tcl build/carriers/model/spec/model/tt
+
+# The model's AGC parameters come from the held-point and detector benches at tt,
+# and model/agc_parameters.sv is committed with them.
+agc-parameters: layout
+	signoff sim -j 1 $(CONFIG) agc_hold agc_detector --corner tt --out build/agc_parameters
+	tclsh tcl/model_agc_fit.tcl build/agc_parameters/spec/agc_hold/tt build/agc_parameters/spec/agc_detector/tt
+
+# the record takes the parameters of a model bench run at tt on the same tree
+agc-model: layout
+	signoff sim $(CONFIG) model --corner tt --out build/agc_model/model
+	tclsh tcl/agc_model.tcl build/agc_model/model/spec/model/tt

@@ -233,7 +233,9 @@ The figures are from the CI run of commit 7232e8e. The model's are printed by th
 
 The model's band edge reads up to 3.9 percent above the transistors' (ff_cold), and only the 100 MHz transimpedance is held by a row.
 
-A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record.
+The model carries the AGC, off unless it is built with AGC_ENABLE set, and with it off every figure above is the same to the last bit. Its detector squares the output with a low-pass of its own, and its current follows the output power over the set power, from the idle current at no signal to the detector's sink and source limits. The current charges the integrator's capacitance inside the clamp window, and the control voltage sets the steered stage's gain through the steering law in dB. These parameters come from the held-point and detector benches at tt, at every corner. The model bench prints the model's held level for a tone 1 dB over the set level at full gain (model_agc_level_dbmv) beside the transistors' held level at full gain from the same tt run (transistor_agc_level_tt_dbmv), and no row holds them.
+
+A multi-carrier record, which only the model can run in reasonable time, is kept in the Multi-carrier record, and the AGC's response to a step of the tone and to a burst of light in the AGC record of the real-number model.
 
 Budget
 ------

@@ -129,7 +129,8 @@ proc carriers::compile {run folder} {
     puts -nonewline $channel $text
     close $channel
     if {[catch {exec -ignorestderr iverilog -g2012 -o [file join $folder model.vvp] $package \
-            [file join $root model ganlux.sv] [file join $root model bench.sv] 2>@1} message]} {
+            [file join $root model agc_parameters.sv] [file join $root model ganlux.sv] \
+            [file join $root model bench.sv] 2>@1} message]} {
         measure::fail "iverilog failed ($message)"
     }
     return [regexp -all -inline -line {^\s*localparam \S+ (\w+) = (\S+);$} $text]

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 source [file join [file dirname [info script]] model_measure.tcl]
+source [file join [file dirname [info script]] model_agc_fit.tcl]
 
 namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,6 +9,12 @@ namespace eval model_bench {
     # The stages are fitted from the lower band edge to a fifth beyond the
     # upper one. Above that the drawn RGC falls faster than any one pair.
     variable fit_band {30e6 1.2e9}
+
+    # The AGC runs step at 62.5 ps, 160 samples a period of their 100 MHz tone,
+    # and each reads its last 1 us.
+    variable agc_sample_s 62.5e-12
+    variable agc_samples 160000
+    variable agc_record 16000
 }
 
 proc model_bench::environment {name} {
@@ -136,14 +143,15 @@ proc model_bench::fit {folder header netlist} {
         SEED 1]
 }
 
-proc model_bench::compile {folder parameters} {
+proc model_bench::compile {folder parameters {agc 0}} {
     variable root
     set package [file join $folder ganlux_parameters.sv]
     set channel [open $package w]
     puts -nonewline $channel [model_fit::package $parameters]
     close $channel
-    if {[catch {exec -ignorestderr iverilog -g2012 -o [file join $folder model.vvp] $package \
-            [file join $root model ganlux.sv] [file join $root model bench.sv] 2>@1} message]} {
+    if {[catch {exec -ignorestderr iverilog -g2012 -P ganlux_bench.AGC_ENABLE=$agc -o [file join $folder model.vvp] \
+            $package [file join $root model agc_parameters.sv] [file join $root model ganlux.sv] \
+            [file join $root model bench.sv] 2>@1} message]} {
         measure::fail "iverilog failed ($message)"
     }
 }
@@ -176,6 +184,42 @@ proc model_bench::figures {folder} {
     return [list $tz100 [expr {$f3db / 1e9}] $im3 $pout]
 }
 
+proc model_bench::agc_run {run name tone samples record start} {
+    variable average_a
+    variable agc_sample_s
+    set tone_path [file join $run $name.tones]
+    set channel [open $tone_path w]
+    puts $channel "100e6 $tone 0"
+    close $channel
+    set output_path [file join $run $name.dat]
+    if {[catch {exec -ignorestderr vvp -n [file join $run model.vvp] +tones=$tone_path +out=$output_path \
+            +average=$average_a +samples=$samples +record=$record +noise=0 +agc_start=$start \
+            > [file join $run $name.log] 2>@1} message]} {
+        measure::fail "model run $name failed ($message)"
+    }
+    return [model_measure::output_level $output_path 100e6 [expr {($record - 1) * $agc_sample_s}]]
+}
+
+# The loop holds a tone that comes out 1 dB over the set level at full gain.
+# Near full gain it takes hundreds of microseconds to settle, so a first run
+# reads the full-gain level with the integrator still below the dump tap, and
+# the second starts the integrator at the model's held point for that level.
+proc model_bench::agc_level {folder parameters tz100} {
+    variable root
+    variable agc_sample_s
+    variable agc_samples
+    variable agc_record
+    lassign [model_agc_fit::read_package [file join $root model agc_parameters.sv]] agc law
+    set tone [expr {1e-3 * 10 ** (([dict get $agc AGC_SET_LOW_DBMV] + 1.0 - $tz100) / 20.0)}]
+    set run [file join $folder agc]
+    file mkdir $run
+    compile $run [dict replace $parameters SAMPLE_S $agc_sample_s] 1
+    set full [agc_run $run agc_full $tone [expr {3 * $agc_record}] $agc_record [dict get $agc AGC_LOW_V]]
+    set start [model_agc_fit::held_control $agc $law $full]
+    set level [agc_run $run agc_held $tone $agc_samples $agc_record $start]
+    return [list $level [dict get $agc AGC_HELD_LEVEL_DBMV]]
+}
+
 proc model_bench::main {} {
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
@@ -184,17 +228,21 @@ proc model_bench::main {} {
     set parameters [fit $folder $header $netlist]
     compile $folder $parameters
     lassign [figures $folder] tz100 f3db im3 pout
+    lassign [agc_level $folder $parameters $tz100] agc_level transistor_agc_level
 
     # transistors on the same netlist
     lassign [simulate ac $folder $header $netlist] run text
     set transistors [dict get [model_fit::figures $text tz100_dbohm ac] tz100_dbohm]
 
     foreach {name value} [list tz100_error_db [expr {$tz100 - $transistors}] tz100_dbohm $tz100 \
-            transistor_tz100_dbohm $transistors f3db_ghz $f3db im3_dbc $im3 pout_dbm $pout] {
+            transistor_tz100_dbohm $transistors f3db_ghz $f3db im3_dbc $im3 pout_dbm $pout \
+            model_agc_level_dbmv $agc_level transistor_agc_level_tt_dbmv $transistor_agc_level] {
         puts "$name = [format %.6g $value]"
     }
 }
 
-measure::main model_bench.tcl {
-    model_bench::main
+if {[file tail $argv0] eq "model_bench.tcl"} {
+    measure::main model_bench.tcl {
+        model_bench::main
+    }
 }

@@ -11,6 +11,26 @@ proc model_measure::transimpedance {path frequency record} {
     return $value
 }
 
+# differential peak of one tone at the output, in dB of a millivolt
+proc model_measure::output_level {path frequency longest} {
+    set table [measure::read_table $path]
+    set time [measure::axis $table]
+    measure::uniform_step $table $time 1e-3
+    set output [measure::column $table v(out)]
+    set window [expr {floor($longest * $frequency + 1e-9) / $frequency}]
+    if {!($window > 0)} {
+        measure::fail "$path: a window of [format %.6g $longest] s holds no period at [format %.6g $frequency] Hz"
+    }
+    set stop [lindex $time end]
+    set start [measure::window_start $table $time $window]
+    measure::require_sampling $table $time $start $frequency 4
+    set level [measure::db20 [measure::tone $time $output $start $stop $frequency] 1e-3]
+    if {![measure::finite $level]} {
+        measure::fail "$path: no tone at [format %.6g $frequency] Hz"
+    }
+    return $level
+}
+
 # Points are frequency and level in dB, the first one the reference. The edge
 # is the last fall through 3 dB below it, interpolated in log frequency.
 proc model_measure::band_edge {points} {

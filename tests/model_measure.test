@@ -93,4 +93,29 @@ test intermodulation-silent {a record with no tones fails} -body {
     model_measure::intermodulation [record silent.dat 10001 nothing nothing]
 } -returnCodes error -match glob -result {*is not finite*}
 
+# 7.7 mV of differential peak is 17.73 dBmV, twice it 6.02 dB more
+test output-level-known {the output level is the tone's peak in dB of a millivolt} -body {
+    set small [record level_small.dat 6000 {tone 7.7e-3 100e6} nothing]
+    set large [record level_large.dat 6000 {tone 15.4e-3 100e6} nothing]
+    list [format %.3f [model_measure::output_level $small 100e6 99e-9]] \
+        [format %.3f [model_measure::output_level $large 100e6 99e-9]]
+} -result {17.730 23.750}
+
+test output-level-frequency {a tone at another frequency is not read} -body {
+    set path [record level_other.dat 6000 {tone 7.7e-3 200e6} nothing]
+    expr {[model_measure::output_level $path 100e6 99e-9] < -40}
+} -result 1
+
+test output-level-silent {a silent output fails} -body {
+    model_measure::output_level [record level_silent.dat 6000 nothing nothing] 100e6 99e-9
+} -returnCodes error -match glob -result {*no tone at 1e+08 Hz}
+
+test output-level-short {a record shorter than its window fails} -body {
+    model_measure::output_level [record level_short.dat 200 {tone 7.7e-3 100e6} nothing] 100e6 99e-9
+} -returnCodes error -match glob -result {*record too short*}
+
+test output-level-column {a record without the output fails} -body {
+    model_measure::output_level [makeFile "time v(a)\n0 0\n1e-9 1\n" level_column.dat] 100e6 99e-9
+} -returnCodes error -match glob -result {*no column v(out)*}
+
 cleanupTests

@@ -12,6 +12,7 @@ set y2label "Control (V)"
 set ytics nomirror
 set y2tics
 set key top right box opaque
+set autoscale xfix
 
 set title "Tone up 6 dB and down again"
 plot step using ($1 * 1e6):(level($2)) with lines lt 1 title "output level", \

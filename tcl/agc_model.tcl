@@ -351,7 +351,7 @@ proc agc_model::write_record {tree figures agc results picture} {
         "     - [{*}$r $results held_level_dbmv 3] before the burst" \
         "     - up to [{*}$r $results most_control_v 4]" \
         "" \
-        "In the model the burst reaches the output only at its two edges, through the couplings and the servo. Each edge sends the detector to its source limit for a few microseconds and raises the control voltage, so the gain falls and the level after the burst drops as low as [{*}$r $results least_level_dbmv 1] dBmV before the loop brings it back. Near the held points of these tones the steering is flat, so the loop crosses over at a few kHz and settles in hundreds of microseconds." \
+        "In the model the burst reaches the output only at its two edges, through the couplings and the servo. Each edge holds the detector at its source limit for about a microsecond and raises the control voltage, so the gain falls and the level after the burst drops as low as [{*}$r $results least_level_dbmv 1] dBmV before the loop brings it back. Near the held points of these tones the steering is flat, so the loop crosses over at a few kHz and settles in hundreds of microseconds." \
         "" \
         "The model holds the steering law flat past the keep tap, where the held-point bench has no figures, and keeps the steered stage's pole where it is at full gain. The detector's own poles are not measured by any bench, so its 1 MHz low-pass is a choice of the model, more than ten times the loop's crossover at the steep end of the steering. The model does not clip: its RGC and gain stage stay linear through the burst and only the output stage's cubic compresses, so the record says nothing of the transistors' overload."
     if {$picture ne ""} {

@@ -45,7 +45,7 @@ carriers: layout
 # The model's AGC parameters come from the held-point and detector benches at tt,
 # and model/agc_parameters.sv is committed with them.
 agc-parameters: layout
-	signoff sim -j 1 $(CONFIG) agc_hold agc_detector --corner tt --out build/agc_parameters
+	signoff sim -j 1 $(CONFIG) agc_hold agc_detector --corner tt --samples 0 --out build/agc_parameters
 	tclsh tcl/model_agc_fit.tcl build/agc_parameters/spec/agc_hold/tt build/agc_parameters/spec/agc_detector/tt
 
 # the record takes the parameters of a model bench run at tt on the same tree

@@ -6,7 +6,7 @@ Design
 
 ganlux turns the current of a PIN photodiode into a differential voltage across two 75 Ohm loads, with 66 dBOhm or more of transimpedance from 30 MHz to 1 GHz, for the optical receiver of an FTTH CATV chip. It is built in IHP SG13G2 with sg13_hv MOS devices, rppd and rsil resistors and cap_cmim capacitors, on one 3.3 V supply.
 
-A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster holds INP at a low impedance, so the photodiode's capacitance does not set the band, and R1 turns the current into a voltage at XP. The far half of the pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike. Source followers buffer XP and XN and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets every pair current from a constant-gm core and a flat current, and holds the DC-restore servo, an OTA that senses the two RGC outputs and sinks the average photocurrent at INP. A tenth copy of that sink, less a copy of its dark floor, drives the monitor pin IMON. A bandgap gives the inner reference line VREF. The RGC with the monitor and the followers form the core, which is drawn.
+A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster holds INP at a low impedance, so the photodiode's capacitance does not set the band, and R1 turns the current into a voltage at XP. The far half of the pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike. Source followers buffer XP and XN and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets every pair current from a constant-gm core and a flat current, and holds the DC-restore servo, an OTA that senses the two RGC outputs and sinks the average photocurrent at INP. A tenth copy of that sink, less a copy of its dark floor, drives the monitor pin IMON. A bandgap gives the inner reference line VREF, from which the AGC takes its set point. With AGCEN high the AGC holds the output level by steering part of the gain stage's current away from its loads. The RGC with the monitor and the followers form the core, which is drawn.
 
 .. code-block:: text
 
@@ -21,9 +21,12 @@ A regulated-cascode (RGC) stage takes the photodiode current at INP. Its booster
     IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
                  | reference fallback, servo OTA                                      |
                  +--------------------------------------------------------------------+
-                 +------------------------------+
-                 | reference: pnpMPA bandgap    |----> VREF (inner line)
-                 +------------------------------+
+                 +------------------------------+           VKEEP, VDUMP to the gain stage's cascodes
+                 | reference: pnpMPA bandgap    |--VREF--->+-----------------------------------------+
+                 +------------------------------+          | agc: detector on OUTP less OUTN against |
+    AGCEN ------------------------------------------------>| a replica on VREF, integrator, clamps,  |
+                                                           | steering map                            |
+                                                           +-----------------------------------------+
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow.
 
@@ -56,6 +59,10 @@ The DC levels are from the operating point of the whole circuit on the extracted
      - output
      - 2.38 V (2.19 to 2.52 V)
      - Each side through a coupling capacitor (100 nF in the testbenches) into a 75 Ohm load.
+   * - AGCEN
+     - input
+     - VSS or VDD
+     - AGC mode. Low holds the AGC off and the gain at full, high closes the AGC loop. A static CMOS level.
    * - IREF
      - input
      - 2.23 V (2.09 to 2.37 V)
@@ -69,7 +76,7 @@ The DC levels are from the operating point of the whole circuit on the extracted
      - 0 V
      - Ground and substrate.
 
-VREF, the bandgap's output, is an inner line for the AGC that is to follow. The benches reach it as a test point, and no pin carries it.
+VREF, the bandgap's output, is an inner line that sets the AGC's set point. The benches reach it as a test point, and no pin carries it.
 
 Supply, reference and operating conditions
 ------------------------------------------
@@ -169,6 +176,29 @@ A tenth copy of the degenerated servo sink on SERVO's filtered line carries a te
    * - compliance, IMON within 1 percent of its value at 1.5 V, at 200 uA
      - from 0.95 V (ss_hot) to VDD, read in 50 mV steps
      -
+
+AGC mode
+--------
+
+With AGCEN high, ganlux holds its output level. It only attenuates, so at full gain the circuit is the one that meets the specification, and with AGCEN low the AGC is held off and every row of the specification applies.
+
+Each cascode side of the gain stage is split into keep cascodes to the load, on the line VKEEP, and dump cascodes to VDD of the same size, on VDUMP. No steering gate rises above VCAS. As the control VAGC rises past the dump threshold, VDUMP rises from VSS toward VCAS and the dump cascodes take a share of the pair's current, which gives the first 6 dB. Past the keep threshold, VKEEP falls below VCAS and the keep cascodes give up the rest, down through weak inversion, where the gain falls by about 290 dB/V at tt. The pair and both cascodes stay saturated over the whole swing.
+
+The detector couples OUTP and OUTN through 1 pF each into a two-stage preamplifier and a squarer pair. A replica preamplifier at half the scale and a second squarer pair take a DC difference made from VREF, the bandgap's output, through a string of rppd units and a current ratio, so the set point follows neither the absolute rppd nor the reference current, and the square law of the pairs cancels. The four squarer devices share one tail. Cascoded mirrors return the difference of the two pairs' currents, divided by sixteen in whole units, into VAGC, where 29.2 pF of cap_cmim integrate it. The detector stays powered with AGCEN low.
+
+One rppd string fed from a PMOS copy sets the dump and keep thresholds of the steering map and the two clamp levels that hold VAGC in a window just past both ends of the range, so the window follows the map over the corners, VAGC never rails, and the loop starts from the edge of its range after an overload. A follower copies VCAS a few millivolts low for the keep line, so no steering gate rises above VCAS through the map's own offset.
+
+The set point is the differential output level that full gain reaches with a 100 MHz tone of about 2.5 uA on 200 uA, and the hold range runs from there to a 25 uA tone. Tones near 1 GHz are held higher, because the detector's preamplifier gives 3.6 dB less at 1 GHz than at 100 MHz (detector block bench, tt).
+
+Driving AGCEN
+~~~~~~~~~~~~~
+
+AGCEN is a static CMOS input referred to VDD and VSS. Low, it pulls VAGC and VDUMP to VSS, passes VCAS to VKEEP and holds the map's currents off, so the gain stage is that of the specification. High, it closes the loop, which starts from the low clamp at full gain. The pin may be changed with light and signal on, and tied high at power-up, within the device voltages that the row mode_change holds.
+
+Open-loop held points
+~~~~~~~~~~~~~~~~~~~~~
+
+The loop settles over tens of microseconds, far longer than a transistor transient of the whole circuit can run in CI, so the held level is found open loop. The bench benches/agc_hold.sp holds VAGC with a source, takes the 100 MHz gain on a 13-point grid from the dump to the keep threshold, and finds the level where the detector's current crosses zero from 40 ns transients with a tone near the set level and one about 1 dB above it, at full gain and at the last grid point within 24 dB. The held level over the hold range follows from the grid and the two zeros. The loop gain is the detector's slope times the steering slope through the steering line's own response, over the admittance of the VAGC node, both from AC runs with the photocurrent's AC off.
 
 Electrical characteristics
 --------------------------
@@ -295,10 +325,13 @@ What is not covered
 
 - Supply rejection over the photodiode's spread. The rows with a 0.4 and a 0.65 pF junction hold the transimpedance, the band edge and the RGC peaking, but the supply rejection with 0.65 pF is a stretch row that misses, because the on-chip copy stays at the nominal junction.
 - Bond wires and the package. No inductance is extracted or modelled, so the input and output networks are those of the testbenches.
-- The gain stage, the output stage, the bias block and the bandgap are not drawn, so their wiring is estimated.
+- The gain stage, the output stage, the bias block, the bandgap and the AGC are not drawn, so their wiring is estimated.
 - Supply ripple above 1 GHz is recorded only.
 - Composite second order. The transistors' second order is held for one pair of tones by the row im2, but the model carries no even-order term, so the multi-carrier record cannot give the second-order beats. The -58 dBc goal of the row im2 is open in signoff/pending.
 - M1 is cut off during an overload pulse. The servo's recovery after a light burst is held by the row burst_recovery, and the recovery after a 100 ns overload pulse is recorded by the overload bench only.
 - The monitor under mismatch. The servo sink carries the two halves' mismatch, so the rows imon_low_mismatch and imon_high_mismatch miss (see Photocurrent monitor) and are open in signoff/pending.
 - Noise in transient runs. ngspice devices are silent in transient, so every noise figure comes from .noise.
 - The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.
+- The AGC's set point under mismatch. The detector's offsets and mirror ratios decide its zero, so the row agc_set_point_mismatch misses and is open in signoff/pending (see AGC mode).
+- The closed AGC loop on transistors runs outside CI only, in the closed-loop record, and no transistor run of an overload with AGC on was made. The model's AGC record gives the steps and the recovery after a burst.
+- The AGC holds tones near 1 GHz about 3.6 dB higher than tones at 100 MHz, from the detector preamplifier's response, and no row holds the detector's flatness.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3. H1 to H6 come from a review of the landing with the receiver's own rows, and K1 onward from the review of the plan change that answered H1, H2 and H4 and added the bandgap and the photocurrent monitor.
+The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3. H1 to H6 come from a review of the landing with the receiver's own rows, K1 onward from the review of the plan change that answered H1, H2 and H4 and added the bandgap and the photocurrent monitor, A1 to A5 from the review of the AGC plan, and A6 onward from the review of the AGC as built.
 
 Findings of the plan review
 ---------------------------
@@ -332,3 +332,115 @@ The answers to H1, H2 and H4 changed the plan (the VPD feed, the clamp, the flat
      - The overload bench's recovery record, row burst_recovery.
 
 Found to hold by the same review: the clamp is off at every corner in normal operation, leaks at most 0.24 nA and adds about 0.3 percent to the band noise in the reviewer's deck; the feed's corner is near 24 MHz; power at a 55 uA reference is near 192 mW by hand; the fallback at tt gives every line the larger of its reference and 37.5 uA; the monitor alone, without the halves' mismatch, errs by -1.3 to +3.0 uA over the corners with the pin from 1.1 V to VDD. Not checked by it: the real start-up circuits, the servo loop, the fallback on transistors and the full chain with extracted parasitics.
+
+Review of the AGC plan
+----------------------
+
+The plan of the AGC mode was reviewed before design work by one reviewer who had the specification, the plan and the landed design, and its findings A1 to A5 shaped the plan that was built. The rows named below hold every finding at the five locked corners in the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Steering by raising the dump gates above VCAS reached only 15.6 dB at ss_hot with equal dump cascodes, and wider ones cost the GP pole 4 to 8.5 percent.
+     - serious
+     - No steering gate rises above VCAS. The dump gates rise from VSS to VCAS, then the keep gates fall below it. The dump cascodes are the keep cascodes' size, and the keep line comes from a follower that sits a few millivolts below VCAS.
+     - agc_range, agc_steering_gates and agc_steered_pair in the gain block bench, and gain_pole with AGC off.
+   * - A2
+     - A set point of IREF times an rppd follows the absolute resistor and the reference, about 1 dB each way.
+     - serious
+     - The replica's DC input is VREF, the bandgap's output, times a ratio of rppd units and a current ratio.
+     - agc_level at every corner, agc_level_reference with IREF at 45 and 55 uA, and agc_set_point on the detector block.
+   * - A3
+     - IMON as a copy of the servo sink carries the two RGC halves' mismatch.
+     - serious
+     - The monitor's figure is split at 100 uA, and the mismatch rows run over 50 samples.
+     - imon_low and imon_high at every corner. imon_low_mismatch and imon_high_mismatch miss and are open in signoff/pending.
+   * - A4
+     - A closed-loop transistor transient cannot fail in CI, since the loop's time constant is many times the microsecond that CI can afford.
+     - moderate
+     - The held point is the zero of the detector error in short open-loop runs, the margin comes from the AC loop gain, a make target closes the loop with a 5 MHz tone outside CI, and the model runs the steps.
+     - agc_hold, agc_margin_flat, agc_margin_steep, agc_crossover_flat and agc_crossover_steep, the closed-loop record and the model's AGC record.
+   * - A5
+     - After an overload the integrator rails and needs about 0.3 ms to return, and below the dump threshold the control has a dead zone.
+     - moderate
+     - Clamps hold the control between a low tap below the dump threshold and a high tap just past the keep threshold of the same string as the map.
+     - agc_range, which the gain block bench measures over the clamp window at every corner, and the model's burst record. No transistor run of an overload with AGC on was made.
+
+Review of the AGC as built
+--------------------------
+
+The built AGC departs from its plan in its detector (a two-stage preamplifier and a half-scale replica preamplifier before one shared squarer, the output divided by sixteen), its integrator (the detector's current on 29.2 pF, with no amplifier) and its map (one rppd string for the thresholds and the clamps, a follower copy of VCAS). The change was written as plan text and reviewed by one reviewer who had no part in it and saw only the specification and that text. The reviewer worked by hand and with small decks of its own, with values of its own choosing where the text gave none, and not with the project's netlists. The answers below come from ``signoff sim`` runs of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A6
+     - The held level follows the preamplifiers' offsets against a DC input of about 5.2 mV. In the reviewer's deck a one-sigma offset of the replica moved the level by +5.3 or -16 dB.
+     - serious
+     - Confirmed. Over 20 mismatch samples at tt the detector block's zero lay within the bench's 3 dB of typical in 1 sample, and the replica preamplifier's output offset exceeded its DC input in some. Not mended. The fix is a replica whose offset enters to second order, by chopping its input or by auto-zeroing.
+     - agc_set_point_mismatch, open in signoff/pending.
+   * - A7
+     - The error is a small difference of two sums near 15 uA each, so a 1 percent error in either sum or a millivolt at one squarer device moves the level by several dB, and the division by sixteen adds three ratios.
+     - serious
+     - Confirmed by the same run, where the current at zero signal spread from -790 to +480 nA. The corner shifts of the ratios were mended by whole units (design failures, "Detector output divided by narrow devices"), which holds agc_set_point within 0.24 dB of typical over the corners. The mismatch is not mended. Forming the difference before any ratio, larger mirror devices and more swing at the squarer are the directions.
+     - agc_set_point at every corner, agc_set_point_mismatch open in signoff/pending.
+   * - A8
+     - The detector's finite output resistance moves the held level along the 0.8 V that the control travels over the hold range.
+     - moderate
+     - The held-point bench finds the zero at both ends of the range at every corner, and the held level over the hold range spreads by less than 0.1 dB.
+     - agc_hold at every corner.
+   * - A9
+     - Partition noise in the keep and dump split raises the gain stage's input-referred noise at 10 dB of attenuation by about 6.5 dB in the reviewer's deck.
+     - moderate
+     - Measured with the control held at 10 dB of attenuation. The whole circuit stays under 12 pA/rtHz.
+     - agc_noise at every corner.
+   * - A10
+     - IM3 rises steeply past about 24 dB of attenuation, and the top of the range can lie past it.
+     - moderate
+     - The IM3 bench finds the held point of the top of the range at each corner and runs the two tones there.
+     - agc_im3 at every corner. Not run under mismatch.
+   * - A11
+     - Steering the current away from the load moves the gain stage's output common mode, which a DC-coupled output pair would follow.
+     - moderate
+     - Holds as built. The gain stage drives the output pair through a coupling capacitor onto VBO.
+     - agc_steered_pair and the gain block's margins over the steering sweep.
+   * - A12
+     - 24 dB of range may be less than 20 dB and the gain spread.
+     - moderate
+     - The control's window covers far more than 24 dB at every corner, and the held-point bench fails when a tone of the hold range is not held inside the window.
+     - agc_range and agc_hold at every corner.
+   * - A13
+     - The VCAS copy may sit above VCAS, since the feedback side of the follower's NMOS pair is the narrower in total width.
+     - minor
+     - The margin of every steering gate below VCAS is measured.
+     - agc_steering_gates at every corner. Not run under mismatch.
+   * - A14
+     - The tone amplitude of the set point is not said to be peak or rms.
+     - minor
+     - The benches take the photocurrent tone's peak and print the held level as the differential peak in dBmV.
+     - The rows' descriptions in signoff/ganlux.toml and the datasheet.
+   * - A15
+     - The nearly flat 0.14 V of the steering law sits inside the hold range, where the loop gain is small and a level error takes about a millisecond to cross.
+     - minor
+     - Not mended. The loop is checked only at the two ends of the range, and the model's step record shows the settling through the flat part.
+     - The model's AGC record. No row.
+   * - A16
+     - The detector's 45 fF load on each output leaves out the coupling capacitor's bottom plate, which the schematic model of cap_cmim does not carry.
+     - minor
+     - The bottom plates face OUTP and OUTN, which are low-impedance outputs. The load is checked only when the AGC is drawn.
+     - Not covered until the AGC block is drawn.
+
+Found to hold by the same review: the square law cancels between the tone and the DC replica at every corner of the reviewer's deck, the held level does not follow the squarer's tail current, the ratio of the set point's resistors stays within 0.1 percent over the resistor corners and temperature, and the loop crosses over well under 100 kHz at the steepest steering. Not checked by it: the phase margin with the steering lines' own poles, the follower's stability, power, device voltages at AGCEN changes and power-up, any row with AGC off, and any closed loop on transistors.

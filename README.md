@@ -1,6 +1,6 @@
 # ganlux
 
-ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, so supply ripple does not enter INP through the photodiode's junction. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet. Under optical overload a clamp, a small PMOS that senses from INP and drives an NMOS sink, holds INP near 1.25 V, so the photodiode keeps at least 1 V of reverse bias. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from a flat current that follows neither the reference nor, by much, the corners, so the stage gains track their load resistors over process and temperature and the supply power holds at the reference's tolerance. It sets the gate levels behind both couplings from replicas and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. Every line that the reference sets runs at the larger of its reference share and a flat share, so the servo keeps working with IREF weak or open, and a replica clamp on SERVO keeps it from winding up under a light burst. A tenth copy of the servo sink, less a copy of its dark floor, sinks a tenth of the average photocurrent from the IMON pin, and a bandgap on pnpMPA devices gives an inner reference line VREF for the AGC that is to follow. The RGC with the monitor and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, pnpMPA devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
+ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP SG13G2. A regulated-cascode (RGC) input stage turns the photodiode current into a voltage, and the far half of a pseudo-differential pair sits on an on-chip copy of the photodiode at twice the scale, so supply and substrate disturbances reach both halves alike while the copy adds half the noise. The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, so supply ripple does not enter INP through the photodiode's junction. Resistor sinks and a booster fed partly through R2 from VDD keep the input quiet. Under optical overload a clamp, a small PMOS that senses from INP and drives an NMOS sink, holds INP near 1.25 V, so the photodiode keeps at least 1 V of reverse bias. Source followers buffer the RGC outputs and are RC-coupled into a cascoded differential gain stage, which drives a differential output pair with 75 Ohm back-terminations through a second coupling. A bias block sets 60 percent of every pair current from a constant-gm core on rppd and the rest from a flat current that follows neither the reference nor, by much, the corners, so the stage gains track their load resistors over process and temperature and the supply power holds at the reference's tolerance. It sets the gate levels behind both couplings from replicas and holds the low-offset DC-restore servo that sinks the average photocurrent at INP. Every line that the reference sets runs at the larger of its reference share and a flat share, so the servo keeps working with IREF weak or open, and a replica clamp on SERVO keeps it from winding up under a light burst. A tenth copy of the servo sink, less a copy of its dark floor, sinks a tenth of the average photocurrent from the IMON pin, and a bandgap on pnpMPA devices gives an inner reference line VREF. With the AGCEN pin high an AGC holds the output level: a squaring detector on the output works against a replica on VREF, its current is integrated on cap_cmim, and a steering map turns the integrated control into the gate lines of dump cascodes, which take part of the gain stage's current to VDD, and of keep cascodes, which give it up. With AGCEN low the AGC is off and the gain stage is the one that meets the specification. The RGC with the monitor and the followers form the core, which is drawn in Magic and simulated from its extraction in every whole-circuit row. The circuit uses sg13_hv MOS devices, pnpMPA devices, rppd and rsil resistors and cap_cmim capacitors on one 3.3 V supply.
 
 ```
  photodiode   +---------------- core (drawn) ----------------+
@@ -14,9 +14,12 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
  IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
               | reference fallback, servo OTA                                      |
               +--------------------------------------------------------------------+
-              +------------------------------+
-              | reference: pnpMPA bandgap    |----> VREF (inner line, a test point of the benches)
-              +------------------------------+
+              +------------------------------+           VKEEP, VDUMP to the gain stage's cascodes
+              | reference: pnpMPA bandgap    |--VREF--->+-----------------------------------------+
+              +------------------------------+          | agc: detector on OUTP less OUTN against |
+ AGCEN ------------------------------------------------>| a replica on VREF, integrator, clamps,  |
+                                                        | steering map                            |
+                                                        +-----------------------------------------+
 ```
 
 ## Results
@@ -80,11 +83,12 @@ That CI run took 23 minutes 6 seconds of wall time on 8 cores and 156.8 core-min
 | VPD | output | photodiode cathode, fed from VDD through 200 Ohm and held by 32 pF on chip |
 | IMON | output | sinks a tenth of the average photocurrent from an external load that holds it between 0.95 V and VDD |
 | OUTP, OUTN | output | each through a coupling capacitor into a 75 Ohm load |
+| AGCEN | input | AGC mode, a static CMOS level: low holds the AGC off at full gain, high closes the AGC loop |
 | IREF | input | 50 uA of reference current from a source at VDD |
 | VDD | supply | 2.97 to 3.63 V |
 | VSS | ground | ground and substrate |
 
-VREF, the bandgap's output, is an inner line. The benches reach it as a test point and no pin carries it.
+VREF, the bandgap's output, is an inner line that sets the AGC's set point. The benches reach it as a test point and no pin carries it.
 
 ## Use
 
@@ -106,7 +110,7 @@ ganlux has no logic. It has no register, no digital testbench, no reset test and
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (rgc with the monitor, isolator, gain, output, bias, reference) and the levels above (core, ganlux) |
+| spice/ | one block a file (rgc with the monitor, isolator, gain, output, bias, reference, agc) and the levels above (core, ganlux) |
 | benches/ | ngspice decks, one for each row group, and the photodiode and load includes |
 | model/ | the real-number SystemVerilog model, its testbench and its generated AGC parameters |
 | tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling, monitor error), the node-load record of the core's extraction, the model's parameter fits and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record, the AGC record and the electrical table |

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots
+.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots agc-loop
 
 bench: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -41,3 +41,7 @@ carriers: layout
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	signoff sim $(CONFIG) model --corner tt --out build/carriers/model
 	tclsh tcl/carriers.tcl build/carriers/model/spec/model/tt
+
+# open-loop held points and the closed loop at tt, runs under build/agc_loop
+agc-loop: layout
+	tclsh tcl/agc_loop.tcl

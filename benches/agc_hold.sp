@@ -3,15 +3,16 @@ ganlux AGC held points, open loop over the control window
 .include spice/ganlux.spice
 .include benches/photodiode.inc
 .include benches/loads.inc
-.param iph=200u iref=50u cjunction=0.5p tone=2.5u vagc=0.5 level=7.7m grid=1
+.param iph=200u iref=50u cjunction=0.5p tone=2.5u vagc=0.5 level=7.7m grid=1 freq=100meg
 .csparam level = {level}
 .csparam grid = {grid}
+.csparam freq = {freq}
 
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 rreference vdd iref 1meg
 creference vdd iref 1p
-iphoto vpd pdm dc {iph} ac 1 sin({iph} {tone} 100meg)
+iphoto vpd pdm dc {iph} ac 1 sin({iph} {tone} {freq})
 vphoto pdm pdj 0
 xdut inp vpd vdd outp outn iref vdd vdd 0 ganlux
 
@@ -37,6 +38,17 @@ let tap_high = v(xdut.xagc.xcontrol.tapkeep)
 set window_low = "$&tap_low"
 set window_high = "$&tap_high"
 
+* tone timing
+* The runs scale with the tone's period, so at 100 MHz they are 80 ps steps to 40 ns.
+let tone_step = 0.008 / freq
+let tone_settle = 2 / freq
+let tone_stop = 4 / freq
+set fpoint = "$&freq"
+set tstep = "$&tone_step"
+set tsettle = "$&tone_settle"
+set tstop = "$&tone_stop"
+echo "agc_frequency $fpoint"
+
 * steered gain over the window
 set index_high = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
@@ -45,7 +57,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
     set vpoint = "$&vk"
     alterparam vagc = $vpoint
     reset
-    ac lin 1 100meg 100meg
+    ac lin 1 $fpoint $fpoint
     let ohm = mag(v(outp) - v(outn))
     let last_ohm = vecmax(ohm)
     echo "agc_grid $k $vpoint $&last_ohm"
@@ -90,8 +102,8 @@ end
 
 * detector error at full gain and at the last point within 24 dB of it, each with a tone near
 * the set level and one 1 dB above it
-* The first 20 ns let the couplings and the squarers' common node settle, and the last 20 ns
-* hold two periods of the tone and four of its second harmonic.
+* The first two periods let the couplings and the squarers' common node settle, and the last
+* two hold four periods of the tone's second harmonic.
 foreach k 0 1 2 3
   if $k < 2 + 2 * grid
     if $k < 2
@@ -105,11 +117,11 @@ foreach k 0 1 2 3
     alterparam vagc = $vpoint
     alterparam tone = $tpoint
     reset
-    tran 80p 40n
+    tran $tstep $tstop
     let difference = v(outp) - v(outn)
-    meas tran error avg i(vagc) from=20n to=40n
-    meas tran difference_rms rms difference from=20n to=40n
-    meas tran difference_mean avg difference from=20n to=40n
+    meas tran error avg i(vagc) from=$tsettle to=$tstop
+    meas tran difference_rms rms difference from=$tsettle to=$tstop
+    meas tran difference_mean avg difference from=$tsettle to=$tstop
     let amplitude = sqrt(2 * (difference_rms^2 - difference_mean^2))
     echo "agc_point $k $vpoint $tpoint $&error $&amplitude"
   end

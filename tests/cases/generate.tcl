@@ -1,6 +1,13 @@
-# Generator of the measurement test inputs in this folder: tclsh tests/cases/generate.tcl ?folder?
+# Generator of the measurement test inputs in this folder: tclsh tests/cases/generate.tcl ?folder? ?agc_loop?
+# With agc_loop it writes only the closed AGC loop runs, which their test makes in
+# its own temporary folder, because the committed cases are held under 200 kB.
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
+set part [expr {[llength $argv] > 1 ? [lindex $argv 1] : "committed"}]
+if {$part ni {committed agc_loop}} {
+    puts stderr "generate.tcl: unknown part $part, expected agc_loop"
+    exit 1
+}
 file mkdir $folder
 set pi [expr {acos(-1)}]
 
@@ -20,6 +27,80 @@ proc write_text {name text} {
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
     close $channel
+}
+
+# closed AGC loop runs at 1 MHz
+# The agc node falls to 1.3 V with 5 us from 30 mV above, so at 2 percent of the
+# offset it settles at 5 ln(50) = 19.56 us, and rises to 1.8 V with 3 us from
+# 20 mV below, settling at 3 ln(50) = 11.74 us. A 2 mV second harmonic on the
+# node must average out. The output tones settle at 9 and 6 mV peak (19.08 and
+# 15.56 dBmV) on 5 mV of offset. A 2 mV bump on the node from 47 to 48 us falls
+# inside the last tenth that gives the settled value, and one in the last period
+# leaves the node outside its band at the end.
+proc loop_rows {periods samples final offset tau level swing {bump {}}} {
+    set step [expr {1e-6 / $samples}]
+    set rows {}
+    for {set n 0} {$n <= $periods * $samples} {incr n} {
+        set t [expr {$n * $step}]
+        set w [expr {2 * $::pi * 1e6 * $t}]
+        set decay [expr {exp(-$t / $tau)}]
+        set agc [expr {$final + $offset * $decay + 0.002 * sin(2 * $w)}]
+        if {[llength $bump] && $t > [lindex $bump 0] && $t < [lindex $bump 1]} {
+            set agc [expr {$agc + 0.002}]
+        }
+        set difference [expr {0.005 + $level * (1 + $swing * $decay) * sin($w + 0.3)}]
+        lappend rows [list $t $agc $difference]
+    }
+    return $rows
+}
+
+proc loop_run {name rows {log "agc_frequency 1e+06\nagc_tone 4e-06\n"} {names {time agc difference}}} {
+    file mkdir [file join $::folder $name]
+    write_text [file join $name run.log] "\nCircuit: * closed loop\n\n$log\nNo. of Data Rows : [llength $rows]\n"
+    if {[llength $rows]} {
+        write_table [file join $name agc_loop.dat] $names $rows
+    }
+}
+
+# open-loop held-point log at 1 MHz
+# The gain falls from 72 dBOhm at 1.0 V by 30 dB/V, and the set level rises from
+# 19.0 dBmV at 1.0 V to 19.4 dBmV at 1.96 V, so a tone of 12.895 uA is held at
+# 1.5 V and 19.208 dBmV, and one of 1 uA rests at full gain below the set level.
+proc open_log {ends} {
+    set text "\nCircuit: * open loop\n\nagc_frequency 1e+06\n"
+    for {set k 0} {$k <= 12} {incr k} {
+        set vagc [expr {1.0 + 0.08 * $k}]
+        append text [format "agc_grid %d %.9g %.9g\n" $k $vagc [expr {10 ** ((72 - 30 * ($vagc - 1.0)) / 20.0)}]]
+    }
+    set k 0
+    foreach {vagc level} [lrange {1.0 19.0 1.96 19.4} 0 [expr {2 * $ends - 1}]] {
+        foreach {step error} {-0.5 -1e-8 0.5 1e-8} {
+            append text [format "agc_point %d %.9g %g %g %.9g\n" $k $vagc 3e-6 $error [expr {1e-3 * 10 ** (($level + $step) / 20.0)}]]
+            incr k
+        }
+    }
+    return $text
+}
+
+if {$part eq "agc_loop"} {
+    loop_run agc_loop_falling [loop_rows 50 16 1.3 0.03 5e-6 0.009 0.2]
+    loop_run agc_loop_rising [loop_rows 50 20 1.8 -0.02 3e-6 0.006 -0.5]
+    loop_run agc_loop_slow [loop_rows 50 16 1.3 0.03 20e-6 0.009 0.2]
+    loop_run agc_loop_late [loop_rows 50 16 1.3 0.03 5e-6 0.009 0.2 {47e-6 48e-6}]
+    loop_run agc_loop_unsettled [loop_rows 50 16 1.3 0.03 5e-6 0.009 0.2 {49e-6 51e-6}]
+    loop_run agc_loop_still [loop_rows 50 16 1.5 0.0 5e-6 0.009 0.2]
+    loop_run agc_loop_short [loop_rows 10 16 1.3 0.03 5e-6 0.009 0.2]
+    loop_run agc_loop_silent [loop_rows 50 16 1.3 0.03 5e-6 0.0 0.0]
+    loop_run agc_loop_no_record {}
+    loop_run agc_loop_no_frequency [loop_rows 50 16 1.3 0.03 5e-6 0.009 0.2] "agc_tone 4e-06\n"
+    loop_run agc_loop_no_difference [lmap row [loop_rows 50 16 1.3 0.03 5e-6 0.009 0.2] {lrange $row 0 1}] \
+        "agc_frequency 1e+06\nagc_tone 4e-06\n" {time agc}
+    loop_run agc_loop_garbled {}
+    write_text [file join agc_loop_garbled agc_loop.dat] "time agc difference\n 0.000000000e+00  1.33e+00  5.0e-03\n 6.250000000e-08  1.33e+00  x7\n"
+    file mkdir [file join $folder agc_open_known] [file join $folder agc_open_one_end]
+    write_text [file join agc_open_known run.log] [open_log 2]
+    write_text [file join agc_open_one_end run.log] [open_log 1]
+    exit 0
 }
 
 proc amplitude_for_dbm {dbm} {

@@ -98,7 +98,7 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
     make test
 
-`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `make agc-loop` closes the AGC loop on the whole circuit at tt with a 5 MHz tone, compares where it settles with the open-loop held point of the same tone, and rewrites doc/agc_loop.rst, also outside CI. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 
@@ -109,7 +109,7 @@ ganlux has no logic. It has no register, no digital testbench, no reset test and
 | spice/ | one block a file (rgc with the monitor, isolator, gain, output, bias, reference) and the levels above (core, ganlux) |
 | benches/ | ngspice decks, one for each row group, and the photodiode and load includes |
 | model/ | the real-number SystemVerilog model and its testbench |
-| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling, monitor error), the node-load record of the core's extraction, the model's parameter fit and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record and the electrical table |
+| tcl/ | measurements that ngspice cannot make (IM3 pick, band noise average, tone amplitude, settling, monitor error), the node-load record of the core's extraction, the model's parameter fit and measurement, the model bench, and the scripts of the crossings, the curves, the multi-carrier record, the closed AGC loop record and the electrical table |
 | layout/ | the Magic script of the core, the step that adds the resistor marker layer, and the picture script |
 | tests/ | tcltest files, tests/cases/ with their inputs, tests/faults/ with the planted layout and circuit faults |
 | signoff/ | the configurations of the whole circuit and the drawn core, the copied locked limits and the pending list |

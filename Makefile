@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots agc-parameters agc-model
+.PHONY: bench test measure-tests signoff layout layout-png crossings carriers plots agc-parameters agc-model agc-loop
 
 bench: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER)
@@ -52,3 +52,7 @@ agc-parameters: layout
 agc-model: layout
 	signoff sim $(CONFIG) model --corner tt --out build/agc_model/model
 	tclsh tcl/agc_model.tcl build/agc_model/model/spec/model/tt
+
+# open-loop held points and the closed loop at tt, runs under build/agc_loop
+agc-loop: layout
+	tclsh tcl/agc_loop.tcl

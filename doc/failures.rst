@@ -480,3 +480,13 @@ Operating points at ss_cold after a reset
 -----------------------------------------
 
 Each ``reset`` in the held-point bench makes ngspice solve the whole circuit's operating point again. At ss_cold with the control near the keep threshold, Newton's method and gmin stepping failed there, source stepping followed, and three operating points took 7 minutes 15 s. With 1 TOhm from every node to ground (``.option rshunt``) they took 30 s. The AGC benches that reset carry that option, which adds 1 pA per volt at the integrator node against a detector slope of several nA per dB.
+
+Model bench without the AGC block
+---------------------------------
+
+Once the AGC joined the top level, the model bench's own netlist still listed the blocks without it, and its AC step stopped at an unknown subcircuit. The bench's cell list now holds the AGC block.
+
+Detector set point under mismatch
+---------------------------------
+
+The detector holds the square of the main preamplifier's output against that of a replica driven by about 5.2 mV, so an input-referred offset of either preamplifier or a mismatch of the squarer devices and mirror ratios enters the error at first order. Over 20 mismatch samples at tt the detector block's zero lay within the bench's -3 to +3 dB of typical in 1 sample, the replica preamplifier's output changed sign in some samples, and the current at zero signal ranged from -790 to +480 nA, where typical is -65 nA. It is not mended. The row agc_set_point_mismatch is open in signoff/pending, and the design review of the AGC as built (A6, A7) gives the directions.

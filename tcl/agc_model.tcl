@@ -15,14 +15,14 @@ namespace eval agc_model {
     variable tone_a 2.5e-6
     variable step_scale 2.0
     variable step_up_s 50e-6
-    variable step_down_s 450e-6
-    variable step_end_s 850e-6
+    variable step_down_s 1050e-6
+    variable step_end_s 2050e-6
 
     # 1 mA over the average for 20 us
     variable burst_a 1e-3
     variable burst_start_s 50e-6
     variable burst_length_s 20e-6
-    variable burst_end_s 450e-6
+    variable burst_end_s 1050e-6
 
     # settled within 0.1 dB, judged on the mean of the last 20 us of a stretch
     variable band_db 0.1

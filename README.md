@@ -98,7 +98,7 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
     make test
 
-`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `make agc-loop` closes the AGC loop on the whole circuit at tt with a 5 MHz tone, compares where it settles with the open-loop held point of the same tone, and rewrites doc/agc_loop.rst, also outside CI. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `make agc-loop` closes the AGC loop on the whole circuit at tt with a 5 MHz tone, compares where it settles with the open-loop held point of the same tone, and rewrites doc/agc_loop.rst, also outside CI (about 30 minutes of wall time, with the two closed-loop runs side by side on one thread each). `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 

@@ -102,7 +102,7 @@ Run the tests (the tcltest suite of the measurements, then the core layout build
 
     make test
 
-`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `make agc-parameters` runs the held-point and detector benches at tt and rewrites the model's AGC parameters, model/agc_parameters.sv, which is committed. `make agc-model` closes the model's AGC loop over a millisecond at tt and rewrites its record, doc/agc_model.rst with doc/agc_model.png. `make agc-loop` closes the AGC loop on the whole circuit at tt with a 5 MHz tone, compares where it settles with the open-loop held point of the same tone, and rewrites doc/agc_loop.rst, also outside CI. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
+`make layout` builds the core's GDS into build/layout/ from layout/core.tcl, `make layout-png` redraws doc/core_layout.png from it, and `make crossings` runs the crossings outside CI (about 20 minutes of wall time on 8 cores for the record in the tree, made on commit 517e8c1 with the circuit of 7232e8e, whose CPU time was not measured) and rewrites doc/crossings.rst. `make plots` redraws the datasheet's curves, and `make carriers` runs the model with a full channel plan at tt and rewrites the multi-carrier record, doc/carriers.rst with doc/carriers.png. `make agc-parameters` runs the held-point and detector benches at tt and rewrites the model's AGC parameters, model/agc_parameters.sv, which is committed. `make agc-model` closes the model's AGC loop over two milliseconds at tt and rewrites its record, doc/agc_model.rst with doc/agc_model.png. `make agc-loop` closes the AGC loop on the whole circuit at tt with a 5 MHz tone, compares where it settles with the open-loop held point of the same tone, and rewrites doc/agc_loop.rst, also outside CI (about 30 minutes of wall time, with the two closed-loop runs side by side on one thread each). The record in the tree was made on commit edbcb4d, whose detector still divided its output by eight, so its loop ran twice as fast as the present one's. `tclsh tcl/electrical_table.tcl --run LABEL` writes the datasheet's table of electrical characteristics, doc/electrical.rst, from the values of a `signoff run` and the crossings record.
 
 ganlux has no logic. It has no register, no digital testbench, no reset test and no place-and-route flow, and the only SystemVerilog is the real-number model.
 

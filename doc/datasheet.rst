@@ -81,7 +81,7 @@ VREF, the bandgap's output, is an inner line that sets the AGC's set point. The 
 Supply, reference and operating conditions
 ------------------------------------------
 
-ganlux runs from one supply of 2.97 to 3.63 V and draws 189.7 mW at tt, and 191.4 mW with the reference at its upper tolerance of 55 uA. The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current. The other 40 percent comes from a flat current, the Vgs of a wide diode near threshold across rppd, which stays within 8 percent of typical over the five corners and does not follow the reference, so a reference error of 10 percent either way moves the transimpedance by less than 0.1 dB and the power by less than 2 mW. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
+ganlux runs from one supply of 2.97 to 3.63 V and draws 192.5 mW at tt with the AGC off, and 194.2 mW with the reference at its upper tolerance of 55 uA, in the CI run of commit c12dcf0 (189.7 and 191.4 mW before the AGC, whose detector stays powered). The bias reference is 50 uA. The gains track the load resistors through the constant-gm core, which sets 60 percent of every pair current. The other 40 percent comes from a flat current, the Vgs of a wide diode near threshold across rppd, which stays within 8 percent of typical over the five corners and does not follow the reference, so a reference error of 10 percent either way moves the transimpedance by less than 0.1 dB and the power by less than 2 mW. The rows with the reference at 45 and 55 uA hold it to the specification. The testbenches feed the reference with 1 MOhm and 1 pF in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,54 @@ Open-loop held points
 ~~~~~~~~~~~~~~~~~~~~~
 
 The loop settles over tens of microseconds, far longer than a transistor transient of the whole circuit can run in CI, so the held level is found open loop. The bench benches/agc_hold.sp holds VAGC with a source, takes the 100 MHz gain on a 13-point grid from the dump to the keep threshold, and finds the level where the detector's current crosses zero from 40 ns transients with a tone near the set level and one about 1 dB above it, at full gain and at the last grid point within 24 dB. The held level over the hold range follows from the grid and the two zeros. The loop gain is the detector's slope times the steering slope through the steering line's own response, over the admittance of the VAGC node, both from AC runs with the photocurrent's AC off.
+
+Figures
+~~~~~~~
+
+The figures are the worst over the five locked corners in the CI run of commit c12dcf0, from the rows named, with AGCEN high where a row needs the AGC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Figure
+     - Value
+     - Row
+   * - set point, held differential peak of a 100 MHz tone at full gain
+     - 17.41 to 17.56 dBmV over the corners, 17.47 dBmV typical
+     - agc_level
+   * - the same with IREF at 45 and 55 uA
+     - 17.41 to 17.57 dBmV
+     - agc_level_reference
+   * - held level over 2.5 to 25 uA tones at 100 MHz
+     - within 0.058 dB
+     - agc_hold
+   * - gain lost over the control's window
+     - at least 122.7 dB
+     - agc_range
+   * - loop crossover, flat and steep end
+     - 1.1 to 8.7 kHz and 8.6 to 60.5 kHz
+     - agc_crossover_flat, agc_crossover_steep
+   * - loop phase margin
+     - at least 89.3 degrees
+     - agc_margin_flat, agc_margin_steep
+   * - IM3 at the top of the range at the held level
+     - -61.8 dBc at worst
+     - agc_im3
+   * - input-referred noise with 10 dB of attenuation
+     - 11.99 pA/rtHz at worst
+     - agc_noise
+   * - largest device voltage as AGCEN toggles and at power-up with AGC on
+     - 3.60 V
+     - mode_change
+   * - supply power with the AGC on, IREF at 50 and 55 uA
+     - 193.0 and 194.7 mW
+     - power_agc
+   * - detector zero under mismatch, 20 samples at tt
+     - 19 samples outside 0.5 dB, open
+     - agc_set_point_mismatch
+
+The loop's settling on transistors is recorded in the AGC loop record, made with a 5 MHz tone on an earlier circuit whose detector divided its output by eight, and the model's steps and burst recovery in the AGC record of the real-number model.
 
 Electrical characteristics
 --------------------------

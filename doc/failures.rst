@@ -490,3 +490,13 @@ Detector set point under mismatch
 ---------------------------------
 
 The detector holds the square of the main preamplifier's output against that of a replica driven by about 5.2 mV, so an input-referred offset of either preamplifier or a mismatch of the squarer devices and mirror ratios enters the error at first order. Over 20 mismatch samples at tt the detector block's zero lay within the bench's -3 to +3 dB of typical in 1 sample, the replica preamplifier's output changed sign in some samples, and the current at zero signal ranged from -790 to +480 nA, where typical is -65 nA. It is not mended. The row agc_set_point_mismatch is open in signoff/pending, and the design review of the AGC as built (A6, A7) gives the directions.
+
+Second order at the fast hot crossing with the AGC
+--------------------------------------------------
+
+In the first CI run with the AGC, of commit c12dcf0, the row im2_fast_low_supply read -49.99 dBc at ff_hot and 2.97 V, where the run before the AGC read -50.57 dBc, and the stretch row im3_stretch read -57.2 dBc at ss_cold against -58.9 dBc. The detector's couplings and preamplifier gates on OUTP and OUTN and the dump cascodes' junctions at the gain pair's drains are what the AGC added to the signal path with AGCEN low. The cause is not yet found, and the row is open in signoff/pending.
+
+CI time with the AGC in every whole-circuit run
+-----------------------------------------------
+
+The same CI run took 406 core-minutes, against 156.8 before the AGC. The AGC's own benches took about 4,100 s of wall time, and the detector and control in every whole-circuit deck made the older whole-circuit benches slower as well. It is not mended and is open in signoff/pending.

@@ -24,7 +24,9 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganlux.toml` of a CI run (`bash .ci/run` in a fresh clone of commit 7232e8e beside a copy of the shared folder, with an empty HOME), which compared the lock and ended SIGNOFF OPEN, with the three items that it did not meet listed in signoff/pending, after SIGNOFF PASS for the drawn core. The whole-circuit rows simulate the extraction of the drawn core (RGC with the clamps and the monitor, and the followers) with the gain, output, bias and bandgap blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
+The last CI run (`bash .ci/run` in a fresh clone of commit c12dcf0 beside a copy of the shared folder, with an empty HOME) compared the lock, signed off the drawn core with SIGNOFF PASS and ended SIGNOFF FAIL for the whole circuit: of its 95 rows 91 were met, three missed rows are open in signoff/pending (the monitor's two mismatch rows and agc_set_point_mismatch), and one, im2_fast_low_supply, missed at -49.99 dBc against -50 dBc at ff_hot and 2.97 V, where the run before the AGC read -50.57 dBc. It is now open in signoff/pending too. Its AGC rows are in the last table below.
+
+The first two tables are from the earlier CI run of commit 7232e8e, before the AGC, which ended SIGNOFF OPEN with the three items that it did not meet listed in signoff/pending, after SIGNOFF PASS for the drawn core. In the run of c12dcf0 every row of them held again except im2_fast_low_supply, and the stretch row im3_stretch read -57.2 dBc at ss_cold. The whole-circuit rows simulate the extraction of the drawn core (RGC with the clamps and the monitor, and the followers) with the gain, output, bias, bandgap and AGC blocks as schematics with estimated wire loads. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), unless the row is held at typical only.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -69,11 +71,30 @@ The project's own rows for a CATV receiver, in the same run:
 | imon_low_mismatch, the same over 50 samples at tt | within 8 uA | -11.8 uA, open | tt, sample 27 | extracted core |
 | imon_high_mismatch, the same over 50 samples at tt | within 10 percent | -11.8 percent, open | tt, sample 27 | extracted core |
 
+The AGC rows of the project's own, from the CI run of commit c12dcf0, with AGCEN high where the row needs the AGC and low everywhere else:
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| agc_range, gain lost over the control's window, gain block bench | at least 24 dB | 122.7 dB | ss_cold | schematic |
+| agc_steering_gates, VCAS less the higher steering gate | at least 0 mV | 4.13 mV | ss_cold | schematic |
+| agc_steered_pair, gain pair margin with the dump cascodes carrying the current | at least 0.1 V | 0.188 V | ss_cold | schematic |
+| agc_set_point, detector zero against its typical 7.45 mV | within 0.5 dB | -0.24 dB | ff_hot | schematic |
+| agc_set_point_mismatch, the same over 20 samples at tt | within 0.5 dB | 19 outside, open | tt | schematic |
+| agc_hold, held level over 2.5 to 25 uA tones at 100 MHz | within 1 dB | 0.058 dB | ff_hot | extracted core |
+| agc_level, held level at full gain | 16.97 to 17.97 dBmV | 17.41 to 17.56 dBmV | ss_hot, ff_cold | extracted core |
+| agc_level_reference, the same with IREF at 45 and 55 uA | 16.97 to 17.97 dBmV | 17.41 to 17.57 dBmV | ff_cold, 45 uA | extracted core |
+| agc_margin_flat and agc_margin_steep, loop phase margin | at least 60 deg | 89.3 deg | ff_cold, steep end | extracted core |
+| agc_crossover_flat and agc_crossover_steep, loop crossover | at most 100 kHz | 60.5 kHz | ff_cold, steep end | extracted core |
+| agc_im3, tones at the top of the range at the held level | at most -50 dBc | -61.8 dBc | ss_cold | extracted core |
+| agc_noise, with 10 dB of attenuation held | at most 15 pA/rtHz | 11.99 pA/rtHz | ff_hot | extracted core |
+| mode_change, largest device voltage as AGCEN toggles and at power-up with AGC on | at most 3.63 V | 3.60 V | ff_cold, toggling | extracted core |
+| power_agc, power with the AGC on at 50 and 55 uA | at most 200 mW | 194.7 mW | tt, 55 uA | extracted core |
+
 The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB (row model_agreement). The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.
 
 The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 70.16 dBOhm, f3db at least 1.020 GHz, IM3 at most -58.9 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.72 dBOhm, f3db 1.292 GHz, noise 11.54 pA/rtHz, IM3 -65.1 dBc), the overload stress (2.84 V at most across any watched device), the servo in the dark under mismatch, the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners, the node-load rows met and the planted layout fault caught. The three circuit faults of the whole circuit, the bandgap's exchanged ratio resistors among them, were caught in the same run. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the two mismatch rows of the monitor, each with its best figure and its tries.
 
-That CI run took 23 minutes 6 seconds of wall time on 8 cores and 156.8 core-minutes of CPU time (9,358 s of user and 48 s of system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time` with nothing else running), so a 2-core machine needs about 80 minutes of its 120. The longest benches are the overload transient, whose step the clamp's edges set, and the whole-circuit transients, whose steps are recorded in the budget under "Time step of the transient benches".
+The CI run of commit c12dcf0 took 67.8 minutes of wall time on 8 cores, which it shared for about its first 45 minutes with outside runs of the AGC's closed loop and model, and 406 core-minutes of CPU time (24,126 s of user and 123 s of system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time`), against 156.8 core-minutes for the run of 7232e8e before the AGC. That is far over the 160 core-minutes that keep a 2-core machine inside its 120 minutes, and it is open in signoff/pending. The AGC rows add about 4,100 s of wall time in their own benches, and the AGC block in every whole-circuit run makes the older benches slower too: the IM3 runs took 4,127 s, the monitor's 2,786 s and the small-signal runs 2,125 s of wall time in that run. The earlier run of 7232e8e took 23 minutes 6 seconds of wall time and 156.8 core-minutes (9,358 s of user and 48 s of system time, with nothing else running). The longest benches are the overload transient, whose step the clamp's edges set, and the whole-circuit transients, whose steps are recorded in the budget under "Time step of the transient benches".
 
 ## Pins
 

@@ -90,7 +90,7 @@ The AGC rows of the project's own, from the CI run of commit c12dcf0, with AGCEN
 | mode_change, largest device voltage as AGCEN toggles and at power-up with AGC on | at most 3.63 V | 3.60 V | ff_cold, toggling | extracted core |
 | power_agc, power with the AGC on at 50 and 55 uA | at most 200 mW | 194.7 mW | tt, 55 uA | extracted core |
 
-The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB (row model_agreement). The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.
+The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB in the run of 7232e8e and 0.054 dB in the run of c12dcf0 (row model_agreement). It carries the AGC, whose parameters come from the held-point and detector benches at tt, and `make carriers` has not been rerun on the final design, with AGC off or held. The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.
 
 The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 70.16 dBOhm, f3db at least 1.020 GHz, IM3 at most -58.9 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.72 dBOhm, f3db 1.292 GHz, noise 11.54 pA/rtHz, IM3 -65.1 dBc), the overload stress (2.84 V at most across any watched device), the servo in the dark under mismatch, the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners, the node-load rows met and the planted layout fault caught. The three circuit faults of the whole circuit, the bandgap's exchanged ratio resistors among them, were caught in the same run. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the two mismatch rows of the monitor, each with its best figure and its tries.
 

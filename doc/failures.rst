@@ -494,7 +494,7 @@ The detector holds the square of the main preamplifier's output against that of 
 Second order at the fast hot crossing with the AGC
 --------------------------------------------------
 
-In the first CI run with the AGC, of commit c12dcf0, the row im2_fast_low_supply read -49.99 dBc at ff_hot and 2.97 V, where the run before the AGC read -50.57 dBc, and the stretch row im3_stretch read -57.2 dBc at ss_cold against -58.9 dBc. The detector's couplings and preamplifier gates on OUTP and OUTN and the dump cascodes' junctions at the gain pair's drains are what the AGC added to the signal path with AGCEN low. The cause is not yet found, and the row is open in signoff/pending.
+In the first CI run with the AGC, of commit c12dcf0, the row im2_fast_low_supply read -49.99 dBc at ff_hot and 2.97 V, where the run before the AGC read -50.57 dBc, and the stretch row im3_stretch read -57.2 dBc at ss_cold against -58.9 dBc. The detector's couplings and preamplifier gates on OUTP and OUTN and the dump cascodes' junctions at the gain pair's drains are what the AGC added to the signal path with AGCEN low. A scratch run at ff_hot and 2.97 V with the detector's two couplings taken off OUTP and OUTN, and nothing else changed, read -51.70 dBc, so the detector's input makes the difference: its preamplifier pair's gates and tail carry the tones' second order back through the 1 pF couplings onto the outputs. It is not mended, and the row is open in signoff/pending. A series resistor in each coupling, a smaller coupling or a degenerated input pair are the directions.
 
 CI time with the AGC in every whole-circuit run
 -----------------------------------------------

@@ -258,7 +258,7 @@ The landing with the receiver's own rows (second order, supply rejection, the ph
      - The clean-clone CI took 166 core-minutes, about 5,300 CPU-seconds of it in the two-tone transients at a 5 ps step.
      - moderate
      - The IM3 and IM2 benches were run at steps from 2.5 to 160 ps at their worst corners, and both now step at 80 ps, the longest step whose figure moved by less than 0.3 dB. No row was dropped or moved off a corner.
-     - The step check in the budget, section "Time step of the two-tone benches", and the CPU time of the clean-clone run in the README.
+     - The step check in the budget, section "Time step of the two-tone benches". The clean-clone run of 7232e8e took 156.8 core-minutes. With the AGC the CI run of c12dcf0 took 406 core-minutes, so the finding is open again in signoff/pending (ci:cpu_core_minutes).
    * - H4
      - Power followed a high reference one to one in its 40 percent share, 198.8 mW at tt with IREF at 55 uA.
      - moderate
@@ -336,7 +336,7 @@ Found to hold by the same review: the clamp is off at every corner in normal ope
 Review of the AGC plan
 ----------------------
 
-The plan of the AGC mode was reviewed before design work by one reviewer who had the specification, the plan and the landed design, and its findings A1 to A5 shaped the plan that was built. The rows named below hold every finding at the five locked corners in the CI run recorded in the README.
+The plan of the AGC mode was reviewed before design work by one reviewer who had the specification, the plan and the landed design, and its findings A1 to A5 shaped the plan that was built. The rows named below hold every finding at the five locked corners in the CI run of commit c12dcf0, except the monitor's mismatch rows named under A3.
 
 .. list-table::
    :header-rows: 1

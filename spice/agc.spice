@@ -160,7 +160,7 @@ xpm1u13 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1u14 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1u15 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1u16 pm1 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1
-xpm1cu1 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm1cu1 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1         $ one cascode unit on each mirror unit, at the unit's width
 xpm1cu2 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1cu3 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1cu4 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
@@ -177,7 +177,7 @@ xpm1cu14 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1cu15 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm1cu16 dm vbp pm1 VDD sg13_hv_pmos w=1.25u l=2u ng=1
 xpm2 pm2 dm VDD VDD sg13_hv_pmos w=1.25u l=2u ng=1        $ one unit, so the loop crosses under 100 kHz at ff_cold where the steering is steepest
-xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=1.25u l=2u ng=1
+xpm2c AGC vbp pm2 VDD sg13_hv_pmos w=1.25u l=2u ng=1       $ its cascode unit, for the output resistance at AGC
 
 * replica mirror
 xpr1 pr1 dx VDD VDD sg13_hv_pmos w=20u l=2u ng=2
@@ -202,7 +202,7 @@ xnm1cu13 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1cu14 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1cu15 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1cu16 ny vbn n1 VSS sg13_hv_nmos w=0.625u l=2u ng=1
-xnm1u1 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm1u1 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1          $ the sink's own units, 0.94 uA each
 xnm1u2 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1u3 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1u4 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
@@ -219,7 +219,7 @@ xnm1u14 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1u15 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm1u16 n1 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
 xnm2c AGC vbn n2 VSS sg13_hv_nmos w=0.625u l=2u ng=1       $ one unit
-xnm2 n2 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1
+xnm2 n2 ny VSS VSS sg13_hv_nmos w=0.625u l=2u ng=1        $ one unit against the sixteen of the diode
 
 .ends agc_detector
 

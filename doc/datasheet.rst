@@ -112,6 +112,8 @@ ganlux runs from one supply of 2.97 to 3.63 V and draws 192.5 mW at tt with the 
      - 0.95 V to VDD
      - 1.5 V
 
+No rate of the supply's ramp at power-up is specified. A 100 ns ramp, as in the overload, mode_change and bandgap start-up benches, drives the bandgap's PMOS mirror and its cascodes beyond 3.63 V for a moment, with AGCEN high or low.
+
 The photodiode's cathode is bonded to VPD, which the core feeds from VDD through 200 Ohm and holds with 32 pF, and the on-chip copy of the photodiode returns to VPD as well. The filter's corner near 25 MHz keeps supply ripple in the band off the photodiode's junction, which would otherwise reach INP as a current that only the copy's tolerance cancels. VPD sits the photocurrent times 200 Ohm below VDD, 40 mV at 200 uA.
 
 Under optical overload the booster pulls M1's gate below INP and cuts M1 off. A small PMOS with its source and well on INP then conducts and drives an NMOS sink, which takes the excess photocurrent and holds INP near 1.25 V, after a peak of 1.69 V within a nanosecond of a 2 mA edge at ss_hot. Through the overload bench's 1 and 2 mA pulses on 200 uA the photodiode keeps at least 1.18 V of reverse bias at every corner and junction run (row photodiode_bias), and every watched device stays below 3.63 V (row overload_stress). The differential output is still about 0.1 V from its level 300 ns after such a pulse, which the servo then takes out. During a longer burst a replica clamp holds SERVO near the level at which the servo sink reaches its cap current, so the servo does not wind up, and the output is back within 10 mV of its level within 1 us of the burst's end (row burst_recovery).
@@ -193,7 +195,7 @@ The set point is the differential output level that full gain reaches with a 100
 Driving AGCEN
 ~~~~~~~~~~~~~
 
-AGCEN is a static CMOS input referred to VDD and VSS. Low, it pulls VAGC and VDUMP to VSS, passes VCAS to VKEEP and holds the map's currents off, so the gain stage is that of the specification. High, it closes the loop, which starts from the low clamp at full gain. The pin may be changed with light and signal on, and tied high at power-up, within the device voltages that the row mode_change holds.
+AGCEN is a static CMOS input referred to VDD and VSS. Low, it pulls VAGC and VDUMP to VSS, passes VCAS to VKEEP and holds the map's currents off, so the gain stage is that of the specification. High, it closes the loop, which starts from the low clamp at full gain. The pin may be changed with light and signal on, and tied high at power-up, and the row mode_change holds the steered cascodes, the steering lines, the integrator and the VCAS bypass within 3.63 V through both. The PMOS feed of the threshold string is not among them, and it goes beyond 3.63 V for a moment at an AGCEN edge.
 
 Open-loop held points
 ~~~~~~~~~~~~~~~~~~~~~
@@ -236,7 +238,7 @@ The figures are the worst over the five locked corners in the CI run of commit c
    * - input-referred noise with 10 dB of attenuation
      - 11.99 pA/rtHz at worst
      - agc_noise
-   * - largest device voltage as AGCEN toggles and at power-up with AGC on
+   * - largest voltage across the steered cascodes, the steering lines, the integrator and the VCAS bypass as AGCEN toggles and through a 100 ns power-up with AGC on
      - 3.60 V
      - mode_change
    * - supply power with the AGC on, IREF at 50 and 55 uA
@@ -382,4 +384,5 @@ What is not covered
 - The boosters of the two halves are not interdigitated in the core layout, so gradients across the core can add offset beyond the mismatch samples.
 - The AGC's set point under mismatch. The detector's offsets and mirror ratios decide its zero, so the row agc_set_point_mismatch misses and is open in signoff/pending (see AGC mode).
 - The closed AGC loop on transistors runs outside CI only, in the closed-loop record, and no transistor run of an overload with AGC on was made. The model's AGC record gives the steps and the recovery after a burst.
+- Device voltages beyond the watched devices. Only the devices that the rows startup_stress, overload_stress and mode_change watch are held to 3.63 V. Two cases outside them fail that bound, a 100 ns power-up (see Supply, reference and operating conditions) and an AGCEN edge (see Driving AGCEN).
 - The AGC holds tones near 1 GHz about 3.6 dB higher than tones at 100 MHz, from the detector preamplifier's response, and no row holds the detector's flatness.

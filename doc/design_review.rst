@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3. H1 to H6 come from a review of the landing with the receiver's own rows, K1 onward from the review of the plan change that answered H1, H2 and H4 and added the bandgap and the photocurrent monitor, A1 to A5 from the review of the AGC plan, and A6 onward from the review of the AGC as built.
+The plan of ganlux was reviewed before design work started, from the requirements and the plan alone, by hand calculation. The table keeps each finding, the fix that the plan took, and the bench or row that now covers it. The findings R1 to R8 are those of that review. The findings C1 to C8 come from a review of the first transistor-level circuit, and F1 to F5 from the review of the plan change that answered them. E1 to E6 come from a review of the drawn and modelled design, and G1 to G3 from the review of the photodiode bias pin that answered E3. H1 to H6 come from a review of the landing with the receiver's own rows, K1 onward from the review of the plan change that answered H1, H2 and H4 and added the bandgap and the photocurrent monitor, A1 to A5 from the review of the AGC plan, A6 to A16 from the review of the AGC as built, and A17 from scratch runs of device voltages made after it.
 
 Findings of the plan review
 ---------------------------
@@ -442,5 +442,10 @@ The built AGC departs from its plan in its detector (a two-stage preamplifier an
      - minor
      - The bottom plates face OUTP and OUTN, which are low-impedance outputs. The load is checked only when the AGC is drawn.
      - Not covered until the AGC block is drawn.
+   * - A17
+     - A 100 ns power-up drives the bandgap's PMOS mirror and cascodes past 3.63 V, and an AGCEN edge the threshold string's feed.
+     - moderate
+     - Not mended. The datasheet names both cases.
+     - No row.
 
 Found to hold by the same review: the square law cancels between the tone and the DC replica at every corner of the reviewer's deck, the held level does not follow the squarer's tail current, the ratio of the set point's resistors stays within 0.1 percent over the resistor corners and temperature, and the loop crosses over well under 100 kHz at the steepest steering. Not checked by it: the phase margin with the steering lines' own poles, the follower's stability, power, device voltages at AGCEN changes and power-up, any row with AGC off, and any closed loop on transistors.

@@ -87,7 +87,7 @@ The AGC rows of the project's own, from the CI run of commit c12dcf0, with AGCEN
 | agc_crossover_flat and agc_crossover_steep, loop crossover | at most 100 kHz | 60.5 kHz | ff_cold, steep end | extracted core |
 | agc_im3, tones at the top of the range at the held level | at most -50 dBc | -61.8 dBc | ss_cold | extracted core |
 | agc_noise, with 10 dB of attenuation held | at most 15 pA/rtHz | 11.99 pA/rtHz | ff_hot | extracted core |
-| mode_change, largest device voltage as AGCEN toggles and at power-up with AGC on | at most 3.63 V | 3.60 V | ff_cold, toggling | extracted core |
+| mode_change, largest voltage across the steered cascodes, the steering lines, the integrator and the VCAS bypass as AGCEN toggles and through a 100 ns power-up with AGC on | at most 3.63 V | 3.60 V | ff_cold, toggling | extracted core |
 | power_agc, power with the AGC on at 50 and 55 uA | at most 200 mW | 194.7 mW | tt, 55 uA | extracted core |
 
 The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB in the run of 7232e8e and 0.054 dB in the run of c12dcf0 (row model_agreement). It carries the AGC, whose parameters come from the held-point and detector benches at tt, and `make carriers` has not been rerun on the final design, with AGC off or held. The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.

@@ -13,7 +13,9 @@ rreference vdd iref 1meg
 creference vdd iref 1p
 iphoto vpd pdj dc {iph} sin({iph} {tone} 10meg)
 vagcen agcen 0 pwl(0 {ramp*0} 20n {ramp*0} 20.5n {vdd} 150n {vdd} 150.5n {ramp*vdd} 250n {ramp*vdd})
-bagcen agcenramp 0 v = {ramp} * v(vdd) + {1-ramp} * v(agcen)
+* Bracket every brace term of the B-source, because ngspice pastes its text in unbracketed and
+* {1-ramp} * v(agcen) would read as 1 - ramp * v(agcen).
+bagcen agcenramp 0 v = ({ramp}) * v(vdd) + ({1-ramp}) * v(agcen)
 xdut inp vpd vdd outp outn iref agcenramp vdd 0 ganlux
 
 .control
@@ -42,6 +44,14 @@ foreach pair keep_gs keep_ds keep_gd dump_gs dump_ds keep_gs_other dump_gs_other
     let device_vmax_v = peak
   end
 end
-print device_vmax_v
+
+* AGCEN is high at 100 ns in both cases
+meas tran agcen_100ns find v(agcenramp) at=100n
+meas tran supply_100ns find v(vdd) at=100n
+if agcen_100ns > 0.95 * supply_100ns
+  print device_vmax_v
+else
+  echo "mode_change: AGCEN is not at the supply at 100 ns, so no figure is printed"
+end
 .endc
 .end

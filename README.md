@@ -8,8 +8,8 @@ ganlux is the transimpedance front end of an FTTH CATV optical receiver in IHP S
  INP -------->| RGC +  | XP  isolator: SF, C, R to VBG  | HP  |    +------+ GP  +---------------+ OUTP
               | dummy, |                                |     |--->| gain |---->| C, R to VBO;  |----> 75 Ohm
  IMON <-------| monitor| XN  isolator                   | HN  |    +------+ GN  | output pair   | OUTN
-              +--------+-----------------------------+--------+                 +---------------+----> 75 Ohm
-                   ^ SERVO       SENSEP, SENSEN |
+              +----^---+-----------------------------+--------+                 +---------------+----> 75 Ohm
+                   | SERVO          SENSEP, SENSEN |
               +----+-------------------------------v-------------------------------+
  IREF ------->| bias: constant-gm core, flat current, NB, NI, PB, VCAS, VBG, VBO,  |
               | reference fallback, servo OTA                                      |

@@ -239,7 +239,7 @@ The figures are the worst over the five locked corners in the CI run of commit c
      - 11.99 pA/rtHz at worst
      - agc_noise
    * - largest voltage across the steered cascodes, the steering lines, the integrator and the VCAS bypass as AGCEN toggles and through a 100 ns power-up with AGC on
-     - 3.60 V
+     - 3.27 V, from the CI run of commit 5c2b66d
      - mode_change
    * - supply power with the AGC on, IREF at 50 and 55 uA
      - 193.0 and 194.7 mW

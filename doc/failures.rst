@@ -504,4 +504,4 @@ The same CI run took 406 core-minutes, against 156.8 before the AGC. The AGC's o
 AGCEN of the mode-change bench held at 1 V
 ------------------------------------------
 
-The mode-change bench drives AGCEN from a B-source that blends the supply and the toggling source by the ramp parameter. ngspice pastes the text of a brace term into a B-source expression without brackets, so {1-ramp} * v(agcen) read as 1 - ramp * v(agcen). With the ramp parameter at 0 AGCEN stayed at 1 V and never toggled, and on the power-up it sat 1 V above the supply for 20 ns and then at 1 V, so the AGC stayed off in both cases and the row mode_change read 3.60 V at ff_cold in the CI run of c12dcf0 without the AGC on. Each brace term is now bracketed, and the bench prints its figure only when AGCEN is at the supply at 100 ns. At tt the row reads 2.80 V with AGCEN toggling and 2.48 V through the power-up with AGCEN tied high, from a ``signoff sim`` run of the bench.
+The mode-change bench drives AGCEN from a B-source that blends the supply and the toggling source by the ramp parameter. ngspice pastes the text of a brace term into a B-source expression without brackets, so {1-ramp} * v(agcen) read as 1 - ramp * v(agcen). With the ramp parameter at 0 AGCEN stayed at 1 V and never toggled, and on the power-up it sat 1 V above the supply for 20 ns and then at 1 V, so the AGC stayed off in both cases and the row mode_change read 3.60 V at ff_cold in the CI run of c12dcf0 without the AGC on. Each brace term is now bracketed, and the bench prints its figure only when AGCEN is at the supply at 100 ns. In the CI run of commit 5c2b66d the row reads 3.27 V at worst, at ff_cold with AGCEN toggling, and 2.91 V at worst through the power-up with AGCEN tied high, at ff_hot.

@@ -87,12 +87,14 @@ The AGC rows of the project's own, from the CI run of commit c12dcf0, with AGCEN
 | agc_crossover_flat and agc_crossover_steep, loop crossover | at most 100 kHz | 60.5 kHz | ff_cold, steep end | extracted core |
 | agc_im3, tones at the top of the range at the held level | at most -50 dBc | -61.8 dBc | ss_cold | extracted core |
 | agc_noise, with 10 dB of attenuation held | at most 15 pA/rtHz | 11.99 pA/rtHz | ff_hot | extracted core |
-| mode_change, largest voltage across the steered cascodes, the steering lines, the integrator and the VCAS bypass as AGCEN toggles and through a 100 ns power-up with AGC on | at most 3.63 V | 3.60 V | ff_cold, toggling | extracted core |
+| mode_change, largest voltage across the steered cascodes, the steering lines, the integrator and the VCAS bypass as AGCEN toggles and through a 100 ns power-up with AGC on, from the CI run of commit 5c2b66d | at most 3.63 V | 3.27 V | ff_cold, toggling | extracted core |
 | power_agc, power with the AGC on at 50 and 55 uA | at most 200 mW | 194.7 mW | tt, 55 uA | extracted core |
 
 The real-number model, fitted at each corner by the model bench of the same run, agrees with the transistors at 100 MHz within 0.017 dB in the run of 7232e8e and 0.054 dB in the run of c12dcf0 (row model_agreement). It carries the AGC, whose parameters come from the held-point and detector benches at tt, and `make carriers` has not been rerun on the final design, with AGC off or held. The model has no even-order term, so it gives no composite second order, and the multi-carrier record, doc/carriers.rst, was made with the model of an earlier design and gates nothing.
 
 The other rows of the project's own in the same run hold the reference at 45 and 55 uA (tz100 at least 70.16 dBOhm, f3db at least 1.020 GHz, IM3 at most -58.9 dBc with the reference low), the fast hot crossing at 2.97 V (tz100 69.72 dBOhm, f3db 1.292 GHz, noise 11.54 pA/rtHz, IM3 -65.1 dBc), the overload stress (2.84 V at most across any watched device), the servo in the dark under mismatch, the block shares of the budget and the bias lines. The full table is written by signoff to build/signoff/ganlux/spec/table.md. The core's own configuration, signoff/core.toml, signs off with zero DRC errors, an LVS match, its transimpedance row met at three corners, the node-load rows met and the planted layout fault caught. The three circuit faults of the whole circuit, the bandgap's exchanged ratio resistors among them, were caught in the same run. The crossings of process, temperature, supply and passives outside the locked corners are recorded in doc/crossings.rst, the budget in doc/budget.rst and the reviews in doc/design_review.rst. signoff/pending holds the second-order goal and the two mismatch rows of the monitor, each with its best figure and its tries.
+
+The bench of the row mode_change held AGCEN at 1 V in the run of c12dcf0, so its row is given from the CI run of commit 5c2b66d, whose bench toggles AGCEN and ties it to the supply (design failures, "AGCEN of the mode-change bench held at 1 V"). That run, on a fresh clone with an empty HOME and nothing else running on the machine, ended SIGNOFF PASS for the core and SIGNOFF OPEN for the whole circuit with the same 91 of 95 rows and 4 of 4 faults, and took 70.1 minutes of wall time on 8 cores and 489 core-minutes (29,220 s of user and 111 s of system time, `/usr/bin/time`). A run of commit 3d73fff earlier on the same machine, whose bench still held AGCEN at 1 V, took 51.5 minutes and 340 core-minutes. The mode-change runs account for about 600 s of the difference in wall time, and the rest was not traced.
 
 The CI run of commit c12dcf0 took 67.8 minutes of wall time on 8 cores, which it shared for about its first 45 minutes with outside runs of the AGC's closed loop and model, and 406 core-minutes of CPU time (24,126 s of user and 123 s of system time of `bash .ci/run` and everything that it started, measured with `/usr/bin/time`), against 156.8 core-minutes for the run of 7232e8e before the AGC. That is far over the 160 core-minutes that keep a 2-core machine inside its 120 minutes, and it is open in signoff/pending. The AGC rows add about 4,100 s of wall time in their own benches, and the AGC block in every whole-circuit run makes the older benches slower too: the IM3 runs took 4,127 s, the monitor's 2,786 s and the small-signal runs 2,125 s of wall time in that run. The earlier run of 7232e8e took 23 minutes 6 seconds of wall time and 156.8 core-minutes (9,358 s of user and 48 s of system time, with nothing else running). The longest benches are the overload transient, whose step the clamp's edges set, and the whole-circuit transients, whose steps are recorded in the budget under "Time step of the transient benches".
 
